@@ -1,0 +1,289 @@
+=============
+Design review
+=============
+
+``ldo_fbpec`` regulates 1.1 to 1.32 V down to 0.9 V for a quiet analog rail
+that shares its input with digital logic. It has a single gain stage (an
+NMOS input pair with a PMOS mirror load) driving a pass array of 144 PMOS
+fingers, with R_c and C_c in series from the pass gate to VOUT. The
+feedback divider is 225 kOhm of rppd and sets a 4 uA floor. The FBPEC is
+an FVF booster whose node B drives the same pass gate, and its input is
+AC-coupled from VSENSE. Both large capacitors are cap_cmim on chip, and a
+cascoded bias cell starts itself without a start-up pin.
+
+The plan was reviewed before any design work by reviewers who had no part
+in it and who got only the project's requirements and architecture. They
+worked concrete worst cases through it (headroom, range, stability and
+start-up at the worst corner, with real loads), using single-device runs of
+the PDK models and two-pole loop estimates. No bench of the block was run.
+Every finding was folded into the architecture, and findings that needed a
+figure became rows of the specification (``startup_iq`` and
+``startup_bias``). No limit was eased. A second review of the plan worked
+three more cases from the plan and the specification without simulation.
+Those cases are not yet folded into the architecture, and each is kept on
+the pending list until its part is built and the case is run.
+
+First review
+------------
+
+Only the primitives ``lub::pair`` and ``lub::mirror`` are being built so
+far. None of the benches, faults, the block schematic or the sizing script
+exists yet, so every cover in the table below is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 27 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Cover
+     - Status
+   * - DR1
+     - ss_cold at 1 mA, EN 0 and 1. With 48 pass fingers, 1 mA needs the
+       gate at 0.31 V, but the error amplifier only reaches about 0.36 V,
+       where the array carries 0.63 mA. Pushed lower, the amplifier's output
+       device leaves saturation, the DC loop gain drops to about 8 and PSRR
+       at 1 kHz falls below 20 dB.
+     - high
+     - The pass array is sized from the gate floor. 144 fingers of
+       1/0.13 um carry 1 mA at a Vsg of about 0.67 V.
+     - op bench (pass gate voltage and Vds margin of the output device)
+       at ss_cold, 1m. ``psrr_1k_on`` and ``psrr_1k_off`` at iload 1m.
+       Crossing run at ss 85 C and ff 85 C, 1.1 V.
+     - not built yet
+   * - DR2
+     - iload 0 at tt and ff_hot, EN 0 and 1. A 1.6 MOhm divider draws
+       0.56 uA, which puts the no-load output pole at 41 to 50 kHz and
+       leaves 6 to 24 degrees. The iload 0 PSRR and cross-check rows are
+       then taken on a ringing loop, and PSRR at 100 kHz with EN 0 is
+       about 1 dB.
+     - high
+     - The divider is 225 kOhm, which sets a 4 uA floor and moves the
+       no-load pole near 0.3 MHz. The Iq budget becomes 8.0 uA at tt and
+       9.6 uA at ff_hot, with a target of at most 10 uA.
+     - loop bench at iload 0 (stretch row ``phase_margin_noload``).
+       psrr_tran at 100 kHz, iload 0 (``xcheck_100k_on``,
+       ``xcheck_100k_off``). ``iq_noload``.
+     - not built yet
+   * - DR3
+     - iload 0 and 1m, EN 1, tt and ss_cold. Above about 1 kHz C_c holds
+       the pass gate to VOUT, so PSRR at 100 kHz is close to the magnitude
+       of 1 + T. The loop alone gives about 9 dB at 1 mA and 0 dB at no
+       load, and an FBPEC adding only 6 dB cannot reach the 20 dB of
+       ``psrr_100k_on``.
+     - high
+     - The FBPEC is budgeted for at least 11 dB at 1 mA and about 21 dB at
+       no load, an effective 70 to 80 uS into the gate at 100 kHz. The loop
+       bench prints \|T\| at 100 kHz, and the FBPEC's share is traced as the
+       ratio of EN 1 to EN 0. Case 1 of the second review shows that this
+       budget conflicts with ``phase_margin``.
+     - ``psrr_100k_on`` and ``fbpec_gain_100k`` at iload 0 and 1m, three
+       corners. loop bench figure at 100 kHz.
+     - not built yet
+   * - DR4
+     - EN 1 at ss_cold and ff_hot, any load. With the FVF input on divider
+       tap 6 (0.3375 V DC), node C lies between 0.085 V (ss_cold) and
+       0.30 V (ff_hot). No size of MN1 and MN2 keeps both saturated at both
+       corners.
+     - high
+     - Node A is AC-coupled from VSENSE through C_in. Its DC level comes
+       from a replica of MN1 and MN2 at the FVF's current density.
+     - op bench on the schematic at ss_cold and ff_hot, printing Vds minus
+       Vdsat of MN1 and MN2. psrr rows with EN 1 at both corners.
+     - not built yet
+   * - DR5
+     - Sizing script, any iload. In the block, node B sees C_c times the
+       gain from the gate to VOUT, about 20 pF (ss_cold, 1 mA) to 116 pF
+       (tt, 10 uA). A pole check at one fixed C_load passes whatever the
+       block does.
+     - medium
+     - The script checks the predicted pole at the in-block load of each
+       iload. Its result is compared once with the ratio of the block's
+       Tian \|T\| at 100 kHz, EN 1 over EN 0.
+     - The tests of ``scripts/size_fbpec.tcl``. The ``fbpec_in_block`` check
+       against the loop bench.
+     - not built yet
+   * - DR6
+     - ``miller_fifth`` at 10 uA, ff_hot. With R_c unchanged, the zero
+       moves up together with the unity-gain frequency. A loop with a wide
+       margin keeps more than 45 degrees after the cut, and
+       ``phase_margin`` would not fail.
+     - medium
+     - Unity gain is placed at 0.4 to 0.5 of the 10 uA pole at ff_hot
+       (near 300 kHz), with R_c just large enough for the right-half-plane
+       zero. The nominal margin (about 65 degrees by the two-pole estimate)
+       and the faulted one (about 37) are recorded before layout. If the
+       fault is still not caught, it stays a listed miss and the loop is
+       not weakened for it.
+     - ``miller_fifth`` fault in CI. loop bench at ff_hot and tt, 10 uA,
+       EN 0 and 1, with and without the patch.
+     - not built yet
+   * - DR7
+     - EN_FBPEC rising at 0, 10 uA and 1 mA. If one EN signal releases the
+       bias and closes the node B switch at once, node B is at a rail when
+       the switch closes. The charge moves VOUT by 30 to 160 mV, and node C
+       takes 6 to 10 us to settle.
+     - medium
+     - EN is sequenced. The bias is released first, and the switch closes
+       after about 30 us or once node B is within 20 mV of the gate. A
+       long-channel device holds node B at the gate voltage while the
+       switch is open. On the falling edge the switch opens first.
+     - step bench ``en_glitch_mv`` at 0, 10 uA and 1 mA, three corners
+       (stretch row ``fbpec_toggle_glitch``). startup bench probing
+       node B.
+     - not built yet
+   * - DR8
+     - A start-up that never fires, at tt 1.1 V and at ff -20 C 1.1 V. The
+       pass array then behaves as a diode at the divider current, VOUT can
+       land inside the 3 percent band, and ``startup_settled`` alone passes
+       a dead block. Iq was taken only from .op, which picks its own state.
+     - medium
+     - Two binding rows are added. ``startup_iq`` limits the VIN current
+       over the last 20 us of the ramp run to 12 uA, and ``startup_bias``
+       holds the bias core current after the ramp to 0.8 to 1.25 of its
+       .op value. ``startup_removed`` must fail ``startup_bias``. Case 3
+       of the second review shows that the ratio alone is not enough.
+     - startup bench at three corners and both ramps. ``startup_removed``
+       fault. Crossings and 30 mismatch samples outside CI.
+     - not built yet
+   * - DR9
+     - A whole CI run on 2 cores. The aggressor bench (about 1,200 devices,
+       about 25,000 steps at 50 MHz) takes about 10 minutes per corner.
+       Together with the other 30 to 40 minutes, the run passes 60 minutes.
+     - medium
+     - The aggressor bench runs at tt only, from its operating point, for 20 clocks,
+       with ripple taken over the last 10. Every bench sets ``minutes``,
+       each fault rebuilds only the cell it touches and the block, and CI
+       is timed once pinned to two CPUs with 10 minutes to spare.
+     - ``.ci/run`` under taskset on two CPUs, printing the time of each
+       step (check ``ci_two_cores``).
+     - not built yet
+   * - DR10
+     - Text only. The on-chip C_cap is four orders of magnitude below the
+       reference paper's, not five, and the pass transconductance at
+       10 uA is 0.20 to 0.24 mS, not 0.3 mS.
+     - low
+     - Corrected in the architecture, in its opening paragraphs and its section Budgets.
+     - none needed
+     - corrected
+
+The first review also recomputed budgets that closed. These were the Iq at
+ff_hot before the floor (4.6 uA), the offset at 3 sigma (about 12 mV
+against 27 mV), the noise (about 30 uVrms with the 225 kOhm divider, before
+the FBPEC), the MIM area (about 43,000 um2), the loop gain at 1 kHz (44 to
+48 dB once DR1 is fixed), the cascoded bias stack at ss_cold (0.96 V) and
+the EN switch resistance (at most 85 kOhm from 0.3 to 1.0 V at ss_cold). It
+did not examine the accuracy of the transient cross-check or the layout of
+the MIM arrays.
+
+Second review
+-------------
+
+The second review was filed as the issue "Cases from a second review of
+the plan". Its three cases were found by reading the architecture and the
+specification, and nothing was simulated. None of the parts they touch (the
+loop bench, the FBPEC, the sizing of C_out, the startup bench and the
+``startup_removed`` fault) exists yet. For each case we state the rule that
+the part must follow once it is built, and the case stays listed until it
+has been run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 40 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - What the project does
+     - Status
+   * - 1
+     - ``phase_margin`` also applies with EN 1. At 10 uA the FBPEC adds 70
+       to 80 uS into the pass gate beside the amplifier's 15 uS, over the
+       same C_c of about 8 pF, so the gain-bandwidth rises from 300 kHz to
+       about 1.7 MHz against an output pole of 0.64 to 0.94 MHz. That
+       leaves 34 to 40 degrees before the right-half-plane zero and the
+       FBPEC's own poles are counted. Even the least \|T\| that
+       ``psrr_100k_on`` allows (10 at 100 kHz) gives only 43 degrees.
+     - high, because two binding rows conflict in the plan's own budget.
+       The 65 degree estimate covers the error amplifier alone, and the
+       FBPEC raises the gain-bandwidth almost as much as the
+       ``miller_fifth`` fault does.
+     - The loop budget is redone with the FBPEC on. C_out, C_c, R_c and
+       the FBPEC's band are chosen together, so that ``phase_margin`` at
+       10 uA with EN 1 and ``psrr_100k_on`` at no load both hold on the
+       schematic before layout. The nominal and faulted margins of DR6 are
+       recorded with EN 1 as well as EN 0.
+     - not built yet, listed
+   * - 2
+     - The output pole is the pass transconductance over the VOUT
+       capacitance, and every bench loads VOUT with a current only. A real
+       rail adds wiring, well and decoupling capacitance. With 100 pF of
+       rail beside the 50 pF of C_out at 10 uA, the pole falls from 0.64
+       to 0.21 MHz, and the margin is about 45 degrees with EN 0 and about
+       26 degrees with EN 1 at \|T\| = 10 at 100 kHz. Every row passes and
+       the rail rings on the chip.
+     - medium, because no row fails as specified and a stated limit with
+       two loop runs closes it. The limit is set together with case 1,
+       since a smaller C_out makes the rail a larger share of the pole.
+     - A maximum rail capacitance at VOUT is stated in the pin table and
+       the datasheet, and the phase margin is budgeted from zero to that
+       value. The loop bench is run at zero and at that maximum, at 10 uA
+       with EN 0 and 1, as a check of our own beside ``phase_margin``.
+     - not built yet, listed
+   * - 3
+     - With the start-up device left out, the bias cell has two DC
+       solutions, and .op can converge to the zero-current one, where the
+       ramp also ends. Both currents are leakage, so ``bias_ratio`` is
+       near 1 and passes the limits of 0.8 to 1.25. ``startup_iq`` has
+       only a maximum, and VOUT can sit inside the 3 percent band at some
+       crossings. All three start-up rows then accept a dead regulator,
+       and ``startup_removed`` is not caught by ``startup_bias``.
+     - high, because a fault that the requirements name goes uncaught and
+       a dead block passes binding rows.
+     - The startup bench takes its reference bias current from an .op
+       started in the live state with .nodeset. The bench fails unless that
+       current lies within a stated absolute range of the bias core's
+       design current from the Iq budget, so a dead bias cell cannot score
+       ``bias_ratio`` near 1. With the start-up device removed, the ramp
+       then ends near zero current against a live reference, and
+       ``startup_bias`` fails.
+     - not built yet, listed
+
+The figures of each case were rechecked analytically, and no simulation was
+run. The loop is taken as two poles, T(f) = (GBW / jf) / (1 + jf / p2),
+with GBW = gm / (2 pi C_c) and p2 = gm_pass / (2 pi C). The crossover f_c
+is where \|T\| = 1, and PM = 90 - atan(f_c / p2). Setting f_c = GBW instead
+gives a lower margin, quoted below where it differs.
+
+* Case 1 holds, because 15 uS at 300 kHz gives C_c = 8.0 pF, 85 to 95 uS
+  over that C_c gives a gain-bandwidth of 1.70 to 1.90 MHz, and the margin
+  comes out at 34.0 to 40.4 degrees at 1.70 MHz (32.3 to 38.5 at 1.90 MHz,
+  and 21 to 29 with f_c = GBW), while \|T\| = 10 at 100 kHz (1 MHz
+  gain-bandwidth) gives 43.1 degrees at the 0.64 MHz pole.
+* Case 2 holds, because 0.20 mS over 150 pF puts the pole at 0.212 MHz
+  (0.637 MHz over 50 pF), which gives 45.0 degrees at a 300 kHz
+  gain-bandwidth and 25.9 degrees at 1 MHz.
+* Case 3 holds as far as an estimate can go, because a dead block draws
+  only the divider current of 4.0 to 4.4 uA plus about 0.3 uA of pass
+  leakage, well under the 12 uA of ``startup_iq``, and two leakage currents
+  in the same state give a ratio near 1, but whether .op lands in the
+  zero-current state depends on the solver and needs the bench.
+
+As an example for cases 1 and 2 together, a C_out of about 20 pF moves the
+10 uA pole to about 1.6 MHz and gives about 61 degrees at a 1 MHz
+gain-bandwidth by the same estimate. Adding 100 pF of rail to it brings the
+margin down to about 29 degrees, so the rail limit has to be set with the
+new C_out.
+
+Listed cases
+------------
+
+Each case of the second review is kept on the pending list under its own
+key until the part is built and the case has been run. The rows below go
+into ``signoff/pending`` as they stand::
+
+   lubrailkit:miss:review_pm_fbpec_on                with EN 1 the loop budget gives 34 to 40 degrees at 10 uA, under phase_margin
+   lubrailkit:miss:review_rail_capacitance           no maximum rail capacitance at VOUT, 100 pF beside C_out leaves about 26 degrees
+   lubrailkit:miss:review_dead_bias_ratio            a dead bias cell can score bias_ratio near 1, so startup_removed may pass
