@@ -1,0 +1,28 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+SIGNOFF = signoff run signoff/ldo_fbpec.toml
+
+.PHONY: all gds drc lvs pex test clean
+
+all:
+	$(MAGIC) scripts/build.tcl </dev/null
+
+gds:
+	LUB_VIEWS=gds $(MAGIC) scripts/build.tcl </dev/null
+
+drc lvs pex: all
+	$(SIGNOFF) --only $@
+
+# The sign-off run goes ahead even when a unit test fails, so one pass
+# shows both results and the pending list.
+test: all
+	status=0; \
+	$(MAGIC) tests/run.tcl </dev/null || status=1; \
+	$(SIGNOFF) || status=1; \
+	cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,13 @@
+# Matched layout primitives for IHP SG13G2, drawn in Magic
+
+namespace eval lub {
+    variable home [file dirname [info script]]
+    variable outdir build
+    variable views {gds spice}
+}
+
+foreach part {common row ring pair mirror} {
+    source [file join $lub::home $part.tcl]
+}
+
+package provide lubrailkit 0.1

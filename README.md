@@ -1,0 +1,86 @@
+# lubrailkit
+
+lubrailkit is a Magic Tcl package of matched layout primitives for the
+1.2 V devices of the IHP SG13G2 PDK. Every primitive draws its layout and
+writes its SPICE netlist from the same parameter dict, so LVS compares what
+we meant with what was drawn. The regulator `ldo_fbpec` will be built from
+these primitives later.
+
+## Building
+
+Run `make` from the top of the repository. It builds every layout and
+netlist from source into `build/gds/NAME.gds` and `build/spice/NAME.spice`.
+`make test` builds, runs the unit tests and the whole sign-off run, and then
+prints the pending list. It fails when a unit test fails or when `signoff`
+exits non-zero. The whole run takes minutes.
+
+| Target | Does |
+| --- | --- |
+| `make` | builds every GDS and SPICE view |
+| `make gds` | builds the GDS views only |
+| `make drc`, `make lvs`, `make pex` | builds, then runs that sign-off group alone |
+| `make test` | builds, runs `tests/run.tcl`, runs sign-off and prints `signoff/pending` |
+| `make clean` | removes `build/` |
+
+`PDK_ROOT` defaults to `/opt/pdk` and can be set on the command line
+(`make PDK_ROOT=/path/to/pdk`). CI runs `.ci/run`, which installs what is
+missing, clones the repository into a temporary folder and runs the same
+steps there with an empty `HOME`, printing the time each step took.
+
+## Using the package
+
+The package loads into batch Magic started with the PDK's magicrc:
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+    % lappend auto_path /path/to/lubrailkit/tcl
+    % package require lubrailkit
+    % lub::pair p_in -dev sg13_lv_pmos -w 4 -l 1 -pattern ABBA -rows 2 -ring ntap
+    % lub::mirror m_tail -dev sg13_lv_nmos -w 2 -l 2 -ratio {1 1 4} -dummies 1 -ring ptap
+
+Each command draws a Magic cell of the given name and writes its GDS and
+SPICE views under `$::lub::outdir`, which is `build` relative to the current
+directory unless it is set.
+
+## Primitives
+
+`lub::pair` draws a matched pair, with the A and B fingers placed in the
+order given by `-pattern` on each row. `lub::mirror` draws a current mirror
+whose first branch is the diode-connected reference.
+
+| Option | Cell | Value |
+| --- | --- | --- |
+| `-dev` | both | `sg13_lv_nmos` or `sg13_lv_pmos` |
+| `-w` | both | finger width (um) |
+| `-l` | both | gate length (um) |
+| `-pattern` | pair | letters A and B, equal in number (`ABBA`) |
+| `-rows` | pair | 1 to 4 |
+| `-ratio` | mirror | list of positive integers, the unit fingers of each branch |
+| `-dummies` | both | dummy fingers at each end of a row, 0 by default |
+| `-ring` | both | `ntap` or `ptap`, which must match the device (`ntap` for PMOS, `ptap` for NMOS) |
+
+| Cell | Port | Net |
+| --- | --- | --- |
+| pair | `DA`, `DB` | drains of A and B |
+| pair | `GA`, `GB` | gates of A and B |
+| pair | `S` | common source |
+| pair | `B` | body |
+| mirror | `D1` to `Dn` | drain of each branch, in the order of `-ratio` |
+| mirror | `S` | common source |
+| mirror | `B` | body |
+
+The mirror's gate is tied to `D1` inside the cell and has no separate port.
+
+## Tools
+
+The following must be installed on the machine:
+
+- Magic, Netgen and KLayout
+- the IHP SG13G2 PDK under `PDK_ROOT`
+- `signoff`, the sign-off command of this machine
+
+`signoff run signoff/ldo_fbpec.toml` judges what was built, and its last
+line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything still failing is on the pending list `signoff/pending`, and
+the run then exits 0. `signoff/ldo_fbpec.limits.toml` is the locked
+specification of the regulator, copied here unchanged, and it must not be
+edited in this repository.
