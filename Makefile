@@ -16,11 +16,19 @@ drc lvs pex: all
 	$(SIGNOFF) --only $@
 
 # The sign-off run goes ahead even when a unit test fails, so one pass
-# shows both results and the pending list.
-test: all
-	status=0; \
+# shows both results and the pending list. Each step prints its time.
+test:
+	@status=0; \
+	start=$$(date +%s); \
+	$(MAKE) --no-print-directory all || exit 1; \
+	echo "time: build $$(($$(date +%s) - start)) s"; \
+	start=$$(date +%s); \
 	$(MAGIC) tests/run.tcl </dev/null || status=1; \
+	echo "time: unit tests $$(($$(date +%s) - start)) s"; \
+	start=$$(date +%s); \
 	$(SIGNOFF) || status=1; \
+	echo "time: signoff run $$(($$(date +%s) - start)) s"; \
+	echo "signoff/pending:"; \
 	cat signoff/pending; \
 	exit $$status
 

@@ -119,13 +119,13 @@ proc lub::box {x1 y1 x2 y2} {
             error "lubrailkit: coordinate $value nm is off the 5 nm grid"
         }
     }
-    box [expr {$x1 / 5}]i [expr {$y1 / 5}]i [expr {$x2 / 5}]i [expr {$y2 / 5}]i
+    magic::box values [expr {$x1 / 5}]i [expr {$y1 / 5}]i [expr {$x2 / 5}]i [expr {$y2 / 5}]i
 }
 
 proc lub::paint {layer x1 y1 x2 y2} {
     variable extent
     lub::box $x1 $y1 $x2 $y2
-    paint $layer
+    magic::paint $layer
     if {[info exists extent] && [llength $extent] == 4} {
         lassign $extent left bottom right top
         set extent [list [expr {min($left, $x1)}] [expr {min($bottom, $y1)}] \
@@ -137,8 +137,8 @@ proc lub::paint {layer x1 y1 x2 y2} {
 
 proc lub::port {name layer x1 y1 x2 y2 index} {
     lub::box $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
+    magic::label $name c $layer
+    magic::port make $index
 }
 
 proc lub::um {nm} {
@@ -148,20 +148,20 @@ proc lub::um {nm} {
 # Cell and views
 
 proc lub::open_cell {name} {
-    if {$name in [cellname list allcells]} {
+    if {$name in [magic::cellname list allcells]} {
         lub::close_cell $name
     }
     variable extent {}
-    load $name -silent
-    drc off
+    magic::load $name -silent
+    magic::drc off
 }
 
 proc lub::close_cell {name} {
-    if {$name ni [cellname list allcells]} {
+    if {$name ni [magic::cellname list allcells]} {
         return
     }
-    load lub_scratch -silent
-    cellname delete $name
+    magic::load lub_scratch -silent
+    magic::cellname delete $name
 }
 
 # Write every asked view to a hidden folder first, then move the files into
@@ -180,7 +180,7 @@ proc lub::build {params draw_command spice_command} {
         {*}$draw_command $params
 
         if {"gds" in $views} {
-            gds write [file join $staging $name.gds]
+            magic::gds write [file join $staging $name.gds]
             lappend made gds [file join $outdir gds $name.gds]
         }
         if {"spice" in $views} {
@@ -213,7 +213,7 @@ proc lub::spice_header {params} {
     foreach key [dict get $params keys] {
         lappend words -$key [dict get $params $key]
     }
-    lappend lines "* [join $words { }]"
+    lappend lines "* $words"
     foreach {device offset} [dict get $params centroid] {
         lappend lines "* centroid offset of $device: $offset"
     }

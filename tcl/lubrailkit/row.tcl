@@ -204,13 +204,9 @@ proc lub::draw_row {params placement y below above} {
 
     # Gates and their contacts
     set pad_width [expr {max($l, 300)}]
-    set dummy_lines {}
     foreach gate [dict get $placement gates] {
         lassign $gate device net left
-        set centre [expr {$left + $l / 2}]
-        if {$l % 10 != 0} {
-            set centre [expr {$left + ($l - 5) / 2}]
-        }
+        set centre [lub::gate_centre $left $l]
         set pad_left [expr {$left + ($l - $pad_width) / 2}]
         if {($l - $pad_width) % 10 != 0} {
             set pad_left [expr {$left + ($l - $pad_width - 5) / 2}]
@@ -219,9 +215,7 @@ proc lub::draw_row {params placement y below above} {
         lub::paint poly $pad_left [expr {$y + $w + 140}] [expr {$pad_left + $pad_width}] [expr {$y + $w + 440}]
         lub::paint m1 [expr {$centre - 80}] [expr {$y + $w + 160}] [expr {$centre + 80}] [expr {$y + $w + 420}]
         lub::paint pc [expr {$centre - 80}] [expr {$y + $w + 210}] [expr {$centre + 80}] [expr {$y + $w + 370}]
-        if {$device eq "dummy"} {
-            lappend dummy_lines $centre
-        } else {
+        if {$device ne "dummy"} {
             lub::line $centre [expr {$y + $w + 160}] [dict get $gate_y $net] up
         }
     }
@@ -235,26 +229,18 @@ proc lub::draw_row {params placement y below above} {
     }
 
     # Dummy gates join the outer strip through a bar at gate contact level
-    if {[llength $dummy_lines] > 0} {
-        foreach side {left right} {
-            if {$side eq "left"} {
-                set outer [lindex $strips 0 1]
-                set inner [lindex [lsort -integer [lmap centre $dummy_lines {
-                    expr {$centre < $outer + 1000000 && $centre - $outer < [llength $dummy_lines] * 10000 ? $centre : 1000000000}
-                }]] 0]
-                set near [lsort -integer [lmap centre $dummy_lines {expr {$centre}}]]
-                set count [expr {[llength $dummy_lines] / 2}]
-                set inner [lindex $near $count-1]
-                set x1 [expr {$outer - 80}]
-                set x2 [expr {$inner + 80}]
-            } else {
-                set outer [lindex $strips end 1]
-                set near [lsort -integer $dummy_lines]
-                set inner [lindex $near [expr {[llength $dummy_lines] / 2}]]
-                set x1 [expr {$inner - 80}]
-                set x2 [expr {$outer + 80}]
-            }
-            lub::paint m1 $x1 [expr {$y + $w + 160}] $x2 [expr {$y + $w + 420}]
+    set dummies [dict get $params dummies]
+    if {$dummies > 0} {
+        set gates [dict get $placement gates]
+        set left_inner [lindex $gates [expr {$dummies - 1}] 2]
+        set right_inner [lindex $gates end-[expr {$dummies - 1}] 2]
+        set left_outer [lindex $strips 0 1]
+        set right_outer [lindex $strips end 1]
+        lub::paint m1 [expr {$left_outer - 80}] [expr {$y + $w + 160}] \
+            [expr {[lub::gate_centre $left_inner $l] + 80}] [expr {$y + $w + 420}]
+        lub::paint m1 [expr {[lub::gate_centre $right_inner $l] - 80}] [expr {$y + $w + 160}] \
+            [expr {$right_outer + 80}] [expr {$y + $w + 420}]
+        foreach outer [list $left_outer $right_outer] {
             lub::paint m1 [expr {$outer - 80}] [expr {$y + $w - 20}] [expr {$outer + 80}] [expr {$y + $w + 420}]
         }
     }
@@ -271,14 +257,22 @@ proc lub::draw_row {params placement y below above} {
     return $buses
 }
 
+# Centre of a gate, on the 5 nm grid
+proc lub::gate_centre {left l} {
+    if {$l % 10 != 0} {
+        return [expr {$left + ($l - 5) / 2}]
+    }
+    return [expr {$left + $l / 2}]
+}
+
 # A vertical Metal1 line from y_start to a via on the bus at y_bus
 proc lub::line {x y_start y_bus direction} {
     if {$direction eq "down"} {
-        lub::paint m1 [expr {$x - 80}] [expr {$y_bus - 145}] [expr {$x + 80}] $y_start
+        lub::paint m1 [expr {$x - 80}] [expr {$y_bus - 150}] [expr {$x + 80}] $y_start
     } else {
-        lub::paint m1 [expr {$x - 80}] $y_start [expr {$x + 80}] [expr {$y_bus + 145}]
+        lub::paint m1 [expr {$x - 80}] $y_start [expr {$x + 80}] [expr {$y_bus + 150}]
     }
-    lub::paint m1 [expr {$x - 105}] [expr {$y_bus - 145}] [expr {$x + 105}] [expr {$y_bus + 145}]
+    lub::paint m1 [expr {$x - 110}] [expr {$y_bus - 150}] [expr {$x + 110}] [expr {$y_bus + 150}]
     lub::paint via1 [expr {$x - 100}] [expr {$y_bus - 100}] [expr {$x + 100}] [expr {$y_bus + 100}]
 }
 
@@ -312,8 +306,12 @@ proc lub::trunks {buses nets right} {
         if {$low eq {}} {
             error "lubrailkit: net $net has no bus to join"
         }
-        lub::paint m3 [expr {$x - $half_bus}] [expr {$low - 150}] [expr {$x + $half_bus}] [expr {$high + 150}]
-        lub::port $net m3 [expr {$x - $half_bus}] [expr {$low - 150}] [expr {$x + $half_bus}] [expr {$high + 150}] $index
+
+        # A trunk with one bus would be under the Metal3 minimum area
+        set y1 [expr {$low - 150}]
+        set y2 [expr {max($high + 150, $y1 + 700)}]
+        lub::paint m3 [expr {$x - $half_bus}] $y1 [expr {$x + $half_bus}] $y2
+        lub::port $net m3 [expr {$x - $half_bus}] $y1 [expr {$x + $half_bus}] $y2 $index
         incr index
     }
     return [expr {$first + ([llength $nets] - 1) * $bus_pitch + $half_bus}]

@@ -1,0 +1,196 @@
+# Current mirror: branches of unit fingers on one gate, the first one the
+# diode-connected reference
+
+namespace eval lub {
+    # Placements are searched in full up to this many orderings, and past
+    # it the fingers are placed symmetrically from the ends inwards.
+    variable search_limit 20000
+}
+
+proc lub::mirror {args} {
+    set params [lub::mirror_params $args]
+    return [lub::build $params lub::draw_mirror lub::mirror_spice]
+}
+
+proc lub::mirror_params {words} {
+    variable min_w
+    variable min_l
+    set params [lub::parse lub::mirror {
+        -dev {} -w {} -l {} -ratio {} -dummies 0 -ring auto
+    } $words]
+    set params [lub::check_device $params]
+    dict set params w_nm [lub::check_size $params w $min_w]
+    dict set params l_nm [lub::check_size $params l $min_l]
+    dict set params dummies [lub::check_count $params dummies 0 4]
+
+    set ratio [dict get $params ratio]
+    if {[catch {llength $ratio} size] || $size < 2 || $size > 8} {
+        lub::fail $params "-ratio \"$ratio\" must list 2 to 8 branches"
+    }
+    foreach entry $ratio {
+        if {![regexp {^[1-9][0-9]*$} $entry]} {
+            lub::fail $params "-ratio \"$ratio\" has \"$entry\", which is not a positive integer"
+        }
+    }
+    if {[tcl::mathop::+ {*}$ratio] > 64} {
+        lub::fail $params "-ratio \"$ratio\" asks for more than 64 fingers"
+    }
+
+    set order [lub::mirror_order $ratio]
+    dict set params order $order
+    set fingers [lmap branch $order {list M$branch D1 D$branch S}]
+    set segments [lub::add_dummies [lub::chain $fingers] [dict get $params dummies]]
+    set placement [lub::place_row $segments [dict get $params l_nm]]
+    dict set params placement $placement
+
+    set centroid {}
+    dict for {device offset} [lub::centroids $placement [dict get $params l_nm]] {
+        dict set centroid $device [format %.3f [expr {$offset / 1000.0}]]
+    }
+    dict set params centroid [lsort -dictionary -stride 2 $centroid]
+    return $params
+}
+
+# Branch numbers from left to right. The best order has the least worst
+# centroid offset in finger positions, then the fewest diffusion breaks.
+proc lub::mirror_order {ratio} {
+    variable search_limit
+    set total [tcl::mathop::+ {*}$ratio]
+    set orderings [lub::factorial $total]
+    foreach count $ratio {
+        set orderings [expr {$orderings / [lub::factorial $count]}]
+    }
+    if {$orderings > $search_limit} {
+        return [lub::symmetric_order $ratio]
+    }
+
+    set counts {}
+    foreach count $ratio branch [lsearch -all $ratio *] {
+        dict set counts [expr {$branch + 1}] $count
+    }
+    set best {}
+    set best_score {}
+    foreach order [lub::orderings $counts $total] {
+        set score [lub::order_score $order $ratio]
+        if {$best_score eq {} || [lub::score_less $score $best_score]} {
+            set best $order
+            set best_score $score
+        }
+    }
+    return $best
+}
+
+proc lub::factorial {n} {
+    set result 1
+    for {set i 2} {$i <= $n} {incr i} {
+        set result [expr {$result * $i}]
+    }
+    return $result
+}
+
+# Every distinct ordering of a multiset given as {branch count ...}
+proc lub::orderings {counts length} {
+    if {$length == 0} {
+        return [list {}]
+    }
+    set result {}
+    dict for {branch count} $counts {
+        if {$count == 0} {
+            continue
+        }
+        dict set counts $branch [expr {$count - 1}]
+        foreach rest [lub::orderings $counts [expr {$length - 1}]] {
+            lappend result [list $branch {*}$rest]
+        }
+        dict set counts $branch $count
+    }
+    return $result
+}
+
+# Score {worst offset, breaks, total offset}, offsets in finger positions
+proc lub::order_score {order ratio} {
+    set middle [expr {([llength $order] - 1) / 2.0}]
+    set worst 0.0
+    set sum 0.0
+    foreach count $ratio branch [lsearch -all $ratio *] {
+        set positions [lsearch -all $order [expr {$branch + 1}]]
+        set offset [expr {abs([tcl::mathop::+ {*}$positions] / double($count) - $middle)}]
+        set worst [expr {max($worst, $offset)}]
+        set sum [expr {$sum + $offset}]
+    }
+    set fingers [lmap branch $order {list M$branch D1 D$branch S}]
+    set breaks [expr {[llength [lub::chain $fingers]] - 1}]
+    return [list $worst $breaks $sum]
+}
+
+proc lub::score_less {a b} {
+    foreach x $a y $b {
+        if {$x < $y - 1e-9} {
+            return 1
+        }
+        if {$x > $y + 1e-9} {
+            return 0
+        }
+    }
+    return 0
+}
+
+# Fill pairs of slots from the two ends inwards, each pair with the branch
+# that has most fingers left; single fingers go in the middle.
+proc lub::symmetric_order {ratio} {
+    set total [tcl::mathop::+ {*}$ratio]
+    set left {}
+    set right {}
+    set remaining $ratio
+    while {1} {
+        set pick -1
+        foreach count $remaining branch [lsearch -all $remaining *] {
+            if {$count >= 2 && ($pick < 0 || $count > [lindex $remaining $pick])} {
+                set pick $branch
+            }
+        }
+        if {$pick < 0} {
+            break
+        }
+        lappend left [expr {$pick + 1}]
+        set right [linsert $right 0 [expr {$pick + 1}]]
+        lset remaining $pick [expr {[lindex $remaining $pick] - 2}]
+    }
+    set middle {}
+    foreach count $remaining branch [lsearch -all $remaining *] {
+        if {$count == 1} {
+            lappend middle [expr {$branch + 1}]
+        }
+    }
+    return [concat $left $middle $right]
+}
+
+proc lub::mirror_nets {params} {
+    set nets {}
+    foreach branch [lsearch -all [dict get $params ratio] *] {
+        lappend nets D[expr {$branch + 1}]
+    }
+    return [concat $nets S]
+}
+
+proc lub::draw_mirror {params} {
+    variable extent
+    set nets [lub::mirror_nets $params]
+    set below [concat S [lrange $nets 0 end-1]]
+    set buses [lub::draw_row $params [dict get $params placement] 0 $below {D1}]
+    lub::trunks $buses $nets [lindex $extent 2]
+    lub::ring $params [expr {[llength $nets] + 1}]
+}
+
+proc lub::mirror_spice {params} {
+    set nets [lub::mirror_nets $params]
+    set lines [list [lub::spice_header $params] ".subckt [dict get $params name] [join $nets] B"]
+    foreach count [dict get $params ratio] branch [lsearch -all [dict get $params ratio] *] {
+        incr branch
+        for {set finger 1} {$finger <= $count} {incr finger} {
+            lappend lines [lub::spice_device XM${branch}_$finger D$branch D1 S B $params]
+        }
+    }
+    lappend lines ".ends" ""
+    return [join $lines \n]
+}
