@@ -26,9 +26,9 @@ the pending list until its part is built and the case is run.
 First review
 ------------
 
-Only the primitives ``lub::pair`` and ``lub::mirror`` are being built so
-far. None of the benches, faults, the block schematic or the sizing script
-exists yet, so every cover in the table below is not built yet.
+So far only the primitives ``lub::pair`` and ``lub::mirror`` exist. None of
+the benches, faults, the block schematic or the sizing script exists yet,
+so every cover in the table below is not built yet.
 
 .. list-table::
    :header-rows: 1

@@ -144,7 +144,7 @@ check_equal centroid_pair_abba_two_rows \
 set m_tail [lub::mirror_params {m_tail -dev sg13_lv_nmos -w 2 -l 2 -ratio {1 1 4} -dummies 1 -ring ptap}]
 check_equal mirror_order_m_tail [dict get $m_tail order] {3 3 1 2 3 3}
 check_equal centroid_m_tail [dict get $m_tail centroid] {M1 -1.445 M2 1.445 M3 0.000}
-check_equal mirror_order_reversed_ratio [lub::mirror_order {4 1 1}] {1 1 2 3 1 1}
+check_equal mirror_order_reversed_ratio [lub::mirror_order {4 1 1} 2000] {1 1 2 3 1 1}
 
 # The best score must win whichever order the two come in
 check_equal score_less_breaks [lub::score_less {0.5 1 1.0} {0.5 2 0.0}] 1
@@ -154,7 +154,7 @@ check_equal score_less_offset_swapped [lub::score_less {1.0 0 0.0} {0.5 3 0.0}] 
 check_equal score_less_equal [lub::score_less {0.5 1 1.0} {0.5 1 1.0}] 0
 
 # Past the search limit the order is filled from both ends
-set order [lub::mirror_order {1 2 4 8}]
+set order [lub::mirror_order {1 2 4 8} 2000]
 check_equal symmetric_counts [lmap branch {1 2 3 4} {llength [lsearch -all $order $branch]}] {1 2 4 8}
 set mirrored 1
 foreach branch {2 3 4} {

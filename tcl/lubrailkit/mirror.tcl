@@ -36,7 +36,7 @@ proc lub::mirror_params {words} {
         lub::fail $params "-ratio \"$ratio\" asks for more than 64 fingers"
     }
 
-    set order [lub::mirror_order $ratio]
+    set order [lub::mirror_order $ratio [dict get $params l_nm]]
     dict set params order $order
     set fingers [lmap branch $order {list M$branch D1 D$branch S}]
     set segments [lub::add_dummies [lub::chain $fingers] [dict get $params dummies]]
@@ -52,8 +52,9 @@ proc lub::mirror_params {words} {
 }
 
 # Branch numbers from left to right. The best order has the least worst
-# centroid offset in finger positions, then the fewest diffusion breaks.
-proc lub::mirror_order {ratio} {
+# centroid offset as drawn, diffusion breaks included, then the fewest
+# breaks.
+proc lub::mirror_order {ratio l} {
     variable search_limit
     set total [tcl::mathop::+ {*}$ratio]
     set orderings [lub::factorial $total]
@@ -71,7 +72,7 @@ proc lub::mirror_order {ratio} {
     set best {}
     set best_score {}
     foreach order [lub::orderings $counts $total] {
-        set score [lub::order_score $order $ratio]
+        set score [lub::order_score $order $l]
         if {$best_score eq {} || [lub::score_less $score $best_score]} {
             set best $order
             set best_score $score
@@ -107,20 +108,17 @@ proc lub::orderings {counts length} {
     return $result
 }
 
-# Score {worst offset, breaks, total offset}, offsets in finger positions
-proc lub::order_score {order ratio} {
-    set middle [expr {([llength $order] - 1) / 2.0}]
+# Score {worst offset, breaks, total offset}, offsets in nm
+proc lub::order_score {order l} {
+    set fingers [lmap branch $order {list M$branch D1 D$branch S}]
+    set segments [lub::chain $fingers]
     set worst 0.0
     set sum 0.0
-    foreach count $ratio branch [lsearch -all $ratio *] {
-        set positions [lsearch -all $order [expr {$branch + 1}]]
-        set offset [expr {abs([tcl::mathop::+ {*}$positions] / double($count) - $middle)}]
-        set worst [expr {max($worst, $offset)}]
-        set sum [expr {$sum + $offset}]
+    dict for {device offset} [lub::centroids [lub::place_row $segments $l] $l] {
+        set worst [expr {max($worst, abs($offset))}]
+        set sum [expr {$sum + abs($offset)}]
     }
-    set fingers [lmap branch $order {list M$branch D1 D$branch S}]
-    set breaks [expr {[llength [lub::chain $fingers]] - 1}]
-    return [list $worst $breaks $sum]
+    return [list $worst [expr {[llength $segments] - 1}] $sum]
 }
 
 proc lub::score_less {a b} {

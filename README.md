@@ -50,13 +50,22 @@ whose first branch is the diode-connected reference.
 | Option | Cell | Value |
 | --- | --- | --- |
 | `-dev` | both | `sg13_lv_nmos` or `sg13_lv_pmos` |
-| `-w` | both | finger width (um) |
-| `-l` | both | gate length (um) |
-| `-pattern` | pair | letters A and B, equal in number (`ABBA`) |
-| `-rows` | pair | 1 to 4 |
-| `-ratio` | mirror | list of positive integers, the unit fingers of each branch |
-| `-dummies` | both | dummy fingers at each end of a row, 0 by default |
-| `-ring` | both | `ntap` or `ptap`, which must match the device (`ntap` for PMOS, `ptap` for NMOS) |
+| `-w` | both | finger width in um, at least 0.3 and on the 5 nm grid |
+| `-l` | both | gate length in um, at least 0.13 and on the 5 nm grid |
+| `-pattern` | pair | letters A and B, equal in number, at most 16 of each (`ABBA`) |
+| `-rows` | pair | 1 to 4, 1 by default |
+| `-ratio` | mirror | 2 to 8 positive integers, the unit fingers of each branch, 64 in all at most |
+| `-dummies` | both | 0 to 4 dummy fingers at each end of a row, 0 by default |
+| `-ring` | both | `ntap` for PMOS or `ptap` for NMOS, the device's own tap by default |
+
+A pair swaps A and B on every second row, so a pattern that is centred
+on one row (such as `ABBA`) or two rows of `AB` give both devices the same
+centroid. A mirror tries every order of its unit fingers (up to 20000 of
+them, past which they are placed symmetrically from the ends) and keeps
+the one whose worst branch centroid lies nearest the middle, diffusion
+breaks included. The centroid offsets are written at the top of the SPICE
+view. Dummy fingers are shorted to the strip beside them and are left out
+of the netlist, because LVS drops shorted devices.
 
 | Cell | Port | Net |
 | --- | --- | --- |
