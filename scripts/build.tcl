@@ -12,12 +12,17 @@ set cells {
     {lub::mirror m_tail -dev sg13_lv_nmos -w 2 -l 2 -ratio {1 1 4} -dummies 1 -ring ptap}
     {lub::pair p_ab -dev sg13_lv_nmos -w 2 -l 0.5 -pattern AB -rows 1 -ring ptap}
     {lub::mirror m_load -dev sg13_lv_pmos -w 3 -l 1 -ratio {1 2} -ring ntap}
+    {lub::pair p_abab4 -dev sg13_lv_nmos -w 0.3 -l 0.13 -pattern ABAB -rows 4 -dummies 2 -ring ptap}
+    {lub::pair p_odd -dev sg13_lv_pmos -w 1.005 -l 0.135 -pattern AABB -rows 3 -dummies 1}
+    {lub::mirror m_min -dev sg13_lv_nmos -w 0.3 -l 0.13 -ratio {1 3 2} -dummies 2}
+    {lub::mirror m_wide -dev sg13_lv_pmos -w 10 -l 0.5 -ratio {2 2 4 1} -dummies 4 -ring ntap}
 }
 
 if {[catch {
     foreach command $cells {
         set name [{*}$command]
-        puts "built $name"
+        set params [[lindex $command 0]_params [lrange $command 1 end]]
+        puts "built $name, centroid offsets (um): [dict get $params centroid]"
     }
 } message]} {
     puts stderr "error: $message"

@@ -1,0 +1,146 @@
+==========
+Primitives
+==========
+
+Each primitive is a Tcl command that reads its options into one parameter
+dict, checks them, and then draws a Magic cell and writes its SPICE view
+from that same dict. The netlist is never read back from the layout, so LVS
+compares what we asked for with what was drawn. ``scripts/build.tcl`` holds
+the listed cells, and ``make`` writes ``build/gds/NAME.gds`` and
+``build/spice/NAME.spice`` for each of them.
+
+Rows of fingers
+---------------
+
+Both ``lub::pair`` and ``lub::mirror`` draw rows of gate fingers. Every
+finger is one device of the kit's ``sg13_lv_nmos`` or ``sg13_lv_pmos``
+with ``ng=1``, and the SPICE view has one instance per finger. Before a row
+is drawn, each finger is turned so that it shares a diffusion strip with its
+neighbour wherever their nets agree, with the fewest diffusion breaks. In
+``ABBA`` the strips run DA, S, DB, S, DA along one active. Two fingers of
+different mirror branches can only share the source, so a mirror order such
+as ``C C A B C C`` needs one break.
+
+The dimensions below are in nm and follow the kit's rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 48
+
+   * - Shape
+     - Size
+     - Set by
+   * - Strip between two gates
+     - 380
+     - 160 contact with 110 to each gate
+   * - Strip at the end of an active
+     - 340
+     - 70 of diffusion around the contact and 110 to the gate
+   * - Space between actives at a break
+     - 210
+     - Act.b
+   * - Poly past the active, bottom
+     - 180
+     - gate end cap
+   * - Gate contact pad above the active
+     - 140 to 440
+     - poly contact 210 above the active, where 140 is the least
+   * - Metal2 bus, width and pitch
+     - 240, 450
+     - 210 Metal2 spacing
+   * - Row pitch over the channel width
+     - 3000
+     - 310 from one row's gate buses to the next row's lowest bus
+   * - Tap ring width and gap
+     - 300, 600
+     - contact 160 with 70 of tap diffusion on each side
+   * - NWell past the ntap ring
+     - 240
+     - NW.e
+
+Source and drain strips are strapped down in Metal1 to their Metal2 buses
+under the row (S nearest, then the drains), and gate contacts go up to the
+gate buses over the row. Every bus runs to the right of the array, where it
+drops through Via2 onto a vertical Metal3 trunk of its net. Each trunk
+carries the port label. A trunk that takes a single bus is stretched to
+700 nm, because a shorter one is under the Metal3 minimum area.
+
+A closed tap ring is drawn last, 600 nm outside everything else, with
+contacts on its centre line at 345 nm or more. A PMOS cell gets an ntap ring
+and an NWell over the whole cell. The well is painted after everything
+else, because Magic turns n diffusion under NWell into p diffusion. The bulk
+port ``B`` is labelled on the ring's Metal1.
+
+Dummy fingers go at both ends of every row. A dummy's gate joins the outer
+strip through a Metal1 bar at the gate contact level, so gate, drain and
+source are all on that strip's net. LVS drops shorted devices, so the
+dummies are left out of the SPICE view.
+
+Pair
+----
+
+``lub::pair`` places A and B fingers in the order of ``-pattern`` and swaps
+A and B on every second row. A pattern that is centred on one row, or an
+even number of rows, then gives both devices the same centroid in x and in
+y. A single row of ``AB`` cannot, and neither can an odd number of rows of a
+pattern that is not centred itself.
+
+Mirror
+------
+
+``lub::mirror`` ties every gate to ``D1``, so the first branch is the
+diode-connected reference. Its fingers are ordered by trying every
+distinct order of the unit fingers (up to 20000 orders) and keeping the one
+whose worst branch centroid, as drawn with its breaks, lies nearest the
+middle of the row. Ties go to the order with fewer breaks. Past 20000
+orders, pairs of fingers are placed from both ends inwards, each pair from
+the branch with the most fingers left, and the single fingers go in the
+middle.
+
+Listed cells
+------------
+
+The offsets are those printed by ``make`` and written at the top of each
+SPICE view. They are the distance of each device's centroid from the middle
+of the real fingers, in um, as x for a mirror and as x and y for a pair.
+All eight cells pass drc, lvs and pex in ``signoff run`` (the run of
+``.ci/run`` that closed the first primitives issue).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 50 38
+
+   * - Cell
+     - Command
+     - Centroid offsets (um)
+   * - p_in
+     - ``lub::pair p_in -dev sg13_lv_pmos -w 4 -l 1 -pattern ABBA -rows 2 -ring ntap``
+     - A (0, 0), B (0, 0)
+   * - m_tail
+     - ``lub::mirror m_tail -dev sg13_lv_nmos -w 2 -l 2 -ratio {1 1 4} -dummies 1 -ring ptap``
+     - M1 -1.445, M2 1.445, M3 0
+   * - p_ab
+     - ``lub::pair p_ab -dev sg13_lv_nmos -w 2 -l 0.5 -pattern AB -rows 1 -ring ptap``
+     - A (-0.440, 0), B (0.440, 0)
+   * - m_load
+     - ``lub::mirror m_load -dev sg13_lv_pmos -w 3 -l 1 -ratio {1 2} -ring ntap``
+     - M1 -0.255, M2 0
+   * - p_abab4
+     - ``lub::pair p_abab4 -dev sg13_lv_nmos -w 0.3 -l 0.13 -pattern ABAB -rows 4 -dummies 2 -ring ptap``
+     - A (0, 0), B (0, 0)
+   * - p_odd
+     - ``lub::pair p_odd -dev sg13_lv_pmos -w 1.005 -l 0.135 -pattern AABB -rows 3 -dummies 1``
+     - A (-0.172, 0), B (0.172, 0)
+   * - m_min
+     - ``lub::mirror m_min -dev sg13_lv_nmos -w 0.3 -l 0.13 -ratio {1 3 2} -dummies 2``
+     - M1 0, M2 0.170, M3 0
+   * - m_wide
+     - ``lub::mirror m_wide -dev sg13_lv_pmos -w 10 -l 0.5 -ratio {2 2 4 1} -dummies 4 -ring ntap``
+     - M1 0, M2 0, M3 0, M4 0
+
+In m_tail the order is ``C C A B C C``. The reference A and branch B sit
+one finger either side of the middle, and the break between them adds
+510 nm, so each is 1.445 um off. The unit tests work this figure out by
+hand from the gate positions. Note that the trunks all sit on the right of
+the array, so the wiring is not matched between the devices even where the
+centroids are.
