@@ -4,7 +4,9 @@ lubrailkit is a Magic Tcl package of matched layout primitives for the
 1.2 V devices of the IHP SG13G2 PDK. Every primitive draws its layout and
 writes its SPICE netlist from the same parameter dict, so LVS compares what
 we meant with what was drawn. The regulator `ldo_fbpec` will be built from
-these primitives later.
+these primitives later. `doc/primitives.rst` describes how the cells are
+drawn, and `doc/design_review.rst` holds the review of the regulator's
+plan.
 
 ## Building
 
@@ -24,8 +26,9 @@ exits non-zero. The whole run takes minutes.
 
 `PDK_ROOT` defaults to `/opt/pdk` and can be set on the command line
 (`make PDK_ROOT=/path/to/pdk`). CI runs `.ci/run`, which installs what is
-missing, clones the repository into a temporary folder and runs the same
-steps there with an empty `HOME`, printing the time each step took.
+missing, clones the repository into a fresh folder beside this one (so
+that `signoff` finds the same `../shared/lock`) and runs `make test` there
+with an empty `HOME`, printing the time each step took.
 
 ## Using the package
 
