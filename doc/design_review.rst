@@ -11,14 +11,14 @@ an FVF booster whose node B drives the same pass gate, and its input is
 AC-coupled from VSENSE. Both large capacitors are cap_cmim on chip, and a
 cascoded bias cell starts itself without a start-up pin.
 
-The plan was reviewed before any design work by reviewers who had no part
-in it and who got only the project's requirements and architecture. They
-worked concrete worst cases through it (headroom, range, stability and
-start-up at the worst corner, with real loads), using single-device runs of
-the PDK models and two-pole loop estimates. No bench of the block was run.
-Every finding was folded into the architecture, and findings that needed a
-figure became rows of the specification (``startup_iq`` and
-``startup_bias``). No limit was eased. A second review of the plan worked
+The first table restates the findings of the Design review of the first
+plan, which came with the project. By its own account that review was made
+before any design work, in one round, by three reviewers who had no part
+in the plan and got only the requirements and the plan. They worked
+single-device runs of the PDK models and hand loop estimates, and no bench
+of the block was run. Every finding was folded into the architecture, and
+findings that needed a figure became rows of the specification
+(``startup_iq`` and ``startup_bias``), with no limit eased. A second review of the plan worked
 three more cases from the plan and the specification without simulation.
 Those cases are not yet folded into the architecture, and each is kept on
 the pending list until its part is built and the case is run.

@@ -39,8 +39,10 @@ proc leftovers {cell} {
     return $found
 }
 
-# The command must fail with a message holding every one of words.
-proc check_refused {name command words} {
+# The command must fail with a message holding every one of words, and
+# leave nothing of its cell behind. The cell is the command's first word
+# unless it is named.
+proc check_refused {name command words {cell {}}} {
     set status [catch {uplevel #0 $command} message]
     if {$status == 0} {
         report $name 0 "accepted: $command"
@@ -52,7 +54,9 @@ proc check_refused {name command words} {
             return
         }
     }
-    set cell [lindex $command 1]
+    if {$cell eq {}} {
+        set cell [lindex $command 1]
+    }
     set left [leftovers $cell]
     report $name [expr {[llength $left] == 0}] "left behind: $left"
 }
@@ -116,9 +120,9 @@ check_refused mirror_missing_name {lub::mirror} {lub::mirror {missing cell name}
 set params [lub::pair_params [list half {*}$nmos -pattern AB]]
 check_refused draw_failure [list lub::build $params \
     {apply {{params} {lub::paint m1 0 0 500 500; error "planted draw failure"}}} lub::pair_spice] \
-    {{planted draw failure}}
+    {{planted draw failure}} half
 check_refused spice_failure [list lub::build $params lub::draw_pair \
-    {apply {{params} {error "planted netlist failure"}}}] {{planted netlist failure}}
+    {apply {{params} {error "planted netlist failure"}}}] {{planted netlist failure}} half
 
 # Diffusion sharing, with strips worked out by hand
 

@@ -111,6 +111,19 @@ proc lub::check_count {params option low high} {
     return [expr {int($value)}]
 }
 
+# Options that every primitive built from rows of fingers takes, checked,
+# with the primitive's own options added to them
+proc lub::finger_params {command options words} {
+    variable min_w
+    variable min_l
+    set defaults [dict merge {-dev {} -w {} -l {}} $options {-dummies 0 -ring auto}]
+    set params [lub::check_device [lub::parse $command $defaults $words]]
+    dict set params w_nm [lub::check_size $params w $min_w]
+    dict set params l_nm [lub::check_size $params l $min_l]
+    dict set params dummies [lub::check_count $params dummies 0 4]
+    return $params
+}
+
 # Painting in nm
 
 proc lub::box {x1 y1 x2 y2} {

@@ -13,15 +13,7 @@ proc lub::mirror {args} {
 }
 
 proc lub::mirror_params {words} {
-    variable min_w
-    variable min_l
-    set params [lub::parse lub::mirror {
-        -dev {} -w {} -l {} -ratio {} -dummies 0 -ring auto
-    } $words]
-    set params [lub::check_device $params]
-    dict set params w_nm [lub::check_size $params w $min_w]
-    dict set params l_nm [lub::check_size $params l $min_l]
-    dict set params dummies [lub::check_count $params dummies 0 4]
+    set params [lub::finger_params lub::mirror {-ratio {}} $words]
 
     set ratio [dict get $params ratio]
     if {[catch {llength $ratio} size] || $size < 2 || $size > 8} {

@@ -13,16 +13,8 @@ proc lub::pair {args} {
 }
 
 proc lub::pair_params {words} {
-    variable min_w
-    variable min_l
-    set params [lub::parse lub::pair {
-        -dev {} -w {} -l {} -pattern {} -rows 1 -dummies 0 -ring auto
-    } $words]
-    set params [lub::check_device $params]
-    dict set params w_nm [lub::check_size $params w $min_w]
-    dict set params l_nm [lub::check_size $params l $min_l]
+    set params [lub::finger_params lub::pair {-pattern {} -rows 1} $words]
     dict set params rows [lub::check_count $params rows 1 4]
-    dict set params dummies [lub::check_count $params dummies 0 4]
 
     set pattern [dict get $params pattern]
     if {![regexp {^[AB]+$} $pattern]} {
