@@ -200,6 +200,12 @@ foreach {cell subckt devices} {
     check_equal ${cell}_no_m [regexp -nocase {\sm=} $text] 0
 }
 
+# Tests of each further primitive, one file each
+foreach file [lsort [glob -nocomplain [file join [pwd] tests unit *.tcl]]] {
+    set lub::outdir [file join [pwd] build unit]
+    source $file
+}
+
 puts "$passed passed, $failed failed"
 if {$failed > 0} {
     exit 1
