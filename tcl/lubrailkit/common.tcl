@@ -194,6 +194,9 @@ proc lub::build {params draw_command spice_command} {
 
         if {"gds" in $views} {
             magic::gds write [file join $staging $name.gds]
+            if {[dict exists $params gds_post]} {
+                lub::post_process $params [file join $staging $name.gds]
+            }
             lappend made gds [file join $outdir gds $name.gds]
         }
         if {"spice" in $views} {
@@ -220,6 +223,15 @@ proc lub::build {params draw_command spice_command} {
     return $name
 }
 
+# Run the command a primitive gives for its staged GDS, with the file's
+# path as the last word. Its output is kept only for the error message.
+proc lub::post_process {params gds} {
+    set command [dict get $params gds_post]
+    if {[catch {exec {*}$command $gds 2>@1} output]} {
+        lub::fail $params "GDS post-processing \"[join $command]\" failed: $output"
+    }
+}
+
 proc lub::spice_header {params} {
     set lines [list "* [dict get $params name]: lubrailkit [dict get $params command], written from its parameter dict"]
     set words {}
@@ -227,8 +239,10 @@ proc lub::spice_header {params} {
         lappend words -$key [dict get $params $key]
     }
     lappend lines "* $words"
-    foreach {device offset} [dict get $params centroid] {
-        lappend lines "* centroid offset of $device: $offset"
+    if {[dict exists $params centroid]} {
+        foreach {device offset} [dict get $params centroid] {
+            lappend lines "* centroid offset of $device: $offset"
+        }
     }
     return [join $lines \n]
 }
