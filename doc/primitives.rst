@@ -97,6 +97,58 @@ orders, pairs of fingers are placed from both ends inwards, each pair from
 the branch with the most fingers left, and the single fingers go in the
 middle.
 
+Resistor array
+--------------
+
+``lub::resarray`` draws ``-seg`` equal segments of the kit's ``rppd``
+(unsalicided p+ poly) side by side and joins them in series with Metal1 at
+alternating ends. Node k is the node after k segments counted from the
+bottom end, so the join of node k sits at the top of the row when k is odd
+and at the bottom when it is even. For the regulator's divider,
+
+    lub::resarray r_fb -dev rppd -seg 16 -taps {6 10} -dummies 2
+
+gives 0.5625 V at ``T10`` for 0.9 V across the array. The default segment
+is 1 um wide and 54.5 um long. In ngspice-45 with the kit's ``res_typ``
+corner at 27 C that is 14.07 kOhm a segment and 225.2 kOhm for 16 of them
+(the deck ``benches/rppd_segment.sp``, run by the unit tests). We chose
+1 um rather than the 0.5 um minimum so that the kit's 10 nm width spread
+is half as large a share of each segment.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Net
+   * - ``LO``
+     - node 0, the bottom end
+   * - ``T6``, ``T10``, ...
+     - each tap of ``-taps``, in increasing order
+   * - ``HI``
+     - node ``-seg``, the top end
+   * - ``B``
+     - substrate, on the ptap ring
+
+Every segment has a poly head at each end with one row of 160 nm square
+contacts placed exactly 200 nm from the body (Rppd.c). We never draw a
+contact bar, because the kit's deck refuses them (CntB.h1). Bodies are
+480 nm apart. Port nodes go out in Metal1 to Metal2 buses beyond their own
+end of the row and on to the Metal3 trunks at the right, as in the other
+primitives. Dummy segments at both ends have both heads on ``B``, and they
+are left out of the SPICE view because LVS drops them as shorted. The
+SPICE view has one ``rppd`` instance per segment, with the drawn w and l
+and ``b=0``.
+
+Magic writes rppd without EXTBlock (GDS 111/0), and without it Magic
+cannot read the resistors back for LVS. ``lub::build`` therefore runs
+``scripts/add_extblock.py`` on the staged GDS before it is moved into
+place, so a failure there leaves no file behind. The script puts EXTBlock
+180 nm around each resistor's poly, heads included (Rppd.d), and closes
+gaps under 310 nm (EXTB.b). The ring keeps 390 nm from it, over the
+310 nm of EXTB.c. The script needs the ``klayout`` Python module, from
+``$PYTHON_EXE`` or else ``python3``.
+
 Listed cells
 ------------
 
@@ -137,6 +189,12 @@ All eight cells pass drc, lvs and pex in ``signoff run`` (the run of
    * - m_wide
      - ``lub::mirror m_wide -dev sg13_lv_pmos -w 10 -l 0.5 -ratio {2 2 4 1} -dummies 4 -ring ntap``
      - M1 0, M2 0, M3 0, M4 0
+   * - r_fb
+     - ``lub::resarray r_fb -dev rppd -seg 16 -taps {6 10} -dummies 2``
+     - none
+   * - r_min
+     - ``lub::resarray r_min -dev rppd -seg 5 -taps {1 2 4} -w 0.5 -l 5 -ring ptap``
+     - none
 
 In m_tail the order is ``C C A B C C``. The reference A and branch B sit
 one finger either side of the middle, and the break between them adds
