@@ -16,13 +16,19 @@ set cells {
     {lub::pair p_odd -dev sg13_lv_pmos -w 1.005 -l 0.135 -pattern AABB -rows 3 -dummies 1}
     {lub::mirror m_min -dev sg13_lv_nmos -w 0.3 -l 0.13 -ratio {1 3 2} -dummies 2}
     {lub::mirror m_wide -dev sg13_lv_pmos -w 10 -l 0.5 -ratio {2 2 4 1} -dummies 4 -ring ntap}
+    {lub::passarray mp -dev sg13_lv_pmos -fingers 48 -ring ntap}
+    {lub::passarray mp_ldo -dev sg13_lv_pmos -fingers 144 -w 1 -l 0.13 -dummies 1 -ring ntap}
 }
 
 if {[catch {
     foreach command $cells {
         set name [{*}$command]
         set params [[lindex $command 0]_params [lrange $command 1 end]]
-        puts "built $name, centroid offsets (um): [dict get $params centroid]"
+        if {[dict get $params centroid] ne {}} {
+            puts "built $name, centroid offsets (um): [dict get $params centroid]"
+        } else {
+            puts "built $name"
+        }
     }
 } message]} {
     puts stderr "error: $message"

@@ -6,7 +6,7 @@ namespace eval lub {
     variable views {gds spice}
 }
 
-foreach part {common row ring pair mirror} {
+foreach part {common row ring pair mirror passarray} {
     source [file join $lub::home $part.tcl]
 }
 

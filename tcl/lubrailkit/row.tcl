@@ -176,8 +176,9 @@ proc lub::centroids {placement l} {
 
 # Draw one row with its active bottom at y. Buses for the nets in below
 # run under the row, nearest first, and for the nets in above over it.
+# depths can set a below bus's centre further down, for wider buses.
 # Returns a list of {net y left} for every bus, y at its centre.
-proc lub::draw_row {params placement y below above} {
+proc lub::draw_row {params placement y below above {depths {}}} {
     variable endcap
     variable bus_width
     variable bus_pitch
@@ -195,7 +196,11 @@ proc lub::draw_row {params placement y below above} {
 
     set bus_y {}
     foreach net $below index [lsearch -all $below *] {
-        dict set bus_y $net [expr {$y - 300 - $half_bus - $index * $bus_pitch}]
+        set depth [expr {300 + $half_bus + $index * $bus_pitch}]
+        if {[dict exists $depths $net]} {
+            set depth [dict get $depths $net]
+        }
+        dict set bus_y $net [expr {$y - $depth}]
     }
     set gate_y {}
     foreach net $above index [lsearch -all $above *] {
