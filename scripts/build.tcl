@@ -18,13 +18,15 @@ set cells {
     {lub::mirror m_wide -dev sg13_lv_pmos -w 10 -l 0.5 -ratio {2 2 4 1} -dummies 4 -ring ntap}
     {lub::resarray r_fb -dev rppd -seg 16 -taps {6 10} -dummies 2}
     {lub::resarray r_min -dev rppd -seg 5 -taps {1 2 4} -w 0.5 -l 5 -ring ptap}
+    {lub::passarray mp -dev sg13_lv_pmos -fingers 48 -ring ntap}
+    {lub::passarray mp_ldo -dev sg13_lv_pmos -fingers 144 -w 1 -l 0.13 -dummies 1 -ring ntap}
 }
 
 if {[catch {
     foreach command $cells {
         set name [{*}$command]
         set params [[lindex $command 0]_params [lrange $command 1 end]]
-        if {[dict exists $params centroid]} {
+        if {[dict exists $params centroid] && [dict get $params centroid] ne {}} {
             puts "built $name, centroid offsets (um): [dict get $params centroid]"
         } else {
             puts "built $name"
