@@ -149,6 +149,107 @@ gaps under 310 nm (EXTB.b). The ring keeps 390 nm from it, over the
 310 nm of EXTB.c. The script needs the ``klayout`` Python module, from
 ``$PYTHON_EXE`` or else ``python3``.
 
+Pass array
+----------
+
+``lub::passarray`` draws the regulator's pass device, many fingers of one
+device in parallel with a common source, drain and gate. The fingers share
+diffusion along each row (S D S D ...), and every row holds the same number
+of fingers. By default the row count is the one, of those that divide the
+fingers evenly, that brings the rows and their trunks nearest to a square,
+with ties going to fewer rows. A 144-finger array then has 6 rows of 24 and
+a 48-finger array 3 rows of 16. An explicit ``-rows`` must divide
+``-fingers``. The SPICE view has one instance per finger.
+
+Each strip is strapped in Metal1 down to its own source or drain bus in
+Metal2 under the row, and the gate contacts go up to a gate bus over the
+row. The buses run to three Metal3 trunks right of the array (G, S, D),
+which carry the port labels, so the gate buses and the G trunk form the
+gate comb. The ntap ring with the NWell over the cell is drawn last, and
+``B`` is labelled on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Net
+   * - ``D``
+     - common drain
+   * - ``G``
+     - common gate
+   * - ``S``
+     - common source
+   * - ``B``
+     - body, on the ring
+
+The source and drain paths are sized for a design current (``-current``,
+2 mA by default, twice the regulator's 1 mA). The limits below are those of
+the SG13G2 process specification, section Maximum Current Densities, for
+11 years at 105 C. Buses and trunks start at 300 nm and grow in 100 nm steps
+until the design current is under the limit, and the trunk also widens
+until the Via2 array from one bus is enough. We assume that the fingers
+share the current evenly and that a strip between two fingers takes the
+current of both. A cell whose fingers cannot carry the design current is
+refused. Two fingers of 1 um, for example, put the whole current through
+one 160 nm Metal1 strap, which carries 0.36 mA. The worst element of each
+layer is written at the top of the SPICE view.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Layer
+     - Limit
+   * - Contact
+     - 0.3 mA each
+   * - Metal1
+     - 0.36 mA up to 0.36 um wide, then 1 mA/um
+   * - Metal2, Metal3
+     - 0.6 mA up to 0.3 um wide, then 2 mA/um
+   * - Via1, Via2
+     - 0.4 mA each
+
+For ``mp_ldo`` (144 fingers of 1/0.13 um in 6 rows) at 2 mA, as written at
+the top of its SPICE view by ``make``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 30 20
+
+   * - Layer
+     - Element
+     - Width and current
+     - Share of the limit
+   * - Contact
+     - strip between two fingers, 3 cuts
+     - 9.26 uA each
+     - 3 %
+   * - Metal1
+     - strip strap
+     - 160 nm, 27.8 uA
+     - 8 %
+   * - Via1
+     - one per strip
+     - 27.8 uA
+     - 7 %
+   * - Metal2
+     - row bus
+     - 300 nm, 0.333 mA
+     - 56 %
+   * - Via2
+     - bus to trunk, 2 cuts
+     - 0.167 mA each
+     - 42 %
+   * - Metal3
+     - trunk
+     - 1.1 um, 2 mA (1.82 mA/um)
+     - 91 %
+
+The trunk has the least margin, 91 % at the design current and so 45 % at
+the regulator's 1 mA. The unit tests hold its 1.82 mA/um against the hand
+figure of 2 mA over 1.1 um.
+
 Listed cells
 ------------
 
@@ -195,6 +296,12 @@ All eight cells pass drc, lvs and pex in ``signoff run`` (the run of
    * - r_min
      - ``lub::resarray r_min -dev rppd -seg 5 -taps {1 2 4} -w 0.5 -l 5 -ring ptap``
      - none
+   * - mp
+     - ``lub::passarray mp -dev sg13_lv_pmos -fingers 48 -ring ntap``
+     - none (3 rows of 16, 14.48 by 12.21 um)
+   * - mp_ldo
+     - ``lub::passarray mp_ldo -dev sg13_lv_pmos -fingers 144 -w 1 -l 0.13 -dummies 1 -ring ntap``
+     - none (6 rows of 24, 19.58 by 21.15 um)
 
 In m_tail the order is ``C C A B C C``. The reference A and branch B sit
 one finger either side of the middle, and the break between them adds

@@ -39,6 +39,8 @@ The package loads into batch Magic started with the PDK's magicrc:
     % package require lubrailkit
     % lub::pair p_in -dev sg13_lv_pmos -w 4 -l 1 -pattern ABBA -rows 2 -ring ntap
     % lub::mirror m_tail -dev sg13_lv_nmos -w 2 -l 2 -ratio {1 1 4} -dummies 1 -ring ptap
+    % lub::resarray r_fb -dev rppd -seg 16 -taps {6 10} -dummies 2
+    % lub::passarray mp -dev sg13_lv_pmos -fingers 48 -ring ntap
 
 Each command draws a Magic cell of the given name and writes its GDS and
 SPICE views under `$::lub::outdir`, which is `build` relative to the current
@@ -48,18 +50,27 @@ directory unless it is set.
 
 `lub::pair` draws a matched pair, with the A and B fingers placed in the
 order given by `-pattern` on each row. `lub::mirror` draws a current mirror
-whose first branch is the diode-connected reference.
+whose first branch is the diode-connected reference. `lub::resarray` draws
+equal rppd segments in series with taps brought out, and `lub::passarray`
+draws many parallel fingers with straps sized for a design current.
 
 | Option | Cell | Value |
 | --- | --- | --- |
-| `-dev` | both | `sg13_lv_nmos` or `sg13_lv_pmos` |
-| `-w` | both | finger width in um, at least 0.3 and on the 5 nm grid |
-| `-l` | both | gate length in um, at least 0.13 and on the 5 nm grid |
+| `-dev` | pair, mirror, passarray | `sg13_lv_nmos` or `sg13_lv_pmos` |
+| `-dev` | resarray | `rppd` |
+| `-w` | pair, mirror, passarray | finger width in um, at least 0.3 and on the 5 nm grid (passarray: 1 by default) |
+| `-l` | pair, mirror, passarray | gate length in um, at least 0.13 and on the 5 nm grid (passarray: 0.13 by default) |
+| `-w`, `-l` | resarray | segment width and length in um, at least 0.5 and on the 5 nm grid, 1 and 54.5 by default |
 | `-pattern` | pair | letters A and B, equal in number, at most 16 of each (`ABBA`) |
 | `-rows` | pair | 1 to 4, 1 by default |
+| `-rows` | passarray | 1 to 40, must divide `-fingers`, nearest to a square array by default |
 | `-ratio` | mirror | 2 to 8 positive integers, the unit fingers of each branch, 64 in all at most |
-| `-dummies` | both | 0 to 4 dummy fingers at each end of a row, 0 by default |
-| `-ring` | both | `ntap` for PMOS or `ptap` for NMOS, the device's own tap by default |
+| `-fingers` | passarray | 2 to 400 |
+| `-current` | passarray | design current of the source and drain paths in mA, over 0 and at most 10, 2 by default |
+| `-seg` | resarray | 2 to 64 segments |
+| `-taps` | resarray | whole numbers from 1 to `-seg` minus 1, no repeats, each the node after that many segments from `LO` |
+| `-dummies` | all | 0 to 4 dummy fingers or segments at each end of a row, 0 by default |
+| `-ring` | all | `ntap` for PMOS or `ptap` for NMOS, the device's own tap by default (resarray: `ptap` only) |
 
 A pair swaps A and B on every second row, so a pattern that is centred
 on one row (such as `ABBA`) or two rows of `AB` give both devices the same
@@ -79,6 +90,11 @@ of the netlist, because LVS drops shorted devices.
 | mirror | `D1` to `Dn` | drain of each branch, in the order of `-ratio` |
 | mirror | `S` | common source |
 | mirror | `B` | body |
+| resarray | `LO`, `HI` | bottom and top ends |
+| resarray | `T6`, `T10`, ... | each tap of `-taps` |
+| resarray | `B` | substrate, on the ring |
+| passarray | `D`, `G`, `S` | common drain, gate and source |
+| passarray | `B` | body |
 
 The mirror's gate is tied to `D1` inside the cell and has no separate port.
 
