@@ -3,8 +3,9 @@ export PDK_ROOT
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SIGNOFF = signoff run signoff/ldo_fbpec.toml
+PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all gds drc lvs pex test clean
+.PHONY: all gds drc lvs pex rings test clean
 
 all:
 	$(MAGIC) scripts/build.tcl </dev/null
@@ -15,18 +16,42 @@ gds:
 drc lvs pex: all
 	$(SIGNOFF) --only $@
 
-# The sign-off run goes ahead even when a unit test fails, so one pass
-# shows both results and the pending list. Each step prints its time. A
-# test script that stops before its count line counts as failed.
+# Tap ring continuity of every cell listed in the sign-off configuration
+rings:
+	$(PYTHON) checks/ring_check.py --config signoff/ldo_fbpec.toml --gds-dir build/gds
+
+# The sign-off run goes ahead even when a test fails, so one pass shows
+# every result and the pending list. Each step prints its time. The closing
+# count adds up the unit tests, the ring check tests and one test per cell
+# of make rings, and a step that stops before its count line adds one
+# failure.
 test:
-	@status=0; \
+	@status=0; passed=0; failed=0; \
+	count() { \
+		line=$$(grep -E "^$$2[0-9]+ passed, [0-9]+ failed$$" "$$1" | tail -n 1); \
+		if [ -z "$$line" ]; then \
+			echo "error: $$1 has no count line"; failed=$$((failed + 1)); status=1; return; \
+		fi; \
+		set -- $${line#$$2}; \
+		passed=$$((passed + $$1)); failed=$$((failed + $$3)); \
+		[ "$$3" -eq 0 ] || status=1; \
+	}; \
 	start=$$(date +%s); \
 	$(MAKE) --no-print-directory all || exit 1; \
 	echo "time: build $$(($$(date +%s) - start)) s"; \
 	start=$$(date +%s); \
 	$(MAGIC) tests/run.tcl </dev/null 2>&1 | tee build/unit.log; \
-	grep -q '^[0-9]* passed, 0 failed$$' build/unit.log || status=1; \
+	count build/unit.log ""; \
 	echo "time: unit tests $$(($$(date +%s) - start)) s"; \
+	start=$$(date +%s); \
+	$(PYTHON) tests/test_ring_check.py 2>&1 | tee build/ring_tests.log; \
+	count build/ring_tests.log ""; \
+	echo "time: ring check tests $$(($$(date +%s) - start)) s"; \
+	start=$$(date +%s); \
+	$(MAKE) --no-print-directory rings 2>&1 | tee build/rings.log; \
+	count build/rings.log "rings: "; \
+	echo "time: rings $$(($$(date +%s) - start)) s"; \
+	echo "$$passed passed, $$failed failed"; \
 	start=$$(date +%s); \
 	$(SIGNOFF) || status=1; \
 	echo "time: signoff run $$(($$(date +%s) - start)) s"; \
