@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 # Tap ring continuity check of a primitive's GDS, with KLayout
 
 import argparse

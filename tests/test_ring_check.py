@@ -1,5 +1,4 @@
-# Tests of checks/ring_check.py, on layouts drawn by tests/cases/ring_cases.py.
-# Ends with a line "N passed, N failed".
+# Tests of the ring check on layouts drawn by tests/cases/ring_cases.py
 
 import os
 import subprocess
@@ -34,8 +33,8 @@ def run_check(*arguments):
 
 
 def expect(name, arguments, status, words=(), absent=()):
-    """The check must exit 0 when status is "pass" and non-zero otherwise,
-    and print every one of words and none of absent."""
+    """Runs the check, which must exit 0 only for status "pass" and print
+    every one of words and none of absent."""
     code, output = run_check(*arguments)
     if (code == 0) != (status == "pass"):
         report(name, False, f"exit {code}, wanted {status}:\n{output}")

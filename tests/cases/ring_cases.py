@@ -52,14 +52,14 @@ def device(drawing, x, y):
 
 
 def ring(drawing, extent, leave_out=None, right_end=RING_WIDTH, bottom_xs=None, metal_cut=None, gap=RING_GAP):
-    """A ptap ring gap (600 nm) outside extent, drawn side by side as lub::ring draws it.
+    """Draws a ptap ring side by side as lub::ring does, gap outside
+    extent, and returns its inner edges.
 
     leave_out names a side drawn without diffusion, Metal1 or contacts.
     right_end is how far the right side, drawn last, reaches down into the
     bottom side (300 at a whole corner, negative for a gap). bottom_xs
-    replaces the contact centres of the bottom side. metal_cut is an
-    x span where the top side's Metal1 is left out. Returns the ring's
-    inner edges.
+    replaces the contact centres of the bottom side, and metal_cut is an
+    x span where the top side's Metal1 is left out.
     """
     left, bottom, right, top = extent
     x1 = left - gap - RING_WIDTH
