@@ -12,6 +12,7 @@ GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
 MIM = (36, 0)
+POLYRES = (128, 0)
 
 # Every point of a ring's Metal1 over its tap diffusion must lie within
 # this distance of a contact, so no stretch of the ring longer than twice
@@ -109,10 +110,11 @@ def check_cell(layout, cell):
     contacts = flat_region(layout, cell, CONT)
     metal1 = flat_region(layout, cell, METAL1)
     mim = flat_region(layout, cell, MIM)
+    polyres = flat_region(layout, cell, POLYRES)
 
     device_activ = activ.overlapping(gatpoly)
     tap = activ.not_overlapping(gatpoly)
-    devices = [("GatPoly", gatpoly), ("device Activ", device_activ), ("MIM", mim)]
+    devices = [("GatPoly", gatpoly), ("PolyRes", polyres), ("device Activ", device_activ), ("MIM", mim)]
     device_count = sum(region.count() for _, region in devices)
 
     # Rings, bottom left first so that the order of drawing does not matter
@@ -164,7 +166,7 @@ def check_cell(layout, cell):
     if not pieces:
         report.say("no tap ring: the cell has no Activ that GatPoly does not cross", True)
     if device_count == 0:
-        report.say("no device shapes (GatPoly, Activ under GatPoly or MIM) for a ring to enclose", True)
+        report.say("no device shapes (GatPoly, PolyRes, Activ under GatPoly or MIM) for a ring to enclose", True)
 
     open_count = len(pieces) - closed_count
     verdict = "FAIL" if report.failed else "PASS"

@@ -86,6 +86,8 @@ def main():
         expect("device_outside", [path["device_outside"]], "fail",
                ["ring 1 closed", "device outside every closed ring: GatPoly at (5.900, -0.180) to (6.100, 1.180) um",
                 "device outside every closed ring: device Activ at (5.000, 0.000) to (7.000, 1.000) um"])
+        expect("resistor_outside", [path["resistor_outside"]], "fail",
+               ["ring 1 closed", "device outside every closed ring: PolyRes at (5.000, 0.000) to (5.500, 3.000) um"])
         expect("no_ring", [path["no_ring"]], "fail", ["no tap ring", "ring check FAIL"])
         expect("no_device", [path["no_device"]], "fail", ["ring 1 closed", "no device shapes", "ring check FAIL"])
         expect("metal_cut", [path["metal_cut"]], "fail",

@@ -10,6 +10,7 @@ GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
 PSD = (14, 0)
+POLYRES = (128, 0)
 
 # Same ring as lub::ring, in nm
 RING_WIDTH = 300
@@ -150,6 +151,12 @@ def write_cases(folder):
     ring(drawing, device(drawing, 0, 0))
     device(drawing, 5000, 0)
     add("device_outside", drawing)
+
+    # A resistor body drawn on PolyRes alone, outside the ring
+    drawing = Drawing("resistor_outside")
+    ring(drawing, device(drawing, 0, 0))
+    drawing.box(POLYRES, 5000, 0, 5500, 3000)
+    add("resistor_outside", drawing)
 
     drawing = Drawing("no_ring")
     device(drawing, 0, 0)
