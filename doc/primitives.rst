@@ -250,6 +250,58 @@ The trunk has the least margin, 91 % at the design current and so 45 % at
 the regulator's 1 mA. The unit tests hold its 1.82 mA/um against the hand
 figure of 2 mA over 1.1 um.
 
+Ring check
+----------
+
+``checks/ring_check.py`` reads a primitive's GDS with KLayout and proves
+that its tap ring is closed around every device. ``make rings`` runs it on
+every cell of the sign-off configuration, and ``make test`` runs it and its
+own tests before sign-off. It works on the flattened cell. GatPoly, PolyRes
+(the body of a poly resistor), Activ under GatPoly and MIM count as
+devices, and Activ that no GatPoly crosses is tap diffusion.
+
+A ring is closed when its tap diffusion is one loop, the Metal1 over it is
+a loop around the same hole, and every point of that Metal1 lies within
+0.5 um of a contact in the ring, so no stretch of the ring longer than 1 um
+is left without a contact. ``lub::ring`` places contacts 690 nm apart at
+most. Every device must lie inside the hole of a closed ring. An open ring
+is named with its corners in um. A cell without a ring or without devices
+fails, and so does a file that cannot be read. Note that any tap diffusion
+that is not a closed loop fails as an open ring, so a primitive must draw
+its substrate ties with ``lub::ring``.
+
+The check prints one line per ring with its contacts and enclosed area, and
+a verdict line for the cell. For m_tail the hole runs from (-0.700, -2.520)
+to (22.670, 3.430) um, 139.0515 um2, which the tests work out by hand from
+the row geometry.
+
+Planted faults
+--------------
+
+Two faults guard the primitives. Each is a patch under ``tests/faults/``
+that ``signoff run`` applies to a copy of the repository, rebuilds with
+``make gds`` and then checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 32
+
+   * - Fault
+     - Patch
+     - Must fail
+   * - ``ring_gap``
+     - ``lub::ring`` leaves out the top side of every ring, with its tap
+       diffusion, Metal1 and contacts
+     - ``make rings``, which prints "tap diffusion is not a closed loop"
+   * - ``well_spacing``
+     - the NWell margin past the ntap ring is cut from 240 nm to 200 nm,
+       under the kit's NW.e
+     - ``drc`` on every PMOS cell
+
+A primitive draws only one kind of well, so there is no NWell to NWell
+space inside a cell. The margin past the ntap ring is the well spacing
+constant that a primitive has, and it is the one that the fault cuts.
+
 Listed cells
 ------------
 

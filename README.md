@@ -12,16 +12,17 @@ plan.
 
 Run `make` from the top of the repository. It builds every layout and
 netlist from source into `build/gds/NAME.gds` and `build/spice/NAME.spice`.
-`make test` builds, runs the unit tests and the whole sign-off run, and then
-prints the pending list. It fails when a unit test fails or when `signoff`
-exits non-zero. The whole run takes minutes.
+`make test` builds, runs the unit tests, the ring check and the whole
+sign-off run, and then prints the pending list. It fails when a test or the
+ring check fails or when `signoff` exits non-zero. The whole run takes minutes.
 
 | Target | Does |
 | --- | --- |
 | `make` | builds every GDS and SPICE view |
 | `make gds` | builds the GDS views only |
 | `make drc`, `make lvs`, `make pex` | builds, then runs that sign-off group alone |
-| `make test` | builds, runs `tests/run.tcl`, runs sign-off and prints `signoff/pending` |
+| `make rings` | checks the tap ring of every listed cell in `build/gds` |
+| `make test` | builds, runs `tests/run.tcl`, the ring check tests and `make rings`, prints their combined count, runs sign-off and prints `signoff/pending` |
 | `make clean` | removes `build/` |
 
 `PDK_ROOT` defaults to `/opt/pdk` and can be set on the command line
@@ -102,7 +103,9 @@ The mirror's gate is tied to `D1` inside the cell and has no separate port.
 
 The following must be installed on the machine:
 
-- Magic, Netgen and KLayout
+- Magic, Netgen, KLayout and ngspice
+- a Python with the `klayout` module, `$PYTHON_EXE` or else `python3`
+  (the resistor array's GDS post-processing and the ring check use it)
 - the IHP SG13G2 PDK under `PDK_ROOT`
 - `signoff`, the sign-off command of this machine
 
