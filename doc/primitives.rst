@@ -308,8 +308,8 @@ Listed cells
 The offsets are those printed by ``make`` and written at the top of each
 SPICE view. They are the distance of each device's centroid from the middle
 of the real fingers, in um, as x for a mirror and as x and y for a pair.
-All eight cells pass drc, lvs and pex in ``signoff run`` (the run of
-``.ci/run`` that closed the first primitives issue).
+All twelve cells pass drc, lvs, pex and ``make rings`` in the run of
+``.ci/run`` that closed the issue of the pass and resistor arrays.
 
 .. list-table::
    :header-rows: 1
