@@ -61,6 +61,22 @@ proc check_refused {name command words {cell {}}} {
     report $name [expr {[llength $left] == 0}] "left behind: $left"
 }
 
+# Reports whether a built cell has its GDS, and returns the text of its
+# SPICE view, or nothing after reporting why it cannot be read
+proc built_views {cell} {
+    set gds [file join $lub::outdir gds $cell.gds]
+    report ${cell}_gds [expr {[file exists $gds] && [file size $gds] > 1000}] "no GDS at $gds"
+    if {[catch {
+        set channel [open [file join $lub::outdir spice $cell.spice]]
+        set text [read $channel]
+        close $channel
+    } message]} {
+        report ${cell}_spice 0 $message
+        return {}
+    }
+    return $text
+}
+
 proc check_accepted {name command} {
     set status [catch {uplevel #0 $command} message]
     report $name [expr {$status == 0}] $message
@@ -184,15 +200,8 @@ foreach {cell subckt devices} {
     p_in {.subckt p_in DA DB GA GB S B} 8
     m_tail {.subckt m_tail D1 D2 D3 S B} 6
 } {
-    set gds [file join $lub::outdir gds $cell.gds]
-    report ${cell}_gds [expr {[file exists $gds] && [file size $gds] > 1000}] "no GDS at $gds"
-    set spice [file join $lub::outdir spice $cell.spice]
-    if {[catch {
-        set channel [open $spice]
-        set text [read $channel]
-        close $channel
-    } message]} {
-        report ${cell}_spice 0 $message
+    set text [built_views $cell]
+    if {$text eq {}} {
         continue
     }
     check_equal ${cell}_subckt [lsearch -inline [split $text \n] .subckt*] $subckt

@@ -171,15 +171,8 @@ set lub::outdir [file join [pwd] build unit usage]
 check_accepted usage_passarray {lub::passarray mp -dev sg13_lv_pmos -fingers 48 -ring ntap}
 check_accepted usage_passarray_ldo {lub::passarray mp_ldo -dev sg13_lv_pmos -fingers 144 -w 1 -l 0.13 -dummies 1 -ring ntap}
 foreach {cell fingers} {mp 48 mp_ldo 144} {
-    set gds [file join $lub::outdir gds $cell.gds]
-    report ${cell}_gds [expr {[file exists $gds] && [file size $gds] > 1000}] "no GDS at $gds"
-    set spice [file join $lub::outdir spice $cell.spice]
-    if {[catch {
-        set channel [open $spice]
-        set text [read $channel]
-        close $channel
-    } message]} {
-        report ${cell}_spice 0 $message
+    set text [built_views $cell]
+    if {$text eq {}} {
         continue
     }
     set lines [split $text \n]

@@ -92,17 +92,8 @@ report extblock_usage [expr {[catch {exec $python $script} message] != 0}] "acce
 
 set lub::outdir [file join [pwd] build unit usage]
 check_accepted usage_resarray {lub::resarray r_fb -dev rppd -seg 16 -taps {6 10} -dummies 2}
+set lines [split [built_views r_fb] \n]
 set gds [file join $lub::outdir gds r_fb.gds]
-report r_fb_gds [expr {[file exists $gds] && [file size $gds] > 1000}] "no GDS at $gds"
-if {[catch {
-    set channel [open [file join $lub::outdir spice r_fb.spice]]
-    set text [read $channel]
-    close $channel
-} message]} {
-    report r_fb_spice 0 $message
-    set text {}
-}
-set lines [split $text \n]
 check_equal r_fb_subckt [lsearch -inline $lines .subckt*] {.subckt r_fb LO T6 T10 HI B}
 check_equal r_fb_segments [llength [lsearch -all -regexp $lines {^XR[0-9]+ \S+ \S+ B rppd w=1u l=54.5u b=0$}]] 16
 check_equal r_fb_instances [llength [lsearch -all $lines X*]] 16
