@@ -39,20 +39,34 @@ proc leftovers {cell} {
     return $found
 }
 
+# Why the command was not refused with a message holding every one of
+# words, or nothing when it was
+proc refusal_problem {command words} {
+    if {![catch {uplevel #0 $command} message]} {
+        return "accepted: $command"
+    }
+    foreach word $words {
+        if {[string first $word $message] < 0} {
+            return "message \"$message\" does not name \"$word\""
+        }
+    }
+    return {}
+}
+
+# A plain procedure must fail with a message holding every one of words
+proc check_fails {name command words} {
+    set problem [refusal_problem $command $words]
+    report $name [expr {$problem eq {}}] $problem
+}
+
 # The command must fail with a message holding every one of words, and
 # leave nothing of its cell behind. The cell is the command's first word
 # unless it is named.
 proc check_refused {name command words {cell {}}} {
-    set status [catch {uplevel #0 $command} message]
-    if {$status == 0} {
-        report $name 0 "accepted: $command"
+    set problem [refusal_problem $command $words]
+    if {$problem ne {}} {
+        report $name 0 $problem
         return
-    }
-    foreach word $words {
-        if {[string first $word $message] < 0} {
-            report $name 0 "message \"$message\" does not name \"$word\""
-            return
-        }
     }
     if {$cell eq {}} {
         set cell [lindex $command 1]

@@ -1,20 +1,5 @@
 # Unit tests of lub::passarray, sourced by tests/run.tcl
 
-# A plain procedure must fail with a message holding every one of words
-proc check_fails {name command words} {
-    if {![catch {uplevel #0 $command} message]} {
-        report $name 0 "accepted: $command"
-        return
-    }
-    foreach word $words {
-        if {[string first $word $message] < 0} {
-            report $name 0 "message \"$message\" does not name \"$word\""
-            return
-        }
-    }
-    report $name 1 {}
-}
-
 proc check_near {name got want} {
     report $name [expr {[string is double -strict $got] && abs($got - $want) < 1e-9}] \
         "got \"$got\", want $want"

@@ -18,8 +18,8 @@ proc run_rppd_deck {} {
     return [exec sh -c "cd '$folder' && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b '$deck' 2>&1"]
 }
 
-check_refused figure_missing {spice_figure "r_total = 225152" r_segment} {{no figure r_segment}} none
-check_refused figure_garbled {spice_figure "r_segment = 14.0k0" r_segment} {{no figure r_segment}} none
+check_fails figure_missing {spice_figure "r_total = 225152" r_segment} {{no figure r_segment}}
+check_fails figure_garbled {spice_figure "r_segment = 14.0k0" r_segment} {{no figure r_segment}}
 check_equal figure_read [spice_figure "x\nr_segment = 14072\n" r_segment] 14072
 
 # By hand from the model: rsh 260 Ohm at res_typ, the width grown by 6 nm
