@@ -20,6 +20,13 @@ set cells {
     {lub::resarray r_min -dev rppd -seg 5 -taps {1 2 4} -w 0.5 -l 5 -ring ptap}
     {lub::passarray mp -dev sg13_lv_pmos -fingers 48 -ring ntap}
     {lub::passarray mp_ldo -dev sg13_lv_pmos -fingers 144 -w 1 -l 0.13 -dummies 1 -ring ntap}
+    {lub::caparray c_cap -unit cap_cmim -side 8 -n 12 -shield Metal2}
+    {lub::caparray c_out -unit cap_cmim -side 66.615 -n 3 -shield Metal2}
+    {lub::caparray c_m -unit cap_cmim -side 72.975 -n 1 -shield Metal2}
+    {lub::caparray c_c -unit cap_cmim -side 44.67 -n 1 -shield Metal2}
+    {lub::caparray c_b -unit cap_cmim -side 57.68 -n 2 -shield Metal2}
+    {lub::caparray c_match -unit cap_cmim -side 10 -n 5 -shield Metal3 -dummies 1}
+    {lub::caparray c_least -unit cap_cmim -side 1.145 -n 3 -shield Metal1 -dummies 1}
 }
 
 if {[catch {

@@ -6,7 +6,7 @@ namespace eval lub {
     variable views {gds spice}
 }
 
-foreach part {common row ring pair mirror resarray passarray} {
+foreach part {common row ring pair mirror resarray passarray caparray} {
     source [file join $lub::home $part.tcl]
 }
 

@@ -15,9 +15,9 @@ namespace eval lub {
     }
 }
 
-# Returns the ring's outer edges {left bottom right top}. The bulk port B
-# is labelled on the ring's Metal1.
-proc lub::ring {params index} {
+# Returns the ring's outer edges {left bottom right top}. The ring's port,
+# B unless named, is labelled on its Metal1.
+proc lub::ring {params index {port B}} {
     variable extent
     variable ring_width
     variable ring_gap
@@ -67,7 +67,7 @@ proc lub::ring {params index} {
             [expr {$x2 + $well_overlap}] [expr {$y2 + $well_overlap}]
     }
 
-    lub::port B m1 [expr {$x1 + 20}] [expr {$y1 + 20}] [expr {$x2 - 20}] [expr {$y1 + 280}] $index
+    lub::port $port m1 [expr {$x1 + 20}] [expr {$y1 + 20}] [expr {$x2 - 20}] [expr {$y1 + 280}] $index
     return [list $x1 $y1 $x2 $y2]
 }
 
