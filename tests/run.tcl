@@ -91,6 +91,15 @@ proc built_views {cell} {
     return $text
 }
 
+# Figures printed as "name = number". A figure that is missing or not a
+# number is an error, never a zero.
+proc spice_figure {text name} {
+    if {![regexp -line "^$name = (\\S+)\$" $text - value] || ![string is double -strict $value]} {
+        error "no figure $name in the ngspice output"
+    }
+    return $value
+}
+
 proc check_accepted {name command} {
     set status [catch {uplevel #0 $command} message]
     report $name [expr {$status == 0}] $message

@@ -1,14 +1,5 @@
 # The default resarray segment against the kit's rppd model in ngspice
 
-# Figures printed as "name = number". A figure that is missing or not a
-# number is an error, never a zero.
-proc spice_figure {text name} {
-    if {![regexp -line "^$name = (\\S+)\$" $text - value] || ![string is double -strict $value]} {
-        error "no figure $name in the ngspice output"
-    }
-    return $value
-}
-
 proc run_rppd_deck {} {
     set folder [file join $lub::outdir rppd]
     file delete -force $folder
