@@ -250,6 +250,109 @@ The trunk has the least margin, 91 % at the design current and so 45 % at
 the regulator's 1 mA. The unit tests hold its 1.82 mA/um against the hand
 figure of 2 mA over 1.1 um.
 
+Capacitor array
+---------------
+
+``lub::caparray`` draws ``-n`` square units of the kit's ``cap_cmim``, all
+in parallel, over a shield plate. For the capacitor of the specification's
+usage line,
+
+    lub::caparray c_cap -unit cap_cmim -side 8 -n 12 -shield Metal2
+
+gives twelve 8 um units in a grid of 4 by 3. Each unit is one MIM
+rectangle (GDS 36/0) on its own Metal5 bottom plate, with TopMetal1 over it
+as the top plate and Vmim contacts between the two. We draw the units
+ourselves and never call the kit's generator, so no ``guard 1`` can turn a
+unit into a ``cap_rfcmim``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Net
+   * - ``T``
+     - every top plate, on a TopMetal2 strap 2 um wide that ends 2 um above the array
+   * - ``B``
+     - every bottom plate, on a Metal4 strap that ends 2 um below the array
+   * - ``SHIELD``
+     - the shield, the dummy units and the ptap ring
+
+The grid takes the fewest columns, at or above the square root of ``-n``,
+that divide ``-n`` evenly, as long as there are at most twice the square
+root of them. Otherwise it takes the square root rounded up, and the top
+row is left part empty at its right end. So 12 units give 4 by 3, 3 give
+3 by 1 and 5 give 3 by 2 with one slot empty.
+
+With ``-dummies 1`` the grid is framed by one ring of dummy units of the
+same size and pitch, and every empty slot of the top row holds a dummy
+too. A grid of c columns and r rows then has (c + 2)(r + 2) minus ``-n``
+dummies, so the 5 units of ``c_match`` come with 15. Every active unit
+then has a unit on each side at the same distance, as a ratio-matched
+array needs. A dummy has both plates on ``SHIELD``. The dummies' plates
+are joined into one frame on each layer, and each gap between two dummies
+holds a stack of vias from the TopMetal1 frame down through the Metal5
+frame to the shield.
+
+.. list-table:: Spacing between units (nm)
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Case
+     - Gap between MIMs
+     - Reason
+   * - no dummies
+     - 600
+     - MIM.b. Plates of the same kind are joined across the gap.
+   * - dummies, side 1.9 um or more
+     - 1800
+     - Metal5 600 around each MIM (MIM.c) and 600 between the plates (Mn.f)
+   * - dummies, side under 1.9 um
+     - 1640 plus twice the margin
+     - TopMetal1 spacing (TM1.b) between a unit's plate and a dummy's
+
+Every unit has at least 1.9 um of TopMetal1, which holds a TopVia2 with
+its enclosure (TV2.a, TV2.c). A smaller MIM gets a TopMetal1 margin
+around it to reach that, 380 nm at the least side of 1.145 um. T leaves
+through a TopVia2 at the top edge of the middle unit of the top row, and
+B through a row of Via4 250 nm under the bottom edge of the middle unit of
+the bottom row. The straps cross the dummy frame above and below it, so
+the frame stays closed.
+
+The shield is cut into stripes at most 20 um tall with 600 nm between
+them, because a plate more than 30 um wide would need slits (Slt.c). The
+stripes run under everything inside the ring and over the ring's left and
+right sides, where a column of vias ties each one to the ring's Metal1.
+The ring and the shield therefore form one net, ``SHIELD``, which is the
+substrate tie of the cell as well. A shield on Metal5 or TopMetal1 is
+refused, because those are the plates of the MIM. Metal4 is refused too,
+because ``B`` leaves on it.
+
+The side is checked before anything is drawn. It must be on the 5 nm grid,
+at least 1.14 um wide (MIM.a) and at least 1.3 um2 in area (MIM.f), and at
+most 5625 um2 (MIM.g). A square of 1.14 um is 1.2996 um2, so 1.145 um is
+the least side that can be drawn, and 75 um is the greatest. The gap
+(MIM.b), the Metal5 enclosure (MIM.c) and the room for one Vmim with
+360 nm of MIM around it (MIM.d, MIM.h) follow from the side, and they are
+checked against the kit's figures too before drawing.
+
+The SPICE view has one ``cap_cmim`` instance per unit, top plate first,
+with the drawn w and l, and one per dummy with both ends on ``SHIELD``.
+LVS drops the dummies as shorted. The view also states the total
+capacitance at tt and 27 C from the kit's model, 1.5 fF/um2 of area and
+0.04 fF/um of perimeter, so 97.28 fF for an 8 um unit. The unit tests run
+``benches/caparray_total.sp``, an ngspice .ac of the c_cap view with the
+kit's models at 1 kHz, and hold its 1167.36 fF against the stated total
+within 0.05 %. The perimeter is 1.3 % of an 8 um unit, so a total without
+it would fail.
+
+Magic's own interactive DRC, which the sign-off does not run, reports
+each via stack between two dummies. It keeps a TopVia1 1.17 um from any
+MIM contact, a rule of its own that the kit's KLayout deck does not have.
+Read back from GDS it also reports the Via4 row of ``B`` under MIM.i,
+which the layout rules no longer list, and MIM.e on the top plates, which
+the KLayout deck passes.
+
 Ring check
 ----------
 
@@ -308,8 +411,8 @@ Listed cells
 The offsets are those printed by ``make`` and written at the top of each
 SPICE view. They are the distance of each device's centroid from the middle
 of the real fingers, in um, as x for a mirror and as x and y for a pair.
-All twelve cells pass drc, lvs, pex and ``make rings`` in the run of
-``.ci/run`` that closed the issue of the pass and resistor arrays.
+All nineteen cells pass drc, lvs, pex and ``make rings`` in the run of
+``.ci/run`` that closed the issue of the capacitor array.
 
 .. list-table::
    :header-rows: 1
@@ -361,3 +464,66 @@ one finger either side of the middle, and the break between them adds
 hand from the gate positions. Note that the trunks all sit on the right of
 the array, so the wiring is not matched between the devices even where the
 centroids are.
+
+The capacitor arrays are listed at the sizes that the regulator will use,
+together with the usage line's ``c_cap`` and two arrays with dummies. The
+capacitance is the total stated in each SPICE view (tt, 27 C). The area
+is the cell's area as the sign-off run reports it, ring included, in the
+``signoff run --only drc,lvs,pex`` made on the commit that listed them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 48 12 10 10 10
+
+   * - Cell
+     - Command
+     - Use
+     - C (pF)
+     - Area (um2)
+     - fF/um2
+   * - c_cap
+     - ``lub::caparray c_cap -unit cap_cmim -side 8 -n 12 -shield Metal2``
+     - usage line
+     - 1.167
+     - 1189
+     - 0.98
+   * - c_out
+     - ``lub::caparray c_out -unit cap_cmim -side 66.615 -n 3 -shield Metal2``
+     - C_out
+     - 20.001
+     - 15037
+     - 1.33
+   * - c_m
+     - ``lub::caparray c_m -unit cap_cmim -side 72.975 -n 1 -shield Metal2``
+     - C_m
+     - 8.000
+     - 6086
+     - 1.31
+   * - c_c
+     - ``lub::caparray c_c -unit cap_cmim -side 44.67 -n 1 -shield Metal2``
+     - C_c
+     - 3.000
+     - 2469
+     - 1.22
+   * - c_b
+     - ``lub::caparray c_b -unit cap_cmim -side 57.68 -n 2 -shield Metal2``
+     - C_B
+     - 9.999
+     - 7705
+     - 1.30
+   * - c_match
+     - ``lub::caparray c_match -unit cap_cmim -side 10 -n 5 -shield Metal3 -dummies 1``
+     - dummies
+     - 0.758
+     - 3161
+     - 0.24
+   * - c_least
+     - ``lub::caparray c_least -unit cap_cmim -side 1.145 -n 3 -shield Metal1 -dummies 1``
+     - least side
+     - 0.006
+     - 281
+     - 0.02
+
+C_out, C_m and C_c together take 23,590 um2, against the 21,000 um2 that
+the plan estimates at 1.5 fF/um2. The difference is the ring, the port
+straps and the Metal5 around each MIM, which the plan's figure leaves out.

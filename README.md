@@ -42,6 +42,7 @@ The package loads into batch Magic started with the PDK's magicrc:
     % lub::mirror m_tail -dev sg13_lv_nmos -w 2 -l 2 -ratio {1 1 4} -dummies 1 -ring ptap
     % lub::resarray r_fb -dev rppd -seg 16 -taps {6 10} -dummies 2
     % lub::passarray mp -dev sg13_lv_pmos -fingers 48 -ring ntap
+    % lub::caparray c_cap -unit cap_cmim -side 8 -n 12 -shield Metal2
 
 Each command draws a Magic cell of the given name and writes its GDS and
 SPICE views under `$::lub::outdir`, which is `build` relative to the current
@@ -52,8 +53,10 @@ directory unless it is set.
 `lub::pair` draws a matched pair, with the A and B fingers placed in the
 order given by `-pattern` on each row. `lub::mirror` draws a current mirror
 whose first branch is the diode-connected reference. `lub::resarray` draws
-equal rppd segments in series with taps brought out, and `lub::passarray`
-draws many parallel fingers with straps sized for a design current.
+equal rppd segments in series with taps brought out, `lub::passarray`
+draws many parallel fingers with straps sized for a design current, and
+`lub::caparray` draws square cap_cmim units in parallel over a grounded
+shield.
 
 | Option | Cell | Value |
 | --- | --- | --- |
@@ -70,8 +73,14 @@ draws many parallel fingers with straps sized for a design current.
 | `-current` | passarray | design current of the source and drain paths in mA, over 0 and at most 10, 2 by default |
 | `-seg` | resarray | 2 to 64 segments |
 | `-taps` | resarray | whole numbers from 1 to `-seg` minus 1, no repeats, each the node after that many segments from `LO` |
-| `-dummies` | all | 0 to 4 dummy fingers or segments at each end of a row, 0 by default |
-| `-ring` | all | `ntap` for PMOS or `ptap` for NMOS, the device's own tap by default (resarray: `ptap` only) |
+| `-dummies` | pair, mirror, resarray, passarray | 0 to 4 dummy fingers or segments at each end of a row, 0 by default |
+| `-ring` | pair, mirror, resarray, passarray | `ntap` for PMOS or `ptap` for NMOS, the device's own tap by default (resarray: `ptap` only) |
+| `-unit` | caparray | `cap_cmim` |
+| `-side` | caparray | side of each square unit in um, on the 5 nm grid, from 1.145 to 75 |
+| `-n` | caparray | 1 to 256 units |
+| `-shield` | caparray | `Metal1`, `Metal2` or `Metal3`, `Metal2` by default |
+| `-dummies` | caparray | 1 draws a ring of dummy units around the grid, 0 by default |
+| `-ring` | caparray | `ptap` only |
 
 A pair swaps A and B on every second row, so a pattern that is centred
 on one row (such as `ABBA`) or two rows of `AB` give both devices the same
@@ -96,6 +105,9 @@ of the netlist, because LVS drops shorted devices.
 | resarray | `B` | substrate, on the ring |
 | passarray | `D`, `G`, `S` | common drain, gate and source |
 | passarray | `B` | body |
+| caparray | `T` | top plates, on TopMetal2 above the array |
+| caparray | `B` | bottom plates, on Metal4 below the array |
+| caparray | `SHIELD` | shield, dummy units and the substrate, on the ring |
 
 The mirror's gate is tied to `D1` inside the cell and has no separate port.
 
