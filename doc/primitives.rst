@@ -469,7 +469,7 @@ The capacitor arrays are listed at the sizes that the regulator will use,
 together with the usage line's ``c_cap`` and two arrays with dummies. The
 capacitance is the total stated in each SPICE view (tt, 27 C). The area
 is the cell's area as the sign-off run reports it, ring included, in the
-``signoff run --only drc,lvs,pex`` made on the commit that listed them.
+run of ``.ci/run`` that closed the issue of the capacitor array.
 
 .. list-table::
    :header-rows: 1
