@@ -100,6 +100,21 @@ proc spice_figure {text name} {
     return $value
 }
 
+# Runs benches/DECK.sp in its own folder under the test output, with the
+# kit's .spiceinit and any files given as {source name} pairs beside it,
+# and returns what ngspice printed
+proc run_bench {deck {files {}}} {
+    set folder [file join $lub::outdir $deck]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    foreach {source name} $files {
+        file copy $source [file join $folder $name]
+    }
+    set path [file join [pwd] benches $deck.sp]
+    return [exec sh -c "cd '$folder' && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b '$path' 2>&1"]
+}
+
 proc check_accepted {name command} {
     set status [catch {uplevel #0 $command} message]
     report $name [expr {$status == 0}] $message

@@ -52,7 +52,6 @@ proc lub::caparray_params {words} {
     variable mim_area_most
     variable most_units
     variable shield_layers
-    variable grid
 
     set defaults {-unit {} -side {} -n {} -shield Metal2 -dummies 0 -ring ptap}
     set params [lub::parse lub::caparray $defaults $words]
@@ -63,17 +62,8 @@ proc lub::caparray_params {words} {
     }
 
     set side [dict get $params side]
-    if {![string is double -strict $side]} {
-        lub::fail $params "-side \"$side\" is not a number of um"
-    }
-    set side_nm [expr {round($side * 1000.0)}]
-    if {abs($side * 1000.0 - $side_nm) > 1e-6 || $side_nm % $grid != 0} {
-        lub::fail $params "-side \"$side\" is off the $grid nm grid"
-    }
+    set side_nm [lub::check_size $params side $mim_width MIM.a]
     set area [expr {wide($side_nm) * $side_nm}]
-    if {$side_nm < $mim_width} {
-        lub::fail $params "-side \"$side\" is under the kit's minimum MIM width of [lub::um $mim_width] um (MIM.a)"
-    }
     if {$area < $mim_area_least} {
         lub::fail $params "-side \"$side\" gives [lub::um2 $area] um2, under the kit's minimum MIM area of [lub::um2 $mim_area_least] um2 (MIM.f)"
     }

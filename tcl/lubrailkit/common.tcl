@@ -82,8 +82,8 @@ proc lub::check_device {params} {
 }
 
 # Turn a size in um into integer nm, refusing values under the minimum or
-# off the 5 nm grid.
-proc lub::check_size {params option minimum} {
+# off the 5 nm grid. A kit rule that sets the minimum is named if given.
+proc lub::check_size {params option minimum {rule {}}} {
     variable grid
     set value [dict get $params $option]
     if {![string is double -strict $value]} {
@@ -95,7 +95,8 @@ proc lub::check_size {params option minimum} {
         lub::fail $params "-$option \"$value\" is off the $grid nm grid"
     }
     if {$rounded < $minimum} {
-        lub::fail $params "-$option \"$value\" is under the minimum of [format %g [expr {$minimum / 1000.0}]] um"
+        set source [expr {$rule eq {} ? {} : " ($rule)"}]
+        lub::fail $params "-$option \"$value\" is under the minimum of [format %g [expr {$minimum / 1000.0}]] um$source"
     }
     if {$rounded > 100000} {
         lub::fail $params "-$option \"$value\" is over 100 um"

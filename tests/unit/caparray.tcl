@@ -103,18 +103,8 @@ check_equal cap_many_dummies [llength [lsearch -all -regexp $lines {^XD[0-9]+ SH
 # The stated total against ngspice .ac of the same netlist with the kit's
 # models. The perimeter is 1.3 % of an 8 um unit, so 0.05 % tells it.
 
-proc run_caparray_deck {view} {
-    set folder [file join $lub::outdir caparray_total]
-    file delete -force $folder
-    file mkdir $folder
-    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    file copy $view [file join $folder caparray.spice]
-    set deck [file join [pwd] benches caparray_total.sp]
-    return [exec sh -c "cd '$folder' && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b '$deck' 2>&1"]
-}
-
 set view [file join [pwd] build unit usage spice c_cap.spice]
-if {[catch {run_caparray_deck $view} output]} {
+if {[catch {run_bench caparray_total [list $view caparray.spice]} output]} {
     report caparray_ngspice 0 $output
 } elseif {[catch {spice_figure $output c_total_ff} simulated]} {
     report caparray_ngspice 0 $simulated

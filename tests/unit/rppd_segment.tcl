@@ -1,14 +1,5 @@
 # The default resarray segment against the kit's rppd model in ngspice
 
-proc run_rppd_deck {} {
-    set folder [file join $lub::outdir rppd]
-    file delete -force $folder
-    file mkdir $folder
-    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    set deck [file join [pwd] benches rppd_segment.sp]
-    return [exec sh -c "cd '$folder' && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b '$deck' 2>&1"]
-}
-
 check_fails figure_missing {spice_figure "r_total = 225152" r_segment} {{no figure r_segment}}
 check_fails figure_garbled {spice_figure "r_segment = 14.0k0" r_segment} {{no figure r_segment}}
 check_equal figure_read [spice_figure "x\nr_segment = 14072\n" r_segment] 14072
@@ -17,7 +8,7 @@ check_equal figure_read [spice_figure "x\nr_segment = 14072\n" r_segment] 14072
 # in the subcircuit and 6 nm more by the model's xw, and 35 Ohm um of
 # contact resistance at each end, so 260 * 54.5 / 1.012 + 2 * 35 / 1
 # = 14072 Ohm.
-if {[catch {run_rppd_deck} output]} {
+if {[catch {run_bench rppd_segment} output]} {
     report rppd_ngspice 0 $output
 } else {
     set params [lub::resarray_params {r -dev rppd -seg 16 -taps {6 10}}]
