@@ -168,6 +168,13 @@ check_refused mirror_ring_wrong [list lub::mirror bad -dev sg13_lv_pmos -w 1 -l 
 check_refused mirror_unknown_option [list lub::mirror bad {*}$nmos -ratio {1 2} -rows 2] {-rows}
 check_refused mirror_missing_ratio [list lub::mirror bad {*}$nmos] {{missing option -ratio}}
 check_refused mirror_missing_name {lub::mirror} {lub::mirror {missing cell name}}
+check_refused mirror_split_two [list lub::mirror bad {*}$nmos -ratio {1 2} -split 2] {-split {"2"}}
+check_refused mirror_split_word [list lub::mirror bad {*}$nmos -ratio {1 2} -split yes] {-split {"yes"}}
+check_refused mirror_split_empty [list lub::mirror bad {*}$nmos -ratio {1 2} -split {}] {-split {""}}
+check_refused mirror_split_padded [list lub::mirror bad {*}$nmos -ratio {1 2} -split 01] {-split {"01"}}
+check_refused mirror_split_missing [list lub::mirror bad {*}$nmos -ratio {1 2} -split] {-split {needs a value}}
+check_accepted mirror_split_zero [list lub::mirror_params [list bad {*}$nmos -ratio {1 2} -split 0]]
+check_accepted mirror_split_one [list lub::mirror_params [list bad {*}$nmos -ratio {1 2} -split 1]]
 
 # A failure while drawing or writing leaves nothing behind
 
@@ -177,6 +184,9 @@ check_refused draw_failure [list lub::build $params \
     {{planted draw failure}} half
 check_refused spice_failure [list lub::build $params lub::draw_pair \
     {apply {{params} {error "planted netlist failure"}}}] {{planted netlist failure}} half
+set params [lub::mirror_params [list half_split {*}$nmos -ratio {1 2} -split 1]]
+check_refused split_spice_failure [list lub::build $params lub::draw_mirror \
+    {apply {{params} {error "planted netlist failure"}}}] {{planted netlist failure}} half_split
 
 # Diffusion sharing, with strips worked out by hand
 
@@ -203,6 +213,26 @@ set m_tail [lub::mirror_params {m_tail -dev sg13_lv_nmos -w 2 -l 2 -ratio {1 1 4
 check_equal mirror_order_m_tail [dict get $m_tail order] {3 3 1 2 3 3}
 check_equal centroid_m_tail [dict get $m_tail centroid] {M1 -1.445 M2 1.445 M3 0.000}
 check_equal mirror_order_reversed_ratio [lub::mirror_order {4 1 1} 2000] {1 1 2 3 1 1}
+
+# m_split is mirror-symmetric about its single M1 finger at 16640 nm, with
+# M3 either side of it and four M2 at each end. Split, every change of
+# branch is a break, where the same order unsplit shares two sources.
+set m_split [lub::mirror_params {m_split -dev sg13_lv_pmos -w 4 -l 2 -ratio {1 8 2} -split 1 -dummies 1 -ring ntap}]
+check_equal mirror_order_m_split [dict get $m_split order] {2 2 2 2 3 1 3 2 2 2 2}
+check_equal centroid_m_split [dict get $m_split centroid] {M1 0.000 M2 0.000 M3 0.000}
+check_equal score_m_split [lub::order_score {2 2 2 2 3 1 3 2 2 2 2} 2000 1] {0.0 4 0.0}
+check_equal score_m_split_unsplit [lub::order_score {2 2 2 2 3 1 3 2 2 2 2} 2000 0] {0.0 2 0.0}
+
+# For {2 2 4 1} both orders below centre every branch. Unsplit the first
+# needs two breaks and wins. Split, both need six, and the search keeps
+# the one it meets first.
+check_equal mirror_order_wide_unsplit [lub::mirror_order {2 2 4 1} 500] {1 3 3 2 4 2 3 3 1}
+check_equal mirror_order_wide_split [lub::mirror_order {2 2 4 1} 500 1] {1 2 3 3 4 3 3 2 1}
+
+# An explicit -split 0 is the mirror as it was
+set m_tail_zero [lub::mirror_params {m_tail -dev sg13_lv_nmos -w 2 -l 2 -ratio {1 1 4} -split 0 -dummies 1 -ring ptap}]
+check_equal mirror_split_zero_order [dict get $m_tail_zero order] {3 3 1 2 3 3}
+check_equal mirror_split_zero_spice [lub::mirror_spice $m_tail_zero] [lub::mirror_spice $m_tail]
 
 # The best score must win whichever order the two come in
 check_equal score_less_breaks [lub::score_less {0.5 1 1.0} {0.5 2 0.0}] 1
@@ -239,12 +269,46 @@ foreach {cell subckt devices} {
     m_tail {.subckt m_tail D1 D2 D3 S B} 6
 } {
     set text [built_views $cell]
+    set views($cell) $text
     if {$text eq {}} {
         continue
     }
     check_equal ${cell}_subckt [lsearch -inline [split $text \n] .subckt*] $subckt
     check_equal ${cell}_devices [llength [lsearch -all [split $text \n] X*]] $devices
     check_equal ${cell}_no_m [regexp -nocase {\sm=} $text] 0
+}
+
+# Unsplit, every finger has its source on S and the header has no -split,
+# as before the option. Split, each finger has its source on its own
+# branch's net, and the sources follow the drains as ports.
+set headers {
+    m_tail {* -dev sg13_lv_nmos -w 2 -l 2 -ratio {1 1 4} -dummies 1 -ring ptap}
+    m_split {* -dev sg13_lv_pmos -w 4 -l 2 -ratio {1 8 2} -split 1 -dummies 1 -ring ntap}
+}
+check_accepted usage_m_split {lub::mirror m_split -dev sg13_lv_pmos -w 4 -l 2 -ratio {1 8 2} -split 1 -dummies 1 -ring ntap}
+set views(m_split) [built_views m_split]
+foreach {cell ports sources ratio} {
+    m_tail {D1 D2 D3 S B} {S S S} {1 1 4}
+    m_split {D1 D2 D3 S1 S2 S3 B} {S1 S2 S3} {1 8 2}
+} {
+    if {$views($cell) eq {}} {
+        continue
+    }
+    set lines [split $views($cell) \n]
+    check_equal ${cell}_header [lindex $lines 1] [dict get $headers $cell]
+    check_equal ${cell}_ports [lsearch -inline $lines .subckt*] ".subckt $cell $ports"
+    set wrong {}
+    set counts {1 0 2 0 3 0}
+    foreach line [lsearch -all -inline $lines X*] {
+        if {![regexp {^XM([0-9]+)_[0-9]+ D([0-9]+) D1 (\S+) B } $line - branch drain source]
+                || $drain ne $branch || $source ne [lindex $sources $branch-1]} {
+            lappend wrong $line
+        } else {
+            dict incr counts $branch
+        }
+    }
+    check_equal ${cell}_sources $wrong {}
+    check_equal ${cell}_fingers [dict values $counts] $ratio
 }
 
 # Tests of each further primitive, one file each

@@ -13,7 +13,7 @@ proc lub::mirror {args} {
 }
 
 proc lub::mirror_params {words} {
-    set params [lub::finger_params lub::mirror {-ratio {}} $words]
+    set params [lub::finger_params lub::mirror {-ratio {} -split 0} $words]
 
     set ratio [dict get $params ratio]
     if {[catch {llength $ratio} size] || $size < 2 || $size > 8} {
@@ -28,9 +28,20 @@ proc lub::mirror_params {words} {
         lub::fail $params "-ratio \"$ratio\" asks for more than 64 fingers"
     }
 
-    set order [lub::mirror_order $ratio [dict get $params l_nm]]
+    set split [dict get $params split]
+    if {$split ni {0 1}} {
+        lub::fail $params "-split \"$split\" must be 0 or 1"
+    }
+
+    # We leave -split out of an unsplit mirror's SPICE header, so views
+    # written before the option existed still compare equal.
+    if {!$split} {
+        dict set params keys [lsearch -all -inline -not -exact [dict get $params keys] split]
+    }
+
+    set order [lub::mirror_order $ratio [dict get $params l_nm] $split]
     dict set params order $order
-    set fingers [lmap branch $order {list M$branch D1 D$branch S}]
+    set fingers [lub::mirror_fingers $order $split]
     set segments [lub::add_dummies [lub::chain $fingers] [dict get $params dummies]]
     set placement [lub::place_row $segments [dict get $params l_nm]]
     dict set params placement $placement
@@ -46,7 +57,7 @@ proc lub::mirror_params {words} {
 # Branch numbers from left to right. The best order has the least worst
 # centroid offset as drawn, diffusion breaks included, then the fewest
 # breaks.
-proc lub::mirror_order {ratio l} {
+proc lub::mirror_order {ratio l {split 0}} {
     variable search_limit
     set total [tcl::mathop::+ {*}$ratio]
     set orderings [lub::factorial $total]
@@ -64,7 +75,7 @@ proc lub::mirror_order {ratio l} {
     set best {}
     set best_score {}
     foreach order [lub::orderings $counts $total] {
-        set score [lub::order_score $order $l]
+        set score [lub::order_score $order $l $split]
         if {$best_score eq {} || [lub::score_less $score $best_score]} {
             set best $order
             set best_score $score
@@ -100,10 +111,20 @@ proc lub::orderings {counts length} {
     return $result
 }
 
+# Fingers as {device gate drain source}, from left to right
+proc lub::mirror_fingers {order split} {
+    return [lmap branch $order {
+        list M$branch D1 D$branch [lub::source_net $branch $split]
+    }]
+}
+
+proc lub::source_net {branch split} {
+    return [expr {$split ? "S$branch" : "S"}]
+}
+
 # Score {worst offset, breaks, total offset}, offsets in nm
-proc lub::order_score {order l} {
-    set fingers [lmap branch $order {list M$branch D1 D$branch S}]
-    set segments [lub::chain $fingers]
+proc lub::order_score {order l {split 0}} {
+    set segments [lub::chain [lub::mirror_fingers $order $split]]
     set worst 0.0
     set sum 0.0
     dict for {device offset} [lub::centroids [lub::place_row $segments $l] $l] {
@@ -155,30 +176,39 @@ proc lub::symmetric_order {ratio} {
     return [concat $left $middle $right]
 }
 
+# Drains, then sources, in the order of the ports
 proc lub::mirror_nets {params} {
-    set nets {}
+    set drains {}
+    set sources {}
     foreach branch [lsearch -all [dict get $params ratio] *] {
-        lappend nets D[expr {$branch + 1}]
+        incr branch
+        lappend drains D$branch
+        set source [lub::source_net $branch [dict get $params split]]
+        if {$source ni $sources} {
+            lappend sources $source
+        }
     }
-    return [concat $nets S]
+    return [list $drains $sources]
 }
 
 proc lub::draw_mirror {params} {
     variable extent
-    set nets [lub::mirror_nets $params]
-    set below [concat S [lrange $nets 0 end-1]]
+    lassign [lub::mirror_nets $params] drains sources
+    set nets [concat $drains $sources]
+    set below [concat $sources $drains]
     set buses [lub::draw_row $params [dict get $params placement] 0 $below {D1}]
     lub::trunks $buses $nets [lindex $extent 2]
     lub::ring $params [expr {[llength $nets] + 1}]
 }
 
 proc lub::mirror_spice {params} {
-    set nets [lub::mirror_nets $params]
+    set nets [concat {*}[lub::mirror_nets $params]]
     set lines [list [lub::spice_header $params] ".subckt [dict get $params name] [join $nets] B"]
     foreach count [dict get $params ratio] branch [lsearch -all [dict get $params ratio] *] {
         incr branch
+        set source [lub::source_net $branch [dict get $params split]]
         for {set finger 1} {$finger <= $count} {incr finger} {
-            lappend lines [lub::spice_device XM${branch}_$finger D$branch D1 S B $params]
+            lappend lines [lub::spice_device XM${branch}_$finger D$branch D1 $source B $params]
         }
     }
     lappend lines ".ends" ""
