@@ -59,11 +59,11 @@ The dimensions below are in nm and follow the kit's rules.
      - NW.e
 
 Source and drain strips are strapped down in Metal1 to their Metal2 buses
-under the row (S nearest, then the drains), and gate contacts go up to the
-gate buses over the row. Every bus runs to the right of the array, where it
-drops through Via2 onto a vertical Metal3 trunk of its net. Each trunk
-carries the port label. A trunk that takes a single bus is stretched to
-700 nm, because a shorter one is under the Metal3 minimum area.
+under the row (sources nearest, then the drains), and gate contacts go up
+to the gate buses over the row. Every bus runs to the right of the array,
+where it drops through Via2 onto a vertical Metal3 trunk of its net. Each
+trunk carries the port label. A trunk that takes a single bus is stretched
+to 700 nm, because a shorter one is under the Metal3 minimum area.
 
 A closed tap ring is drawn last, 600 nm outside everything else, with
 contacts on its centre line at 345 nm or more. A PMOS cell gets an ntap ring
@@ -96,6 +96,41 @@ middle of the row. Ties go to the order with fewer breaks. Past 20000
 orders, pairs of fingers are placed from both ends inwards, each pair from
 the branch with the most fingers left, and the single fingers go in the
 middle.
+
+By default every finger has its source on one net ``S``. With ``-split 1``
+each branch gets a source net and port of its own, so the fingers of
+branch k have their sources on ``Sk``. The gates stay on ``D1``. We need
+this for the beta multiplier of the bias cell. Its 8x PMOS branch has its
+source on the resistor R_t, while the 1x diode and the third branch sit on
+VIN, and all of them must still be interleaved in one common-centroid row:
+
+    lub::mirror m_split -dev sg13_lv_pmos -w 4 -l 2 -ratio {1 8 2} -split 1 -dummies 1 -ring ntap
+
+Fingers of different branches then share no strip, so every change of
+branch along the row is a diffusion break. The order search scores each
+order with these nets, so the breaks are counted as they will be drawn.
+For m_split it keeps four M2 fingers at each end, then an M3 on each side
+and the single M1 in the middle. That order has four breaks, where the
+same order unsplit needs only two. The source buses run nearest the row,
+``S1`` first, with the drain buses under them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Net
+   * - ``D1`` to ``Dn``
+     - drain of each branch, in the order of ``-ratio``, with every gate on ``D1``
+   * - ``S``
+     - common source, with ``-split 0``
+   * - ``S1`` to ``Sn``
+     - source of each branch, with ``-split 1``
+   * - ``B``
+     - body, on the ring
+
+The ports are numbered in the order of this table, and the SPICE view
+lists them in the same order.
 
 Resistor array
 --------------
@@ -411,8 +446,9 @@ Listed cells
 The offsets are those printed by ``make`` and written at the top of each
 SPICE view. They are the distance of each device's centroid from the middle
 of the real fingers, in um, as x for a mirror and as x and y for a pair.
-All nineteen cells pass drc, lvs, pex and ``make rings`` in the run of
-``.ci/run`` that closed the issue of the capacitor array.
+Every listed cell passes drc, lvs, pex and ``make rings`` in ``make test``.
+The nineteen other than m_split did so too in the run of ``.ci/run`` that
+closed the issue of the capacitor array.
 
 .. list-table::
    :header-rows: 1
@@ -445,6 +481,9 @@ All nineteen cells pass drc, lvs, pex and ``make rings`` in the run of
    * - m_wide
      - ``lub::mirror m_wide -dev sg13_lv_pmos -w 10 -l 0.5 -ratio {2 2 4 1} -dummies 4 -ring ntap``
      - M1 0, M2 0, M3 0, M4 0
+   * - m_split
+     - ``lub::mirror m_split -dev sg13_lv_pmos -w 4 -l 2 -ratio {1 8 2} -split 1 -dummies 1 -ring ntap``
+     - M1 0, M2 0, M3 0
    * - r_fb
      - ``lub::resarray r_fb -dev rppd -seg 16 -taps {6 10} -dummies 2``
      - none

@@ -52,7 +52,8 @@ directory unless it is set.
 
 `lub::pair` draws a matched pair, with the A and B fingers placed in the
 order given by `-pattern` on each row. `lub::mirror` draws a current mirror
-whose first branch is the diode-connected reference. `lub::resarray` draws
+whose first branch is the diode-connected reference, with one common source
+or a source of its own for each branch. `lub::resarray` draws
 equal rppd segments in series with taps brought out, `lub::passarray`
 draws many parallel fingers with straps sized for a design current, and
 `lub::caparray` draws square cap_cmim units in parallel over a grounded
@@ -69,6 +70,7 @@ shield.
 | `-rows` | pair | 1 to 4, 1 by default |
 | `-rows` | passarray | 1 to 40, must divide `-fingers`, nearest to a square array by default |
 | `-ratio` | mirror | 2 to 8 positive integers, the unit fingers of each branch, 64 in all at most |
+| `-split` | mirror | 0 for one common source `S`, 1 for a source port of each branch, 0 by default |
 | `-fingers` | passarray | 2 to 400 |
 | `-current` | passarray | design current of the source and drain paths in mA, over 0 and at most 10, 2 by default |
 | `-seg` | resarray | 2 to 64 segments |
@@ -98,7 +100,8 @@ of the netlist, because LVS drops shorted devices.
 | pair | `S` | common source |
 | pair | `B` | body |
 | mirror | `D1` to `Dn` | drain of each branch, in the order of `-ratio` |
-| mirror | `S` | common source |
+| mirror | `S` | common source, with `-split 0` |
+| mirror | `S1` to `Sn` | source of each branch, with `-split 1` |
 | mirror | `B` | body |
 | resarray | `LO`, `HI` | bottom and top ends |
 | resarray | `T6`, `T10`, ... | each tap of `-taps` |
@@ -110,6 +113,8 @@ of the netlist, because LVS drops shorted devices.
 | caparray | `SHIELD` | shield, dummy units and the substrate, on the ring |
 
 The mirror's gate is tied to `D1` inside the cell and has no separate port.
+A split mirror's ports run `D1` to `Dn`, `S1` to `Sn`, then `B`, in its
+layout and in its SPICE view alike.
 
 ## Tools
 
