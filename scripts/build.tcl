@@ -31,7 +31,7 @@ set cells {
 }
 
 if {[catch {
-    foreach command $cells {
+    foreach command [concat $cells [lub::block_parts ldo_fbpec]] {
         set name [{*}$command]
         set params [[lindex $command 0]_params [lrange $command 1 end]]
         if {[dict exists $params centroid] && [dict get $params centroid] ne {}} {
