@@ -1,0 +1,68 @@
+# Bench decks for plain ngspice runs outside signoff
+
+# The deck's title line, then the corner lines and cell includes that
+# signoff would write, then the rest of the deck. An include of a file
+# that does not exist is refused here, because ngspice only warns.
+proc bench_deck {deck corner includes} {
+    if {![file readable $deck]} {
+        error "bench_deck: no deck $deck"
+    }
+    set channel [open $deck]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set text [list [lindex $lines 0] {*}$corner]
+    foreach file $includes {
+        if {![file readable $file]} {
+            error "bench_deck: no cell netlist $file"
+        }
+        lappend text ".include [file normalize $file]"
+    }
+    return [join [concat $text [lrange $lines 1 end]] \n]
+}
+
+# Corner lines for one process, supply and temperature, with res and cap
+# set apart from the transistors where asked
+proc corner_lines {process vdd temp {res typ} {cap typ} {params {}}} {
+    set models $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+    set lines [list \
+        ".lib $models/cornerMOSlv.lib mos_$process" \
+        ".lib $models/cornerRES.lib res_$res" \
+        ".lib $models/cornerCAP.lib cap_$cap" \
+        ".temp $temp" \
+        ".param vdd=$vdd"]
+    dict for {name value} $params {
+        lappend lines ".param $name=$value"
+    }
+    return $lines
+}
+
+# Write the deck into folder with the kit's .spiceinit, run ngspice there
+# and return its output. A run that ngspice ends with an error is an error.
+proc run_deck {folder text} {
+    file delete -force $folder
+    file mkdir $folder
+    file copy $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $folder
+    set channel [open [file join $folder run.sp] w]
+    puts $channel $text
+    close $channel
+    set status [catch {
+        exec sh -c "cd '$folder' && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b run.sp 2>&1"
+    } output]
+    if {$status != 0} {
+        error "ngspice failed in $folder: $output"
+    }
+    return $output
+}
+
+# Every "name = number" line of an ngspice output, as a dict
+proc bench_figures {output} {
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^([a-z_0-9]+)\s*=\s*(\S+)$} [string trim $line] -> name value]
+                && [string is double -strict $value]} {
+            dict lappend figures $name $value
+        }
+    }
+    return $figures
+}
