@@ -24,3 +24,76 @@ proc lub::block_parts {block} {
     }
     return [set ${block}_parts]
 }
+
+# Problems with a block's hand-written netlist against its parameter table:
+# every X line must name a subcircuit of the file or a part of the table
+# with as many nodes as the part's SPICE view has ports, and every part
+# must be used exactly once.
+proc lub::block_netlist_problems {block netlist views} {
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+
+    # Join continuation lines
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match +* $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set local {}
+    foreach line $lines {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+            lappend local [string tolower $name]
+        }
+    }
+
+    set parts {}
+    foreach command [lub::block_parts $block] {
+        dict set parts [lindex $command 1] 0
+    }
+
+    set problems {}
+    foreach line $lines {
+        if {![string match -nocase x* $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set instance [lindex $words 0]
+        set subcircuit [lindex $words end]
+        if {[llength $words] < 3 || [string first = $line] >= 0} {
+            lappend problems "$instance: not a plain subcircuit call: $line"
+            continue
+        }
+        if {[string tolower $subcircuit] in $local} {
+            continue
+        }
+        if {![dict exists $parts $subcircuit]} {
+            lappend problems "$instance: $subcircuit is neither a part of the table nor a subcircuit of the file"
+            continue
+        }
+        dict incr parts $subcircuit
+        set view [file join $views $subcircuit.spice]
+        if {![file readable $view]} {
+            lappend problems "$instance: no SPICE view $view of $subcircuit"
+            continue
+        }
+        set channel [open $view]
+        set header [lsearch -inline -regexp [split [read $channel] \n] {^\.subckt }]
+        close $channel
+        set ports [expr {[llength $header] - 2}]
+        set nodes [expr {[llength $words] - 2}]
+        if {$nodes != $ports} {
+            lappend problems "$instance: $nodes nodes on $subcircuit, which has $ports ports"
+        }
+    }
+    dict for {part count} $parts {
+        if {$count != 1} {
+            lappend problems "$part is used $count times, not once"
+        }
+    }
+    return $problems
+}
