@@ -12,8 +12,8 @@ foreach {name from to words} {
     part_twice     { ldo_mn11\n} { ldo_mn9\n} {ldo_mn9 {2 times} ldo_mn11 {0 times}}
     node_missing   {XMP6 pc pc rt VIN} {XMP6 pc pc rt} {XMP6 {3 nodes} 4}
     node_extra     {XMP6 pc pc rt VIN} {XMP6 pc pc rt VIN VIN} {XMP6 {5 nodes} 4}
-    garbled_call   {XMB su VSS VIN VIN ldo_bleed} {XMB su} {XMB {not a plain subcircuit call}}
-    parameter_call {XMB su VSS VIN VIN ldo_bleed} {XMB su VSS VIN VIN ldo_bleed m=2} {XMB {not a plain subcircuit call}}
+    garbled_call   {XMB su nc VIN VIN ldo_bleed} {XMB su} {XMB {not a plain subcircuit call}}
+    parameter_call {XMB su nc VIN VIN ldo_bleed} {XMB su nc VIN VIN ldo_bleed m=2} {XMB {not a plain subcircuit call}}
 } {
     set changed [string map [list [subst -nocommands -novariables $from] [subst -nocommands -novariables $to]] $original]
     if {$changed eq $original} {
