@@ -26,7 +26,7 @@ XFBPEC IFBPEC nc fbpec_low VSS ldo_fbpec_cascode
 
 * start-up: MB keeps SU high until MD carries the core's current. MB's gate
 * is on NC, which is at VSS in the dead state and cuts MB's current to a
-* quarter once the core runs.
+* quarter at tt once the core runs.
 XMB su nc VIN VIN ldo_bleed
 XMS1 pb su nb VSS ldo_start
 .ends

@@ -3,13 +3,15 @@ Design review
 =============
 
 ``ldo_fbpec`` regulates 1.1 to 1.32 V down to 0.9 V for a quiet analog rail
-that shares its input with digital logic. It has a single gain stage (an
-NMOS input pair with a PMOS mirror load) driving a pass array of 144 PMOS
-fingers, with R_c and C_c in series from the pass gate to VOUT. The
-feedback divider is 225 kOhm of rppd and sets a 4 uA floor. The FBPEC is
-an FVF booster whose node B drives the same pass gate, and its input is
-AC-coupled from VSENSE. Both large capacitors are cap_cmim on chip, and a
-cascoded bias cell starts itself without a start-up pin.
+that shares its input with digital logic. Its error amplifier has two
+stages (an NMOS input pair with a PMOS mirror load, then a PMOS
+common-source stage with a cascoded NMOS sink) and drives a pass array of
+144 PMOS fingers. C_m with R_m across the second stage and C_c with R_c
+from the pass gate to VOUT compensate the loop. The feedback divider is
+225 kOhm of rppd and sets a 4 uA floor. The FBPEC is an FVF booster whose
+node B reaches the same pass gate through C_B, and its input is
+AC-coupled from VSENSE. C_out and the FBPEC's capacitors are cap_cmim on
+chip, and a cascoded bias cell starts itself without a start-up pin.
 
 The first table restates the findings of the Design review of the first
 plan, which came with the project. By its own account that review was made
@@ -18,17 +20,20 @@ in the plan and got only the requirements and the plan. They worked
 single-device runs of the PDK models and hand loop estimates, and no bench
 of the block was run. Every finding was folded into the architecture, and
 findings that needed a figure became rows of the specification
-(``startup_iq`` and ``startup_bias``), with no limit eased. A second review of the plan worked
-three more cases from the plan and the specification without simulation.
-Those cases are not yet folded into the architecture, and each is kept on
-the pending list until its part is built and the case is run.
+(``startup_iq`` and ``startup_bias``), with no limit eased. The second
+table takes in the Design review's part "Review of the loop change"
+(DR11 to DR16). DR11 to DR13 are the three cases that were first filed
+with the project from a reading of the plan, and DR14 to DR16 came from
+one reviewer's simulations of the changed loop. The part on the two-stage
+error amplifier (DR17 to DR22) is taken in with the amplifier.
 
 First review
 ------------
 
-So far only the primitives ``lub::pair`` and ``lub::mirror`` exist. None of
-the benches, faults, the block schematic or the sizing script exists yet,
-so every cover in the table below is not built yet.
+The primitives, the block's bias cell and its op and startup benches
+exist. The amplifier, the pass array's loop, the FBPEC, the other benches
+and the sizing script do not, so every cover below except that of DR8 is
+not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +82,7 @@ so every cover in the table below is not built yet.
      - The FBPEC is budgeted for at least 11 dB at 1 mA and about 21 dB at
        no load, an effective 70 to 80 uS into the gate at 100 kHz. The loop
        bench prints \|T\| at 100 kHz, and the FBPEC's share is traced as the
-       ratio of EN 1 to EN 0. Case 1 of the second review shows that this
+       ratio of EN 1 to EN 0. DR11 shows that this
        budget conflicts with ``phase_margin``.
      - ``psrr_100k_on`` and ``fbpec_gain_100k`` at iload 0 and 1m, three
        corners. loop bench figure at 100 kHz.
@@ -143,11 +148,16 @@ so every cover in the table below is not built yet.
      - Two binding rows are added. ``startup_iq`` limits the VIN current
        over the last 20 us of the ramp run to 12 uA, and ``startup_bias``
        holds the bias core current after the ramp to 0.8 to 1.25 of its
-       .op value. ``startup_removed`` must fail ``startup_bias``. Case 3
-       of the second review shows that the ratio alone is not enough.
+       .op value. ``startup_removed`` must fail ``startup_bias``. DR13
+       shows that the ratio alone is not enough.
      - startup bench at three corners and both ramps. ``startup_removed``
-       fault. Crossings and 30 mismatch samples outside CI.
-     - not built yet
+       fault. Crossings and 30 mismatch samples outside CI. On the
+       schematic at commit 403189b the bias cell's ``bias_ratio`` was
+       1.000 at tt, ss_cold and ff_hot with both ramps, and at the four
+       crossings and tt at 85 C (``scripts/crossings.tcl``). Thirty
+       mismatch samples at tt gave 0.99998 to 1. ``startup_iq`` and
+       ``startup_settled`` wait for the regulator's output stage.
+     - bias part covered on the schematic
    * - DR9
      - A whole CI run on 2 cores. The aggressor bench (about 1,200 devices,
        about 25,000 steps at 50 MHz) takes about 10 minutes per corner.
@@ -178,100 +188,125 @@ the EN switch resistance (at most 85 kOhm from 0.3 to 1.0 V at ss_cold). It
 did not examine the accuracy of the transient cross-check or the layout of
 the MIM arrays.
 
-Second review
--------------
-
-The second review was filed as the issue "Cases from a second review of
-the plan". Its three cases were found by reading the architecture and the
-specification, and nothing was simulated. None of the parts they touch (the
-loop bench, the FBPEC, the sizing of C_out, the startup bench and the
-``startup_removed`` fault) exists yet. For each case we state the rule that
-the part must follow once it is built, and the case stays listed until it
-has been run.
+Review of the loop change
+-------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 36 8 40 12
+   :widths: 5 33 7 27 20 8
 
-   * - No.
+   * - Id
      - Failing case
      - Severity
-     - What the project does
+     - Fix, or reason for none
+     - Cover
      - Status
-   * - 1
-     - ``phase_margin`` also applies with EN 1. At 10 uA the FBPEC adds 70
-       to 80 uS into the pass gate beside the amplifier's 15 uS, over the
-       same C_c of about 8 pF, so the gain-bandwidth rises from 300 kHz to
-       about 1.7 MHz against an output pole of 0.64 to 0.94 MHz. That
-       leaves 34 to 40 degrees before the right-half-plane zero and the
-       FBPEC's own poles are counted. Even the least \|T\| that
-       ``psrr_100k_on`` allows (10 at 100 kHz) gives only 43 degrees.
-     - high, because two binding rows conflict in the plan's own budget.
-       The 65 degree estimate covers the error amplifier alone, and the
-       FBPEC raises the gain-bandwidth almost as much as the
-       ``miller_fifth`` fault does.
-     - The loop budget is redone with the FBPEC on. C_out, C_c, R_c and
-       the FBPEC's band are chosen together, so that ``phase_margin`` at
-       10 uA with EN 1 and ``psrr_100k_on`` at no load both hold on the
-       schematic before layout. The nominal and faulted margins of DR6 are
-       recorded with EN 1 as well as EN 0.
-     - not built yet, listed
-   * - 2
-     - The output pole is the pass transconductance over the VOUT
-       capacitance, and every bench loads VOUT with a current only. A real
-       rail adds wiring, well and decoupling capacitance. With 100 pF of
-       rail beside the 50 pF of C_out at 10 uA, the pole falls from 0.64
-       to 0.21 MHz, and the margin is about 45 degrees with EN 0 and about
-       26 degrees with EN 1 at \|T\| = 10 at 100 kHz. Every row passes and
-       the rail rings on the chip.
-     - medium, because no row fails as specified and a stated limit with
-       two loop runs closes it. The limit is set together with case 1,
-       since a smaller C_out makes the rail a larger share of the pole.
-     - A maximum rail capacitance at VOUT is stated in the pin table and
-       the datasheet, and the phase margin is budgeted from zero to that
-       value. The loop bench is run at zero and at that maximum, at 10 uA
-       with EN 0 and 1, as a check of our own beside ``phase_margin``.
-     - not built yet, listed
-   * - 3
-     - With the start-up device left out, the bias cell has two DC
-       solutions, and .op can converge to the zero-current one, where the
-       ramp also ends. Both currents are leakage, so ``bias_ratio`` is
-       near 1 and passes the limits of 0.8 to 1.25. ``startup_iq`` has
-       only a maximum, and VOUT can sit inside the 3 percent band at some
-       crossings. All three start-up rows then accept a dead regulator,
-       and ``startup_removed`` is not caught by ``startup_bias``.
-     - high, because a fault that the requirements name goes uncaught and
-       a dead block passes binding rows.
-     - The startup bench takes its reference bias current from an .op
-       started in the live state with .nodeset. The bench fails unless that
-       current lies within a stated absolute range of the bias core's
-       design current from the Iq budget, so a dead bias cell cannot score
-       ``bias_ratio`` near 1. With the start-up device removed, the ramp
-       then ends near zero current against a live reference, and
-       ``startup_bias`` fails.
-     - not built yet, listed
+   * - DR11
+     - EN 1 at 10 uA, with C_out of 50 pF and C_c of 8 pF. The FBPEC adds
+       70 to 80 uS to the gate beside the amplifier's own, the crossover
+       moves to 1.1 to 1.7 MHz against an output pole under 1 MHz, and a
+       loop model gives 26 to 36 degrees at the three corners. Row 5 by
+       itself needs a crossover near 1 MHz, so the two binding rows fight.
+     - high
+     - C_out goes down to 20 pF and C_c to 4 pF with R_c of 35 kOhm, whose
+       zero sits in the left half plane near 1.1 MHz, and the FBPEC is
+       budgeted at about 29 uS. The model's worst margin is then 80 degrees
+       at 10 uA with EN 1 and 20 pF of rail. The two-stage plan keeps
+       C_out at 20 pF and moves C_c to 3 pF.
+     - loop bench with EN 1 at three corners
+     - not built yet, listed as ``review_pm_fbpec_on``
+   * - DR12
+     - Rail capacitance at VOUT. With 100 pF of rail beside 50 pF of C_out,
+       the 10 uA pole falls to 0.21 MHz and the margin with EN 1 is about
+       26 degrees, while every row passes because the benches load VOUT
+       with a bare current.
+     - high
+     - The pin table and the datasheet state a maximum of 20 pF, and the
+       loop bench also runs at 20 pF (rows ``case_rail_20p``). In the model
+       the binding rows hold up to 60 pF and the no-load stretch row up to
+       20 pF.
+     - loop bench at 0 and 20 pF of rail
+     - not built yet, listed as ``review_rail_capacitance``
+   * - DR13
+     - The ``startup_removed`` fault. Without its start-up the bias cell
+       can sit at zero current both in .op and after the ramp, so
+       ``bias_ratio`` is near 1 and the row passes a dead cell.
+     - high
+     - The startup bench solves its reference point seeded with .nodeset
+       on the live state, and it prints no ``bias_ratio`` unless the
+       reference current in R_t lies in 0.1 to 0.6 uA. The row
+       ``case_dead_bias`` holds the current after the ramp to the same
+       range.
+     - startup bench with and without the start-up device MS1. With MS1
+       removed at commit 403189b, the cell started from its own leakage at
+       tt and ff_hot. At ss_cold it stayed dead after both ramps, 55 and
+       58 pA in R_t against a live reference of 0.193 uA, so
+       ``bias_ratio`` was 0.00029 and 0.00030 and both ``startup_bias``
+       and ``case_dead_bias`` failed. The ``startup_removed`` fault fails
+       ``startup_bias`` in every ``signoff run``. The range check itself is
+       tested on a stand-in block in the unit tests, because ngspice's
+       .op reached the live state here even when seeded dead.
+     - covered on the schematic
+   * - DR14
+     - EN 1 at ff_hot with no load, and at tt with 1 mA. With node B tied
+       to the pass gate, the common-source stage's DC imbalance flows into
+       the gate: 1.42 uA at ff_hot, more than the amplifier's 1.3 uA tail,
+       and 0.37 uA at tt with 1 mA, which moves VOUT by about 41 mV against
+       a band of 27 mV.
+     - high
+     - Node B reaches the gate through C_B of about 10 pF and gets its own
+       DC point from a slow servo on MP3. The op bench prints the FBPEC's
+       DC current into the gate.
+     - op bench at three corners, iload 0 and 1m, EN 1, and the ``vout``
+       row with EN 1
+     - not built yet
+   * - DR15
+     - EN 1 at 1 kHz and 1 mA, every corner. The single-stage amplifier of
+       that plan reached a gain of only 14 to 29, so PSRR at 1 kHz was
+       41.3 dB at ss_cold with EN 0, and the FBPEC stage's output
+       conductance on the gate took it to 34.6 to 38.4 dB with EN 1.
+     - high
+     - The FBPEC is kept off the gate at DC (the fix of DR14), and the
+       gate's net resistance is to stay at 4 MOhm or more, with the output
+       device keeping its headroom at ff_hot with no load. That was not
+       reachable with one stage (DR17), so the amplifier now has two.
+     - ``psrr_1k_on`` and ``psrr_1k_off`` at ss_cold, 1 mA. op bench
+       printing the amplifier's output headroom at ff_hot, iload 0
+     - not built yet
+   * - DR16
+     - EN_FBPEC rising at tt and ff_hot. A hold device that carries the
+       imbalance of DR14 sits 35 to 155 mV away from the gate, so a
+       comparator that waits for 20 mV never closes the switch, and a timer
+       closes it with a step of 40 to 150 mV.
+     - medium
+     - The fix of DR14 removes the imbalance. Node B is held at its own DC
+       point while the switch is open, and the sequencer has a time-out
+       that the step bench shows.
+     - step bench (``fbpec_toggle_glitch``) at three corners, with a
+       time-out figure
+     - not built yet
 
-The figures of each case were rechecked analytically, and no simulation was
-run. The loop is taken as two poles, T(f) = (GBW / jf) / (1 + jf / p2),
+The figures of DR11 to DR13, as first filed, were rechecked analytically,
+and no simulation was run. The loop is taken as two poles, T(f) = (GBW / jf) / (1 + jf / p2),
 with GBW = gm / (2 pi C_c) and p2 = gm_pass / (2 pi C). The crossover f_c
 is where \|T\| = 1, and PM = 90 - atan(f_c / p2). Setting f_c = GBW instead
 gives a lower margin, quoted below where it differs.
 
-* Case 1 holds, because 15 uS at 300 kHz gives C_c = 8.0 pF, 85 to 95 uS
+* DR11 holds, because 15 uS at 300 kHz gives C_c = 8.0 pF, 85 to 95 uS
   over that C_c gives a gain-bandwidth of 1.70 to 1.90 MHz, and the margin
   comes out at 34.0 to 40.4 degrees at 1.70 MHz (32.3 to 38.5 at 1.90 MHz,
   and 21 to 29 with f_c = GBW), while \|T\| = 10 at 100 kHz (1 MHz
   gain-bandwidth) gives 43.1 degrees at the 0.64 MHz pole.
-* Case 2 holds, because 0.20 mS over 150 pF puts the pole at 0.212 MHz
+* DR12 holds, because 0.20 mS over 150 pF puts the pole at 0.212 MHz
   (0.637 MHz over 50 pF), which gives 45.0 degrees at a 300 kHz
   gain-bandwidth and 25.9 degrees at 1 MHz.
-* Case 3 holds as far as an estimate can go, because a dead block draws
+* DR13 holds as far as an estimate can go, because a dead block draws
   only the divider current of 4.0 to 4.4 uA plus about 0.3 uA of pass
   leakage, well under the 12 uA of ``startup_iq``, and two leakage currents
   in the same state give a ratio near 1, but whether .op lands in the
   zero-current state depends on the solver and needs the bench.
 
-As an example for cases 1 and 2 together, a C_out of about 20 pF moves the
+As an example for DR11 and DR12 together, a C_out of about 20 pF moves the
 10 uA pole to about 1.6 MHz and gives about 61 degrees at a 1 MHz
 gain-bandwidth by the same estimate. Adding 100 pF of rail to it brings the
 margin down to about 29 degrees, so the rail limit has to be set with the
@@ -280,10 +315,9 @@ new C_out.
 Listed cases
 ------------
 
-Each case of the second review is kept on the pending list under its own
-key until the part is built and the case has been run. The rows below go
-into ``signoff/pending`` as they stand::
+DR11 and DR12 stay on the pending list under their own keys until the loop
+bench has been run. DR13 was dropped from the list once the startup bench
+and ``case_dead_bias`` existed and the ``startup_removed`` fault was caught::
 
    lubrailkit:miss:review_pm_fbpec_on                with EN 1 the loop budget gives 34 to 40 degrees at 10 uA, under phase_margin
    lubrailkit:miss:review_rail_capacitance           no maximum rail capacitance at VOUT, 100 pF beside C_out leaves about 26 degrees
-   lubrailkit:miss:review_dead_bias_ratio            a dead bias cell can score bias_ratio near 1, so startup_removed may pass

@@ -3,10 +3,11 @@
 lubrailkit is a Magic Tcl package of matched layout primitives for the
 1.2 V devices of the IHP SG13G2 PDK. Every primitive draws its layout and
 writes its SPICE netlist from the same parameter dict, so LVS compares what
-we meant with what was drawn. The regulator `ldo_fbpec` will be built from
-these primitives later. `doc/primitives.rst` describes how the cells are
-drawn, and `doc/design_review.rst` holds the review of the regulator's
-plan.
+we meant with what was drawn. The regulator `ldo_fbpec` is built from these
+primitives. So far its schematic holds the bias cell, and it is not laid
+out yet. `doc/primitives.rst` describes how the cells are drawn,
+`doc/ldo_fbpec.rst` describes the regulator and its benches, and
+`doc/design_review.rst` holds the reviews of the regulator's plan.
 
 ## Building
 
@@ -115,6 +116,24 @@ of the netlist, because LVS drops shorted devices.
 The mirror's gate is tied to `D1` inside the cell and has no separate port.
 A split mirror's ports run `D1` to `Dn`, `S1` to `Sn`, then `B`, in its
 layout and in its SPICE view alike.
+
+## Regulator
+
+`cells/ldo_fbpec.spice` is the regulator's hand-written schematic. Every
+primitive it instantiates is one call in its parameter table,
+`tcl/lubrailkit/ldo_fbpec.tcl`, and `make` builds those parts with the
+example cells. The benches are plain ngspice decks in `benches/`, which
+`signoff` runs at its three corners:
+
+| Bench | Prints |
+| --- | --- |
+| `benches/op.sp` | the bias cell's branch currents and the Vds minus Vdsat of its devices |
+| `benches/startup.sp` | the current in R_t after VIN rises from 0 in 1 us or 1 ms, over its value at a live operating point (`bias_ratio`) |
+
+`signoff sim signoff/ldo_fbpec.toml startup --corner ss_cold` runs one bench
+at one corner while designing. `tclsh scripts/crossings.tcl` runs both
+benches at the corner crossings, which `signoff` does not run, after
+`make`.
 
 ## Tools
 
