@@ -37,12 +37,16 @@ proc corner_lines {process vdd temp {res typ} {cap typ} {params {}}} {
     return $lines
 }
 
-# Write the deck into folder with the kit's .spiceinit, run ngspice there
-# and return its output. A run that ngspice ends with an error is an error.
-proc run_deck {folder text} {
+# Write the deck into folder with the kit's .spiceinit and any files given
+# as {source name} pairs, run ngspice there and return its output. A run
+# that ngspice ends with an error is an error.
+proc run_deck {folder text {files {}}} {
     file delete -force $folder
     file mkdir $folder
     file copy $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $folder
+    foreach {source name} $files {
+        file copy $source [file join $folder $name]
+    }
     set channel [open [file join $folder run.sp] w]
     puts $channel $text
     close $channel

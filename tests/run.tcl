@@ -3,6 +3,7 @@
 
 lappend auto_path [file join [pwd] tcl]
 package require lubrailkit
+source [file join [pwd] scripts bench_deck.tcl]
 
 set lub::outdir [file join [pwd] build unit]
 file delete -force $lub::outdir
@@ -104,15 +105,10 @@ proc spice_figure {text name} {
 # kit's .spiceinit and any files given as {source name} pairs beside it,
 # and returns what ngspice printed
 proc run_bench {deck {files {}}} {
-    set folder [file join $lub::outdir $deck]
-    file delete -force $folder
-    file mkdir $folder
-    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    foreach {source name} $files {
-        file copy $source [file join $folder $name]
-    }
-    set path [file join [pwd] benches $deck.sp]
-    return [exec sh -c "cd '$folder' && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b '$path' 2>&1"]
+    set channel [open [file join [pwd] benches $deck.sp]]
+    set text [read $channel]
+    close $channel
+    return [run_deck [file join $lub::outdir $deck] $text $files]
 }
 
 proc check_accepted {name command} {

@@ -1,8 +1,6 @@
 # The start-up bench's check of its reference current, run on a stand-in
 # block whose R_t carries a set current
 
-source [file join [pwd] scripts bench_deck.tcl]
-
 proc startup_stub_run {name stub_ua {stub tests/cases/bias_stub.spice}} {
     set corner [corner_lines tt 1.2 27 typ typ [dict create ramp 1u en 1 stub_ua $stub_ua]]
     set includes [list build/spice/ldo_rt.spice build/spice/ldo_bleed.spice $stub]
