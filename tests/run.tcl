@@ -274,11 +274,10 @@ foreach {cell subckt devices} {
     check_equal ${cell}_no_m [regexp -nocase {\sm=} $text] 0
 }
 
-# Unsplit, every finger has its source on S and the header has no -split,
-# as before the option. Split, each finger has its source on its own
-# branch's net, and the sources follow the drains as ports.
+# Unsplit, every finger has its source on S. Split, each finger has its
+# source on its own branch's net, and the sources follow the drains as ports.
 set headers {
-    m_tail {* -dev sg13_lv_nmos -w 2 -l 2 -ratio {1 1 4} -dummies 1 -ring ptap}
+    m_tail {* -dev sg13_lv_nmos -w 2 -l 2 -ratio {1 1 4} -split 0 -dummies 1 -ring ptap}
     m_split {* -dev sg13_lv_pmos -w 4 -l 2 -ratio {1 8 2} -split 1 -dummies 1 -ring ntap}
 }
 check_accepted usage_m_split {lub::mirror m_split -dev sg13_lv_pmos -w 4 -l 2 -ratio {1 8 2} -split 1 -dummies 1 -ring ntap}

@@ -33,12 +33,6 @@ proc lub::mirror_params {words} {
         lub::fail $params "-split \"$split\" must be 0 or 1"
     }
 
-    # We leave -split out of an unsplit mirror's SPICE header, so views
-    # written before the option existed still compare equal.
-    if {!$split} {
-        dict set params keys [lsearch -all -inline -not -exact [dict get $params keys] split]
-    }
-
     set order [lub::mirror_order $ratio [dict get $params l_nm] $split]
     dict set params order $order
     set fingers [lub::mirror_fingers $order $split]
