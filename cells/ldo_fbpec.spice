@@ -32,7 +32,15 @@ XMS1 pb su nb VSS ldo_start
 .ends
 
 .subckt ldo_fbpec VIN VSS VOUT VSENSE VREF EN_FBPEC
-* The bias outputs sink their currents from VIN until the amplifier and
-* the FBPEC that they feed are in the netlist.
-xbias VIN VSS VIN VIN VIN ldo_bias
+xbias VIN VSS tail gate VIN ldo_bias
+XPAIR d1 x VREF fb tail VSS ldo_pair
+XLOAD d1 x VIN VIN ldo_load
+XCS gate x VIN VIN ldo_cs
+XMP VOUT gate VIN VIN ldo_mp
+XRM x rm_spare rm VSS ldo_rm
+XCM gate rm VSS ldo_cm
+XRC gate rc_spare rc VSS ldo_rc
+XCC rc VOUT VSS ldo_cc
+XCOUT VOUT VSS VSS ldo_cout
+XFB VSS fb VSENSE VSS ldo_fb
 .ends

@@ -14,6 +14,16 @@ namespace eval lub {
         {lub::passarray ldo_fbpec_cascode -dev sg13_lv_nmos -w 1 -l 2 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray ldo_start -dev sg13_lv_nmos -w 0.3 -l 1 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray ldo_bleed -dev sg13_lv_pmos -w 0.3 -l 100 -fingers 2 -current 0.01 -ring ntap}
+        {lub::pair ldo_pair -dev sg13_lv_nmos -w 2 -l 1 -pattern ABBA -rows 2 -dummies 1 -ring ptap}
+        {lub::mirror ldo_load -dev sg13_lv_pmos -w 2 -l 2 -ratio {2 2} -dummies 1 -ring ntap}
+        {lub::passarray ldo_cs -dev sg13_lv_pmos -w 2 -l 2 -fingers 4 -current 0.01 -ring ntap}
+        {lub::passarray ldo_mp -dev sg13_lv_pmos -w 1 -l 0.13 -fingers 144 -current 2 -dummies 1 -ring ntap}
+        {lub::resarray ldo_fb -dev rppd -seg 16 -taps {10} -dummies 2}
+        {lub::resarray ldo_rm -dev rppd -seg 22 -taps {11} -w 0.5 -l 27 -dummies 1}
+        {lub::resarray ldo_rc -dev rppd -seg 4 -taps {2} -w 1 -l 33 -dummies 1}
+        {lub::caparray ldo_cm -unit cap_cmim -side 72.975 -n 1 -shield Metal2}
+        {lub::caparray ldo_cc -unit cap_cmim -side 44.67 -n 1 -shield Metal2}
+        {lub::caparray ldo_cout -unit cap_cmim -side 66.615 -n 3 -shield Metal2}
     }
 }
 
