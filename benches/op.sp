@@ -5,7 +5,11 @@ Operating point of ldo_fbpec at one load and enable setting
 VIN vin 0 dc {vdd}
 VEN en 0 dc {en*vdd}
 VREF vref 0 dc 0.5625
-xdut vin 0 vout vout vref en ldo_fbpec
+xdut vin 0 vout vsense vref en ldo_fbpec
+
+* VSENSE is tied to VOUT through a 0 V source, which reads the divider's
+* current.
+VSENSE vout vsense dc 0
 
 * Load sink with compliance: a mirror from a bench supply, so that .op
 * cannot find VOUT below ground
@@ -20,6 +24,7 @@ VREPLICA replica 0 dc 0.1
 
 .nodeset v(xdut.xbias.nb)=0.19 v(xdut.xbias.pb)=0.87 v(xdut.xbias.pc)=0.52
 + v(xdut.xbias.nc)=0.44 v(xdut.xbias.su)=0.02 v(xdut.xbias.rt)=1.14
++ v(xdut.gate)=0.8 v(xdut.x)=0.84 v(vout)=0.9
 
 * The drop across R_t is 50 to 80 mV under a node at VIN, so the default
 * reltol would leave it some 0.3 percent off.
@@ -28,6 +33,27 @@ VREPLICA replica 0 dc 0.1
 .control
 set num_threads=1
 op
+
+* The regulator's figures are printed only while the pass gate lies
+* between 0.2 V and 50 mV under VIN. Outside that band the loop has lost
+* control (gate at the sink's floor, or pass array off), and .op may have
+* found a state that the bench does not mean.
+define gate_in_band(gate, supply) (gate ge 0.2) & (supply - gate ge 0.05)
+let gate_v = v(xdut.gate)
+echo "gate_v = $&gate_v"
+echo "x_v = $&v(xdut.x)"
+echo "tail_v = $&v(xdut.tail)"
+let regulating = gate_in_band(v(xdut.gate), v(vin))
+if regulating
+  let vout_v = v(vout)
+  let iq_ua = -i(VIN) * 1e6
+  let divider_ua = i(VSENSE) * 1e6
+  echo "vout_v = $&vout_v"
+  echo "iq_ua = $&iq_ua"
+  echo "divider_ua = $&divider_ua"
+else
+  echo "error: pass gate at $&gate_v V is outside 0.2 V to VIN minus 50 mV"
+end
 
 * bias core: the current in R_t
 let r_t = -0.1 / i(VREPLICA)
@@ -58,8 +84,10 @@ echo "fbpec_bias_ua = $&fbpec_bias_ua"
 echo "startup_ua = $&startup_ua"
 echo "inject_ua = $&inject_ua"
 
-* The outputs are parked on VIN for now, so they are taken off its current.
-let bias_cell_ua = -i(VIN) * 1e6 - tail_ua - sink_ua - fbpec_bias_ua
+* The bias cell's own current from VIN: MP9, R_t (MP7 and MP6), MP10
+* and MB. The FBPEC output still sinks its current from VIN, and that is
+* left out.
+let bias_cell_ua = bias_ua + (@n.xdut.xbias.xp.xm1_1.nsg13_lv_pmos[ids] + @n.xdut.xbias.xp.xm3_1.nsg13_lv_pmos[ids]) * 1e6 + startup_ua
 echo "bias_cell_ua = $&bias_cell_ua"
 
 * Headroom (Vds minus Vdsat) of the cascodes and of the devices under them,
@@ -79,9 +107,39 @@ echo "headroom_mn10_mv = $&headroom_mn10_mv"
 echo "headroom_sink_cascode_mv = $&headroom_sink_cascode_mv"
 echo "headroom_sink_mv = $&headroom_sink_mv"
 
+* amplifier: pair, load, second stage
+let headroom_pair_mv = (@n.xdut.xpair.xb1.nsg13_lv_nmos[vds] - @n.xdut.xpair.xb1.nsg13_lv_nmos[vdss]) * 1000
+let headroom_load_mv = (@n.xdut.xload.xm2_1.nsg13_lv_pmos[vds] - @n.xdut.xload.xm2_1.nsg13_lv_pmos[vdss]) * 1000
+let headroom_cs_mv = (@n.xdut.xcs.xm1.nsg13_lv_pmos[vds] - @n.xdut.xcs.xm1.nsg13_lv_pmos[vdss]) * 1000
+let headroom_tail_mv = (@n.xdut.xbias.xn.xm4_1.nsg13_lv_nmos[vds] - @n.xdut.xbias.xn.xm4_1.nsg13_lv_nmos[vdss]) * 1000
+echo "headroom_pair_mv = $&headroom_pair_mv"
+echo "headroom_load_mv = $&headroom_load_mv"
+echo "headroom_cs_mv = $&headroom_cs_mv"
+echo "headroom_tail_mv = $&headroom_tail_mv"
+
 foreach device xp.xm1_1.nsg13_lv_pmos xp.xm2_1.nsg13_lv_pmos xp.xm3_1.nsg13_lv_pmos xmp8.xm1.nsg13_lv_pmos xmp6.xm1.nsg13_lv_pmos xmb.xm1.nsg13_lv_pmos xn.xm1_1.nsg13_lv_nmos xn.xm2_1.nsg13_lv_nmos xn.xm3_1.nsg13_lv_nmos xn.xm4_1.nsg13_lv_nmos xn.xm5_1.nsg13_lv_nmos xn.xm6_1.nsg13_lv_nmos xfbpec.xm1.nsg13_lv_nmos xmn9.xm1.nsg13_lv_nmos xmn11.xm1.nsg13_lv_nmos xsink.xm1.nsg13_lv_nmos
   let bias_headroom_mv = (@n.xdut.xbias.{$device}[vds] - @n.xdut.xbias.{$device}[vdss]) * 1000
   echo "bias_headroom_mv = $&bias_headroom_mv"
+end
+
+* Line regulation: VOUT at VIN 1.1 V and 1.32 V, each with the gate check.
+* Vectors belong to the plot of their own op, so the results are carried
+* over in variables.
+if regulating
+  alter VIN dc = 1.1
+  op
+  set vout_low = $&v(vout)
+  let in_band = gate_in_band(v(xdut.gate), v(vin))
+  set low_in_band = $&in_band
+  alter VIN dc = 1.32
+  op
+  let in_band = gate_in_band(v(xdut.gate), v(vin)) & $low_in_band
+  if in_band
+    let line_pct = abs(v(vout) - $vout_low) / 0.9 * 100
+    echo "line_pct = $&line_pct"
+  else
+    echo "error: pass gate outside its band at VIN 1.1 V or 1.32 V"
+  end
 end
 .endc
 .end

@@ -44,8 +44,16 @@ set run_end = $&run_end
 set step = $&step
 set check_at = $&check_at
 
-save vin xdut.xbias.rt @n.xdut.xbias.xmb.xm1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmb.xm2.nsg13_lv_pmos[ids]
-tran $step $run_end 0 2u
+* The 1 us ramp is stepped at 0.1 us at most, so that tstart_us is good
+* to 0.1 us.
+let max_step = ramp / 10
+if max_step > 2e-6
+  let max_step = 2e-6
+end
+set max_step = $&max_step
+
+save vin vout vin#branch xdut.xbias.rt @n.xdut.xbias.xmb.xm1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmb.xm2.nsg13_lv_pmos[ids]
+tran $step $run_end 0 $max_step
 let drop = v(vin) - v(xdut.xbias.rt)
 meas tran drop_end find drop at=$check_at
 let bias_ua = drop_end / $r_t * 1e6
@@ -55,5 +63,21 @@ let release_ua = (@n.xdut.xbias.xmb.xm1.nsg13_lv_pmos[ids] + @n.xdut.xbias.xmb.x
 echo "bias_ua = $&bias_ua"
 echo "bias_ratio = $&bias_ratio"
 echo "release_ua = $&release_ua"
+
+* Regulator: VOUT at the end, VIN's current over the last 20 us, and the
+* last sample at which VOUT was outside 0.9 V within 3 percent
+let vout_v = v(vout)[last]
+let iq_from = $run_end - 20e-6
+meas tran iq_avg avg i(VIN) from=$&iq_from to=$run_end
+let iq_ua = -iq_avg * 1e6
+echo "vout_v = $&vout_v"
+echo "iq_ua = $&iq_ua"
+let outside = v(vout) lt 0.873 | v(vout) gt 0.927
+if outside[last] = 0
+  let tstart_us = vecmax(time * outside) * 1e6
+  echo "tstart_us = $&tstart_us"
+else
+  echo "note: VOUT ends outside 0.873 to 0.927 V, so tstart_us is not printed"
+end
 .endc
 .end

@@ -1,0 +1,102 @@
+# The op bench on the block's schematic as make builds it, each case with
+# its own change to a copy of the netlist
+
+proc op_block_run {name changes {params {}}} {
+    set channel [open cells/ldo_fbpec.spice]
+    set netlist [read $channel]
+    close $channel
+    foreach {from to} $changes {
+        if {[string first $from $netlist] < 0} {
+            error "op_block_run $name: \"$from\" is not in cells/ldo_fbpec.spice"
+        }
+        set netlist [string map [list $from $to] $netlist]
+    }
+    set copy [file join $lub::outdir op_$name.spice]
+    file mkdir $lub::outdir
+    set channel [open $copy w]
+    puts -nonewline $channel $netlist
+    close $channel
+
+    set includes {}
+    foreach command [lub::block_parts ldo_fbpec] {
+        lappend includes build/spice/[lindex $command 1].spice
+    }
+    lappend includes $copy
+    set corner [corner_lines tt 1.2 27 typ typ [dict merge {iload 0 en 0} $params]]
+    return [run_deck [file join $lub::outdir op_$name] [bench_deck benches/op.sp $corner $includes]]
+}
+
+proc op_figure {output name} {
+    set figures [bench_figures $output]
+    if {![dict exists $figures $name]} {
+        return {}
+    }
+    return [lindex [dict get $figures $name] 0]
+}
+
+# Unchanged block. The divider's current by hand is VOUT over 16 default
+# rppd segments of 14072 Ohm (see rppd_segment.tcl).
+if {[catch {op_block_run plain {}} plain]} {
+    report op_plain 0 $plain
+    set plain {}
+}
+set vout [op_figure $plain vout_v]
+set iq [op_figure $plain iq_ua]
+report op_vout [expr {$vout ne {} && abs($vout - 0.9) < 0.01}] "vout_v \"$vout\""
+set divider [op_figure $plain divider_ua]
+set hand [expr {$vout ne {} ? $vout / (16 * 14072.0) * 1e6 : {}}]
+report op_divider_hand [expr {$divider ne {} && abs($divider / $hand - 1) < 0.005}] \
+    "divider_ua \"$divider\", by hand \"$hand\""
+
+# 1.2 MOhm more from VIN to VSS draws exactly 1 uA more at 1.2 V
+if {![catch {op_block_run leak [list "XFB VSS fb VSENSE VSS ldo_fb\n" "XFB VSS fb VSENSE VSS ldo_fb\nRLEAK VIN VSS 1.2meg\n"]} output]} {
+    set leak [op_figure $output iq_ua]
+    report op_iq_step [expr {$leak ne {} && $iq ne {} && abs($leak - $iq - 1.0) < 0.005}] \
+        "iq_ua \"$leak\" with 1 uA more, \"$iq\" without"
+} else {
+    report op_iq_step 0 $output
+}
+
+# The pair sees VREF plus 1 percent of VIN, so VOUT moves by 1.6 times
+# 0.01 times 0.22 V from VIN 1.1 V to 1.32 V: line_pct is 0.3911. The
+# block's own line regulation is under 0.01 percent.
+set changes [list "XPAIR d1 x VREF fb tail VSS ldo_pair" \
+    "XPAIR d1 x vref_line fb tail VSS ldo_pair\nELINE vref_line VREF VIN VSS 0.01"]
+if {![catch {op_block_run line $changes} output]} {
+    set line [op_figure $output line_pct]
+    report op_line_hand [expr {$line ne {} && abs($line / 0.3911 - 1) < 0.03}] "line_pct \"$line\", by hand 0.3911"
+} else {
+    report op_line_hand 0 $output
+}
+
+# Pass gate held by a source just inside and just outside its band of
+# 0.2 V to 50 mV under VIN. Outside, no regulator figure is printed and
+# the run says why.
+foreach {name gate printed} {
+    gate_under_floor 0.195 0
+    gate_over_floor  0.205 1
+    gate_under_top   1.145 1
+    gate_over_top    1.155 0
+} {
+    if {[catch {op_block_run $name [list "XMP VOUT gate VIN VIN ldo_mp" "XMP VOUT gate VIN VIN ldo_mp\nVFORCE gate VSS dc $gate"]} output]} {
+        report op_$name 0 $output
+        continue
+    }
+    set figures [bench_figures $output]
+    set shown [expr {[dict exists $figures vout_v] + [dict exists $figures iq_ua]}]
+    set said [regexp {error: pass gate at \S+ V is outside} $output]
+    report op_$name [expr {$printed ? $shown == 2 && !$said : $shown == 0 && $said}] \
+        "gate at $gate V: [expr {$shown ? {figures printed} : {no figures}}], error line [expr {$said ? {printed} : {missing}}]"
+}
+
+# A gate at 1.08 V lies in the band at VIN 1.2 V but not at 1.1 V, so
+# line_pct is not printed
+if {![catch {op_block_run gate_line [list "XMP VOUT gate VIN VIN ldo_mp" "XMP VOUT gate VIN VIN ldo_mp\nVFORCE gate VSS dc 1.08"]} output]} {
+    set figures [bench_figures $output]
+    report op_gate_line [expr {[dict exists $figures vout_v] && ![dict exists $figures line_pct]
+        && [regexp {error: pass gate outside its band at VIN} $output]}] "line_pct printed or vout_v missing"
+} else {
+    report op_gate_line 0 $output
+}
+
+check_fails op_missing_change {op_block_run none [list "XNONE a b ldo_none" ""]} {XNONE}
