@@ -32,15 +32,29 @@ XMS1 pb su nb VSS ldo_start
 .ends
 
 .subckt ldo_fbpec VIN VSS VOUT VSENSE VREF EN_FBPEC
+* The FBPEC's bias output sinks its current from VIN until the FBPEC is in
+* the netlist. EN_FBPEC is not connected yet.
 xbias VIN VSS tail gate VIN ldo_bias
+
+* First stage: VREF on the load's diode side, the divider tap on the
+* output side, because the second stage inverts
 XPAIR d1 x VREF fb tail VSS ldo_pair
 XLOAD d1 x VIN VIN ldo_load
+
+* Second stage, loaded by the bias cell's cascoded sink on the gate
 XCS gate x VIN VIN ldo_cs
+
+* Pass array and output capacitor
 XMP VOUT gate VIN VIN ldo_mp
+XCOUT VOUT VSS VSS ldo_cout
+
+* Miller networks. Both top plates face the gate, so the bottom plate's
+* capacitance to the shield lands on R_m's node and on VOUT.
 XRM x rm_spare rm VSS ldo_rm
 XCM gate rm VSS ldo_cm
 XRC gate rc_spare rc VSS ldo_rc
 XCC rc VOUT VSS ldo_cc
-XCOUT VOUT VSS VSS ldo_cout
+
+* Feedback divider from the Kelvin sense, tap 10 of 16
 XFB VSS fb VSENSE VSS ldo_fb
 .ends

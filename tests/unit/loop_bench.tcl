@@ -1,0 +1,143 @@
+# The loop benches on stand-in blocks of known loop gain, then the Tian
+# probe against the LC break on the block's schematic
+
+proc loop_stub_run {name deck params {stub tests/cases/loop_stub.spice}} {
+    set params [dict merge {iload 0 en 0 stub_f3 1e14 stub_rout 1} $params]
+    set corner [corner_lines tt 1.2 27 typ typ $params]
+    if {[catch {
+        run_deck [file join $lub::outdir loop_$name] [bench_deck benches/$deck.sp $corner [list $stub]]
+    } output]} {
+        return [dict create error $output]
+    }
+    return [bench_figures $output]
+}
+
+# The value of a figure printed exactly once, or nothing
+proc loop_figure {figures name} {
+    if {![dict exists $figures $name] || [llength [dict get $figures $name]] != 1} {
+        return {}
+    }
+    return [dict get $figures $name]
+}
+
+proc check_near {name figures figure want tolerance} {
+    set got [loop_figure $figures $figure]
+    set detail "$figure \"$got\", want $want within $tolerance"
+    if {[dict exists $figures error]} {
+        append detail ": [dict get $figures error]"
+    }
+    report $name [expr {$got ne {} && abs($got - $want) <= $tolerance}] $detail
+}
+
+proc check_missing {name figures wanted} {
+    set printed {}
+    foreach figure $wanted {
+        if {[dict exists $figures $figure]} {
+            lappend printed "$figure [dict get $figures $figure]"
+        }
+    }
+    report $name [expr {[llength $printed] == 0}] "printed: [join $printed {, }]"
+}
+
+# Two poles, T = 1000 / ((1 + jf/100) (1 + jf/100k)). |T| = 1 where
+# (1 + (f/100)^2) (1 + (f/100k)^2) = 1e6, at 78.615 kHz, and the phase there
+# is -atan(786.15) - atan(0.78615) = -89.927 - 38.173 deg, so pm = 51.900.
+# |T| is 1000 / sqrt(101.0001) = 39.956 dB at 1 kHz and
+# 1000 / sqrt(1000001 * 2) = -3.010 dB at 100 kHz.
+set figures [loop_stub_run two_poles loop {stub_gain 1000 stub_f1 100 stub_f2 100k}]
+check_near loop_pm_two_poles $figures pm_deg 51.900 0.05
+check_near loop_ugf_two_poles $figures ugf_hz 78615 79
+check_near loop_gain_1k $figures t1k_db 39.956 0.01
+check_near loop_gain_100k $figures t100k_db -3.010 0.01
+
+# Three poles, T = 1000 / ((1 + jf/100) (1 + jf/1M) (1 + jf/10M)). |T| = 1
+# at 99.504 kHz, where the phase is -89.942 - 5.682 - 0.570 deg, so
+# pm = 83.805. The phase reaches -180 deg at 3.1625 MHz, where
+# |T| = 1000 / (31625 * sqrt(11.0014) * sqrt(1.10002)) = -40.829 dB.
+set figures [loop_stub_run three_poles loop {stub_gain 1000 stub_f1 100 stub_f2 1meg stub_f3 10meg}]
+check_near loop_pm_three_poles $figures pm_deg 83.805 0.05
+check_near loop_ugf_three_poles $figures ugf_hz 99504 100
+check_near loop_gm_three_poles $figures gm_db 40.829 0.05
+
+# The two poles again behind 10 kOhm. At 0 pF nothing changes. The 20 pF
+# adds a pole at 1 / (2 pi 10k 20p) = 795.8 kHz, so |T| = 1 at 78.341 kHz
+# and pm = 180 - 89.927 - 38.076 - 5.622 = 46.375 deg. The voltage run
+# alone would read about 50.1 deg here, because 10 kOhm against the 20 pF
+# is not a small ratio.
+set figures [loop_stub_run rail loop {stub_gain 1000 stub_f1 100 stub_f2 100k stub_rout 10k}]
+check_near loop_pm_rail_0p $figures pm_deg 51.900 0.05
+check_near loop_pm_rail_20p $figures pm_20p_deg 46.375 0.05
+check_near loop_ugf_rail_20p $figures ugf_20p_hz 78341 78
+set pm [loop_figure $figures pm_deg]
+set pm_20p [loop_figure $figures pm_20p_deg]
+report loop_pm_rail_drop [expr {$pm ne {} && $pm_20p ne {} && abs($pm - $pm_20p - 5.525) < 0.05}] \
+    "pm_deg \"$pm\" less pm_20p_deg \"$pm_20p\", want 5.525"
+
+# The same stand-in through the LC break, with the 20 pF on VOUT
+set figures [loop_stub_run rail_lc loop_lc {stub_gain 1000 stub_f1 100 stub_f2 100k stub_rout 10k}]
+check_near loop_lc_pm_rail_0p $figures pm_deg 51.900 0.05
+check_near loop_lc_pm_rail_20p $figures pm_20p_deg 46.375 0.05
+
+# |T| is at most 0.5, so there is no crossing and no margin, only the gain
+# at 1 kHz: 0.5 / sqrt(101.0001) = -26.064 dB
+set figures [loop_stub_run no_crossing loop {stub_gain 0.5 stub_f1 100 stub_f2 100k}]
+check_equal loop_no_crossing_ran [dict exists $figures error] 0
+check_near loop_no_crossing_gain $figures t1k_db -26.064 0.01
+check_missing loop_no_crossing_margin $figures {pm_deg ugf_hz gm_db pm_20p_deg ugf_20p_hz}
+
+# Positive feedback, T = -1000 at DC, gets no figures at all
+set figures [loop_stub_run positive loop {stub_gain -1000 stub_f1 100 stub_f2 100k}]
+check_missing loop_positive_feedback $figures {pm_deg ugf_hz t1k_db t100k_db gm_db pm_20p_deg ugf_20p_hz}
+
+# A stand-in whose VSENSE drives nothing has no loop and no margin
+set open [file join $lub::outdir loop_stub_open.spice]
+set channel [open tests/cases/loop_stub.spice]
+set text [string map {{G1 VSS x VREF VSENSE} {G1 VSS x VREF VSS}} [read $channel]]
+close $channel
+set channel [open $open w]
+puts $channel $text
+close $channel
+set figures [loop_stub_run open loop {stub_gain 1000 stub_f1 100 stub_f2 100k} $open]
+check_missing loop_open $figures {pm_deg ugf_hz gm_db pm_20p_deg ugf_20p_hz}
+
+check_fails loop_missing_stub {bench_deck benches/loop.sp {} {tests/cases/loop_none.spice}} \
+    {tests/cases/loop_none.spice}
+
+# Two methods on the block at tt, 10 uA and FBPEC off.
+#
+# The LC break leaves the divider's 225 kOhm off VOUT. At the crossing VOUT
+# holds at least C_out (20 pF at tt), so with the divider the loop gain
+# there is T / (1 + z) with |z| at most 1 / (2 pi f_u 20p 225k), 0.069 at
+# 0.51 MHz. That moves the crossing by at most that share and the phase by
+# at most atan(|z|), 4.0 deg. We allow 1 deg more for the phase slope
+# across the moved crossing.
+set includes {}
+foreach command [lub::block_parts ldo_fbpec] {
+    lappend includes build/spice/[lindex $command 1].spice
+}
+lappend includes cells/ldo_fbpec.spice
+set corner [corner_lines tt 1.2 27 typ typ {iload 10u en 0}]
+set margins {}
+foreach deck {loop loop_lc} {
+    if {[catch {
+        run_deck [file join $lub::outdir block_$deck] [bench_deck benches/$deck.sp $corner $includes]
+    } output]} {
+        report loop_block_$deck 0 $output
+        set output {}
+    }
+    set figures [bench_figures $output]
+    dict set margins $deck [list [loop_figure $figures pm_deg] [loop_figure $figures ugf_hz]]
+}
+lassign [dict get $margins loop] pm ugf
+lassign [dict get $margins loop_lc] pm_lc ugf_lc
+if {$pm eq {} || $ugf eq {} || $pm_lc eq {} || $ugf_lc eq {}} {
+    report loop_two_methods 0 "Tian pm_deg \"$pm\" ugf_hz \"$ugf\", LC pm_deg \"$pm_lc\" ugf_hz \"$ugf_lc\""
+} else {
+    set share [expr {1.0 / (2 * acos(-1) * $ugf * 20e-12 * 225e3)}]
+    set tolerance [expr {atan($share) * 180 / acos(-1) + 1}]
+    set detail [format "Tian %.2f deg at %.0f Hz, LC %.2f deg at %.0f Hz, within %.2f deg and %.1f percent" \
+        $pm $ugf $pm_lc $ugf_lc $tolerance [expr {100 * $share}]]
+    puts "loop_two_methods: $detail"
+    report loop_two_methods_pm [expr {abs($pm - $pm_lc) <= $tolerance}] $detail
+    report loop_two_methods_ugf [expr {abs($ugf_lc / $ugf - 1) <= $share}] $detail
+}
