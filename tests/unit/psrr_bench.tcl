@@ -1,0 +1,101 @@
+# The PSRR benches on stand-in blocks with a transfer worked out by hand
+
+proc psrr_stub_run {name deck stub {params {}}} {
+    set corner [corner_lines tt 1.2 27 typ typ [dict merge {iload 0} $params]]
+    set text [bench_deck benches/$deck.sp $corner [list $stub]]
+    if {[catch {run_deck [file join $lub::outdir ${deck}_$name] $text} output]} {
+        return [dict create error $output]
+    }
+    return [bench_figures $output]
+}
+
+# The figure's value, or nothing when it is missing or printed twice
+proc psrr_figure {figures name} {
+    if {![dict exists $figures $name] || [llength [dict get $figures $name]] != 1} {
+        return {}
+    }
+    return [dict get $figures $name]
+}
+
+proc check_psrr {test figures name want} {
+    set got [psrr_figure $figures $name]
+    report ${test}_$name [expr {$got ne {} && abs($got - $want) < 0.05}] \
+        "$name \"$got\", want $want within 0.05 dB"
+}
+
+# Stand-in: gain k (stub_on or stub_off, picked by EN_FBPEC), then a
+# 1 kOhm, 1.591549 nF pole at 100 kHz. PSRR = -20 log10 k + 10 log10(1 +
+# (f / 100 kHz)^2), where the pole adds 0.0004 dB at 1 kHz, 3.0103 dB at
+# 100 kHz and 20.0432 dB at 1 MHz.
+set stub tests/cases/psrr_stub.spice
+
+# on 0.01 (40 dB), off 0.1 (20 dB), so gain_100k_db = 43.0103 - 23.0103
+set better {stub_on 0.01 stub_off 0.1 stub_cubic 0}
+set figures [psrr_stub_run better psrr $stub $better]
+foreach {name want} {
+    psrr_1k_off_db 20.0004 psrr_100k_off_db 23.0103 psrr_1meg_off_db 40.0432
+    psrr_1k_on_db 40.0004 psrr_100k_on_db 43.0103 psrr_1meg_on_db 60.0432
+    gain_100k_db 20.0
+} {
+    check_psrr psrr_better $figures $name $want
+}
+
+# on 0.2 (13.9794 dB), off 0.05 (26.0206 dB), so gain_100k_db = 16.9897 - 29.0309
+set figures [psrr_stub_run worse psrr $stub {stub_on 0.2 stub_off 0.05 stub_cubic 0}]
+foreach {name want} {
+    psrr_1k_off_db 26.0210 psrr_100k_off_db 29.0309 psrr_1meg_off_db 46.0638
+    psrr_1k_on_db 13.9798 psrr_100k_on_db 16.9897 psrr_1meg_on_db 34.0226
+    gain_100k_db -12.0412
+} {
+    check_psrr psrr_worse $figures $name $want
+}
+
+# The transient bench on the first stand-in: the same figures from .ac and
+# from the sine, so xcheck is 0
+set hand {1k_on_db 40.0004 100k_on_db 43.0103 1meg_on_db 60.0432 1k_off_db 20.0004 100k_off_db 23.0103}
+set figures [psrr_stub_run linear psrr_tran $stub $better]
+dict for {name want} $hand {
+    check_psrr psrr_tran_linear $figures psrr_ac_$name $want
+    check_psrr psrr_tran_linear $figures psrr_tran_$name $want
+    check_psrr psrr_tran_linear $figures xcheck_$name 0
+}
+
+# A cubic term c u^3 on the VIN ripple u = A sin(wt) adds 3 c A^2 / 4 to the
+# fundamental's gain and nothing at the operating point. With A = 10 mV and
+# c = 6666.667 the sine sees 1.5 times the gain, 3.5218 dB less PSRR than
+# .ac. With c = -6666.667 it sees half, 6.0206 dB more.
+foreach {case cubic shift} {cubic_up 6666.667 -3.5218 cubic_down -6666.667 6.0206} {
+    set figures [psrr_stub_run $case psrr_tran $stub [dict replace $better stub_cubic $cubic]]
+    dict for {name want} $hand {
+        check_psrr psrr_tran_$case $figures psrr_ac_$name $want
+        check_psrr psrr_tran_$case $figures psrr_tran_$name [expr {$want + $shift}]
+        check_psrr psrr_tran_$case $figures xcheck_$name [expr {abs($shift)}]
+    }
+}
+
+# With VOUT undriven neither bench prints a figure
+set figures [psrr_stub_run undriven psrr tests/cases/psrr_undriven.spice]
+set printed {}
+foreach name {psrr_1k_off_db psrr_100k_off_db psrr_1meg_off_db psrr_1k_on_db psrr_100k_on_db
+              psrr_1meg_on_db gain_100k_db} {
+    if {[dict exists $figures $name]} {
+        lappend printed $name
+    }
+}
+check_equal psrr_undriven_printed $printed {}
+
+set figures [psrr_stub_run undriven psrr_tran tests/cases/psrr_undriven.spice]
+set printed {}
+foreach name [dict keys $hand] {
+    foreach prefix {psrr_ac_ psrr_tran_ xcheck_} {
+        if {[dict exists $figures $prefix$name]} {
+            lappend printed $prefix$name
+        }
+    }
+}
+check_equal psrr_tran_undriven_printed $printed {}
+
+check_fails psrr_missing_stub {bench_deck benches/psrr.sp {} {tests/cases/psrr_none.spice}} \
+    {tests/cases/psrr_none.spice}
+check_fails psrr_tran_missing_stub {bench_deck benches/psrr_tran.sp {} {tests/cases/psrr_none.spice}} \
+    {tests/cases/psrr_none.spice}
