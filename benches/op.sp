@@ -16,7 +16,11 @@ VSENSE vout vsense dc 0
 VLOAD load_supply 0 dc 1.2
 ILOAD load_supply load_ref dc {iload}
 XLOAD_REF load_ref load_ref 0 0 sg13_lv_nmos w=40u l=0.5u ng=4
-XLOAD vout load_ref 0 0 sg13_lv_nmos w=40u l=0.5u ng=4
+XLOAD load_drain load_ref 0 0 sg13_lv_nmos w=40u l=0.5u ng=4
+
+* The sink's own current is read and taken off VIN's. With no load it is
+* the sink's leakage, about 0.85 uA at ff_hot.
+VLOAD_SENSE vout load_drain dc 0
 
 * R_t replica, to turn the drop across R_t into a current
 xrt_replica replica replica_tap 0 0 ldo_rt
@@ -46,10 +50,12 @@ echo "tail_v = $&v(xdut.tail)"
 let regulating = gate_in_band(v(xdut.gate), v(vin))
 if regulating
   let vout_v = v(vout)
-  let iq_ua = -i(VIN) * 1e6
+  let load_ua = i(VLOAD_SENSE) * 1e6
+  let iq_ua = -i(VIN) * 1e6 - load_ua
   let divider_ua = i(VSENSE) * 1e6
   echo "vout_v = $&vout_v"
   echo "iq_ua = $&iq_ua"
+  echo "load_ua = $&load_ua"
   echo "divider_ua = $&divider_ua"
 else
   echo "error: pass gate at $&gate_v V is outside 0.2 V to VIN minus 50 mV"

@@ -48,6 +48,20 @@ set hand [expr {$vout ne {} ? $vout / (16 * 14072.0) * 1e6 : {}}]
 report op_divider_hand [expr {$divider ne {} && abs($divider / $hand - 1) < 0.005}] \
     "divider_ua \"$divider\", by hand \"$hand\""
 
+# At 1 mA the sink's own current is taken off VIN's, so iq_ua stays
+# within 0.1 uA of its value at no load. The sink is a mirror of the
+# bench's 1 mA, and its output runs about 9 percent high because its
+# drain sits higher than the reference's.
+if {![catch {op_block_run loaded {} {iload 1m}} output]} {
+    set loaded [op_figure $output iq_ua]
+    set load [op_figure $output load_ua]
+    report op_iq_loaded [expr {$loaded ne {} && $iq ne {} && abs($loaded - $iq) < 0.1}] \
+        "iq_ua \"$loaded\" at 1 mA, \"$iq\" at no load"
+    report op_load_ua [expr {$load ne {} && $load > 1000 && $load < 1100}] "load_ua \"$load\""
+} else {
+    report op_iq_loaded 0 $output
+}
+
 # 1.2 MOhm more from VIN to VSS draws exactly 1 uA more at 1.2 V
 if {![catch {op_block_run leak [list "XFB VSS fb VSENSE VSS ldo_fb\n" "XFB VSS fb VSENSE VSS ldo_fb\nRLEAK VIN VSS 1.2meg\n"]} output]} {
     set leak [op_figure $output iq_ua]
