@@ -5,7 +5,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 SIGNOFF = signoff run signoff/ldo_fbpec.toml
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all gds drc lvs pex rings test clean
+.PHONY: all gds drc lvs pex rings bench mc test clean
 
 all:
 	$(MAGIC) scripts/build.tcl </dev/null
@@ -15,6 +15,20 @@ gds:
 
 drc lvs pex: all
 	$(SIGNOFF) --only $@
+
+# Every bench at one corner, and the op bench over mismatch at tt, on the
+# block's schematic until it is laid out
+CORNER ?= tt
+N ?= 30
+BENCHES = op loop psrr psrr_tran startup
+
+bench: all
+	for bench in $(BENCHES); do \
+		signoff sim signoff/ldo_fbpec.toml $$bench --schematic --corner $(CORNER) || exit 1; \
+	done
+
+mc: all
+	signoff sim signoff/ldo_fbpec.toml op --schematic --corner tt --samples $(N)
 
 # Tap ring continuity of every cell listed in the sign-off configuration
 rings:

@@ -24,16 +24,19 @@ findings that needed a figure became rows of the specification
 table takes in the Design review's part "Review of the loop change"
 (DR11 to DR16). DR11 to DR13 are the three cases that were first filed
 with the project from a reading of the plan, and DR14 to DR16 came from
-one reviewer's simulations of the changed loop. The part on the two-stage
-error amplifier (DR17 to DR22) is taken in with the amplifier.
+one reviewer's simulations of the changed loop. The third table takes in
+the part on the two-stage error amplifier (DR17 to DR22), which came with
+the project too and is covered by the amplifier's benches.
 
 First review
 ------------
 
-The primitives, the block's bias cell and its op and startup benches
-exist. The amplifier, the pass array's loop, the FBPEC, the other benches
-and the sizing script do not, so every cover below except that of DR8 is
-not built yet.
+The primitives, the bias cell, the two-stage amplifier with the pass
+array, and the op, loop, psrr, psrr_tran and startup benches exist on the
+block's schematic. The FBPEC, the step bench, the sizing script and the
+layout do not, so the covers that need them are not built yet. The
+figures below come from the ``signoff run`` of commit COMMIT, on the
+schematic at tt, ss_cold and ff_hot, unless they name another run.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +60,9 @@ not built yet.
      - op bench (pass gate voltage and Vds margin of the output device)
        at ss_cold, 1m. ``psrr_1k_on`` and ``psrr_1k_off`` at iload 1m.
        Crossing run at ss 85 C and ff 85 C, 1.1 V.
-     - not built yet
+     - covered on the schematic with EN 0. The gate sits at 0.427 V at
+       ss_cold with 1 mA, and at 0.481 V at ss, 85 C, 1.1 V in the
+       crossing run. PSRR at 1 kHz is 55.3 dB at worst (ss_cold, 1 mA).
    * - DR2
      - iload 0 at tt and ff_hot, EN 0 and 1. A 1.6 MOhm divider draws
        0.56 uA, which puts the no-load output pole at 41 to 50 kHz and
@@ -71,7 +76,10 @@ not built yet.
      - loop bench at iload 0 (stretch row ``phase_margin_noload``).
        psrr_tran at 100 kHz, iload 0 (``xcheck_100k_on``,
        ``xcheck_100k_off``). ``iq_noload``.
-     - not built yet
+     - covered on the schematic without the FBPEC. At no load the margin
+       is 65.6 degrees at worst (ff_hot), the .tran cross-check at 100 kHz
+       differs from .ac by 0.041 dB at most, and the no-load current is
+       7.11 uA at ff_hot.
    * - DR3
      - iload 0 and 1m, EN 1, tt and ss_cold. Above about 1 kHz C_c holds
        the pass gate to VOUT, so PSRR at 100 kHz is close to the magnitude
@@ -124,7 +132,9 @@ not built yet.
        not weakened for it.
      - ``miller_fifth`` fault in CI. loop bench at ff_hot and tt, 10 uA,
        EN 0 and 1, with and without the patch.
-     - not built yet
+     - fault planted and not caught, listed. The nominal margin at 10 uA
+       is 83.7 degrees at worst, and with C_m at a fifth it is 56.3
+       (ss_cold, EN 0). The loop is not weakened for the fault.
    * - DR7
      - EN_FBPEC rising at 0, 10 uA and 1 mA. If one EN signal releases the
        bias and closes the node B switch at once, node B is at a rail when
@@ -214,7 +224,8 @@ Review of the loop change
        at 10 uA with EN 1 and 20 pF of rail. The two-stage plan keeps
        C_out at 20 pF and moves C_c to 3 pF.
      - loop bench with EN 1 at three corners
-     - not built yet, listed as ``review_pm_fbpec_on``
+     - the loop bench runs, but EN 1 has no FBPEC to switch yet. Still
+       listed as ``review_pm_fbpec_on``.
    * - DR12
      - Rail capacitance at VOUT. With 100 pF of rail beside 50 pF of C_out,
        the 10 uA pole falls to 0.21 MHz and the margin with EN 1 is about
@@ -225,8 +236,10 @@ Review of the loop change
        loop bench also runs at 20 pF (rows ``case_rail_20p``). In the model
        the binding rows hold up to 60 pF and the no-load stretch row up to
        20 pF.
-     - loop bench at 0 and 20 pF of rail
-     - not built yet, listed as ``review_rail_capacitance``
+     - loop bench at 0 and 20 pF of rail, row ``case_rail_20p``
+     - covered on the schematic without the FBPEC. At 20 pF the margin is
+       75.6 degrees at worst from 10 uA to 1 mA (ff_hot, 10 uA) and 58.9
+       degrees at no load (tt).
    * - DR13
      - The ``startup_removed`` fault. Without its start-up the bias cell
        can sit at zero current both in .op and after the ramp, so
@@ -272,7 +285,8 @@ Review of the loop change
        reachable with one stage (DR17), so the amplifier now has two.
      - ``psrr_1k_on`` and ``psrr_1k_off`` at ss_cold, 1 mA. op bench
        printing the amplifier's output headroom at ff_hot, iload 0
-     - not built yet
+     - EN 0 part covered on the schematic (see DR17). The FBPEC's side is
+       not built yet.
    * - DR16
      - EN_FBPEC rising at tt and ff_hot. A hold device that carries the
        imbalance of DR14 sits 35 to 155 mV away from the gate, so a
@@ -312,12 +326,101 @@ gain-bandwidth by the same estimate. Adding 100 pF of rail to it brings the
 margin down to about 29 degrees, so the rail limit has to be set with the
 new C_out.
 
+The two-stage error amplifier
+-----------------------------
+
+The amplifier part of the Design review came with the project. By its own
+account, a loop model with the kit's transistors showed that one stage
+cannot meet ``psrr_1k_on`` and ``psrr_1k_off`` (DR17), and one reviewer
+who had no part in the change then rebuilt that model with real tail and
+sink devices and reported DR19 to DR22. The amplifier was built as that
+part fixed it, so this section records no new review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 27 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Cover
+     - Status
+   * - DR17
+     - ss_cold with 1 mA, and ff_hot with no load, EN 0 and 1. With one
+       stage the amplifier's gain collapses where the pass gate nears
+       either end of its range. Over 486 sizings PSRR at 1 kHz stayed at
+       39.6 dB or less at the worst corner.
+     - high
+     - Two stages: the NMOS pair with a PMOS mirror load, then a PMOS
+       common-source stage into a cascoded 0.5 uA sink. C_m of 8 pF with
+       R_m of 300 kOhm across the second stage, C_c of 3 pF with R_c of
+       35 kOhm from the gate to VOUT.
+     - ``psrr_1k_on`` and ``psrr_1k_off`` at ss_cold, 1 mA and at ff_hot
+       with no load. op bench printing both stages' headroom.
+     - covered on the schematic with EN 0. PSRR at 1 kHz is 55.3 dB at
+       ss_cold with 1 mA and 73.9 dB at ff_hot with no load. The second
+       stage's device sits 3.9 mV under its model Vdsat at ff_hot with no
+       load, in weak inversion.
+   * - DR18
+     - The Miller faults. C_m at a fifth fails ``phase_margin`` only with
+       EN 0, and C_c at a fifth only with EN 1, so a check at one EN value
+       misses one of them.
+     - medium
+     - Two fault entries, ``miller_fifth`` (C_m) and
+       ``pass_miller_fifth`` (C_c), each failing ``spec:phase_margin``,
+       which is judged at EN 0 and EN 1.
+     - the two faults. loop bench with and without each patch.
+     - ``miller_fifth`` planted and not caught (56.3 degrees at worst).
+       ``pass_miller_fifth`` waits for the FBPEC. With EN 0, C_c at a
+       fifth (0.60 pF) leaves 51.0 degrees at ff_hot with 10 uA, in a
+       ``signoff sim`` loop run on a copy with that change.
+   * - DR19
+     - 0 to 1 mA in 1 us from no load, EN 0. The first stage slews X at
+       about 62.5 mV/us, and VOUT falls to 0.12 V at tt in the model.
+     - medium
+     - None in this release. The undershoot row is a stretch row, the
+       datasheet will state the collapse, and the load-transient booster
+       of the next release is aimed at it.
+     - step bench at EN 0 and 1, three corners
+     - not built yet
+   * - DR20
+     - The Miller faults with a plain NMOS sink. C_m at a fifth leaves 48.2
+       degrees at ff_hot with EN 0, so ``phase_margin`` does not fail.
+     - medium
+     - The sink is cascoded from NC.
+     - the two faults. op bench printing the sink's headroom.
+     - built. The sink's cascode keeps 179 mV over its Vdsat at ss_cold
+       with 1 mA. The C_m fault is still not caught (DR6).
+   * - DR21
+     - EN 1. VIN's ripple through MP3 reaches the gate through C_B when
+       MP3's bias lines return to VSS.
+     - medium
+     - The servo's hold and every bias line into MP3 return to VIN, and
+       the FBPEC has at most 2 uS from VIN to node B.
+     - FBPEC bench. ``psrr_1k_on`` and ``psrr_100k_on`` at ff_hot with no
+       load.
+     - not built yet
+   * - DR22
+     - ss_cold with 1 mA. With an ideal 1 mA source as the load, .op found
+       VOUT at -8.4 V with the pass array off.
+     - low
+     - Benches load VOUT through an NMOS mirror from a bench supply, seed
+       .op on the gate and X, and the op bench prints no regulator figure
+       while the gate lies outside 0.2 V to 50 mV under VIN.
+     - op bench range check, and its test in ``tests/unit/op_bench.tcl``
+       with the gate held just inside and just outside each edge
+     - covered on the schematic
+
 Listed cases
 ------------
 
-DR11 and DR12 stay on the pending list under their own keys until the loop
-bench has been run. DR13 was dropped from the list once the startup bench
-and ``case_dead_bias`` existed and the ``startup_removed`` fault was caught::
+DR11 stays on the pending list under its own key until the loop bench has
+been run with the FBPEC. DR12 was dropped from the list once the loop bench
+ran at 20 pF of rail and the row ``case_rail_20p`` held it. DR13 was
+dropped once the startup bench and ``case_dead_bias`` existed and the
+``startup_removed`` fault was caught. The ``miller_fifth`` fault of DR6
+and DR18 stands as a pending fault::
 
-   lubrailkit:miss:review_pm_fbpec_on                with EN 1 the loop budget gives 34 to 40 degrees at 10 uA, under phase_margin
-   lubrailkit:miss:review_rail_capacitance           no maximum rail capacitance at VOUT, 100 pF beside C_out leaves about 26 degrees
+   lubrailkit:miss:review_pm_fbpec_on                with EN 1 the loop budget gives 34 to 40 degrees at 10 uA, under phase_margin; the FBPEC is not built
+   ldo_fbpec:faults:miller_fifth                     C_m at a fifth leaves 56.3 deg at worst (ss_cold, 10 uA, EN 0) on the schematic, so phase_margin holds

@@ -15,10 +15,13 @@ Each X line must name a part or a local subcircuit, with as many nodes as
 the part has ports and no parameters, and every part must be used exactly
 once.
 
-So far the netlist holds the bias cell. Its three outputs are tied to VIN
-until the amplifier and the FBPEC that they feed are in the netlist, and
-VOUT, VSENSE, VREF and EN_FBPEC are not connected yet. The block is listed
-with ``layout = ""``, so sign-off simulates its benches on this schematic.
+So far the netlist holds the bias cell, the two-stage error amplifier,
+the pass array, the feedback divider, the two Miller networks and C_out.
+The FBPEC is not in it yet, so EN_FBPEC is not connected and the FBPEC's
+bias output sinks its current from VIN. Every bench that runs with EN 1
+therefore measures the regulator without its booster. The block is
+listed with ``layout = ""``, so sign-off simulates its benches on this
+schematic.
 
 Bias cell
 ---------
@@ -115,13 +118,136 @@ release is MB's current through MD, 53 nA at tt and 87 nA at ff_hot.
 Without MS1 the cell still starts from its own leakage at tt and ff_hot,
 but at ss_cold it stays dead after either ramp.
 
+Error amplifier and pass array
+------------------------------
+
+The loop follows the section "The regulator" of the architecture. A
+first stage with an NMOS input pair and a PMOS mirror load drives node X,
+a PMOS common-source stage drives the pass gate from X, and the pass
+array of 144 PMOS fingers drives VOUT. The divider samples VSENSE, which
+the user ties to VOUT at the load, and its tap 10 of 16 feeds the pair
+against VREF (0.5625 V, so VOUT settles at 0.9 V). Because the second
+stage inverts, the tap goes to the pair's B side, whose drain is X, and
+VREF goes to the A side, whose drain carries the load's diode. When VOUT
+rises, X falls, the gate rises and the pass array gives less current.
+
+The second stage is twice the size of one side of the load. At the
+sink's current it runs at the density of the load's diode, so X sits at
+the diode's voltage and the first stage has no systematic offset. The
+tail and the sink are outputs of the bias cell (four units each). The
+sink is cascoded from NC, which keeps the gate's resistance high and
+makes the C_m fault bite (DR20 of the design review). The tail is not,
+because its drain has only about 0.28 V at ss_cold.
+
+Two Miller networks compensate the loop. R_m and C_m run from X to the
+gate and set the dominant pole. R_c and C_c run from the gate to VOUT,
+split the gate pole from the output pole, and put R_c's zero in the left
+half plane. Both top plates (the small T strap) face the gate, so the
+bottom plate's capacitance to its shield lands on R_m's node and on
+VOUT, not on the gate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 30 30
+
+   * - Device
+     - Part
+     - Size
+     - Role
+   * - input pair
+     - ``ldo_pair``, ABBA in two rows
+     - 4 fingers of 2/1 um a side
+     - A at VREF, B at the divider tap
+   * - load
+     - ``ldo_load``, ratio 2 2
+     - 2 fingers of 2/2 um a side
+     - PMOS mirror, diode on A's drain, output X
+   * - second stage
+     - ``ldo_cs``
+     - 4 fingers of 2/2 um
+     - PMOS common source from X to the gate
+   * - pass array
+     - ``ldo_mp``
+     - 144 fingers of 1/0.13 um
+     - PMOS from VIN to VOUT, straps for 2 mA
+   * - R_m, C_m
+     - ``ldo_rm``, ``ldo_cm``
+     - 22 rppd segments of 0.5/27 um (305 kOhm), one MIM unit of 72.975 um (8.0 pF)
+     - X to the gate, dominant pole
+   * - R_c, C_c
+     - ``ldo_rc``, ``ldo_cc``
+     - 4 rppd segments of 1/33 um (34 kOhm), one MIM unit of 44.67 um (3.0 pF)
+     - gate to VOUT, pole splitting
+   * - C_out
+     - ``ldo_cout``
+     - three MIM units of 66.615 um (20 pF)
+     - VOUT to VSS
+   * - divider
+     - ``ldo_fb``
+     - 16 rppd segments of 1/54.5 um (225 kOhm), tap 10
+     - VSENSE to VSS, 4 uA floor
+
+The resistances are the hand figures of the rppd segment (260 Ohm a
+square at res_typ with the width grown by 12 nm, and 35 Ohm um of contact
+at each end), and the capacitances are those that ``lub::caparray``
+writes into each view's header.
+
+At ff_hot with no load the pass array needs only about 0.14 V of Vsg for
+the divider's 4.4 uA, so the second stage's device sits about 4 mV under
+its model Vdsat. It is in weak inversion there, where saturation sets in
+near 4 Vt, and PSRR at 1 kHz at that point is still the highest of all
+corners. The op bench prints this margin (``headroom_cs_mv``).
+
 Benches
 -------
 
-Both benches instantiate the block and read the bias cell through its
-inner nets. They turn the drop across R_t into a current with a replica
-of ``ldo_rt`` in the bench, so that figure also holds after extraction.
-The op bench reads branch currents and Vds minus Vdsat from the device
+Every bench instantiates the block, ties VREF to a 0.5625 V source and
+loads VOUT through an NMOS mirror fed from a bench supply, so that .op
+cannot find VOUT below ground (DR22 of the design review). The mirror's
+output runs about 9 percent over the bench's ``iload`` (1.09 mA at tt),
+because its drain sits higher than its reference's. Every bench seeds .op
+with .nodeset on the bias cell, the gate and X. EN_FBPEC is driven to 0
+or to VIN's level, as a logic driver in the VIN domain would drive it.
+
+The op bench prints the regulator's figures only while the pass gate lies
+between 0.2 V and 50 mV under VIN, and at each of its line regulation
+points it checks the same band. Outside it the loop has lost control, and
+the bench prints an error line that voids the run. The unit tests
+(``tests/unit/op_bench.tcl``) hold the gate with a source just inside and
+just outside both edges on a copy of the schematic. They also check
+``iq_ua`` against 1 uA more drawn from VIN, ``line_pct`` against a copy
+whose VREF moves by 1 percent of VIN (0.391 percent by hand), and
+``divider_ua`` against VOUT over the hand resistance of the divider.
+
+The loop bench breaks the loop between the VOUT and VSENSE pins with a
+Tian probe ("Striving for small-signal stability", IEEE Circuits and
+Devices Magazine, 2001), so it sees every loop that closes through
+VSENSE. It runs once with no rail capacitance and once with 20 pF at
+VSENSE, the most that the rail may add. The unit tests
+(``tests/unit/loop_bench.tcl``) run it on stand-in blocks with two and
+three known poles and an output resistance, where the margins by hand
+are 51.900, 83.805 and 46.375 degrees, and they hold its phase margin on
+the block at tt and 10 uA against ``benches/loop_lc.sp``, which breaks
+the loop with a 1 GH inductor and a 1 F capacitor. That run gave 85.24
+degrees by the Tian probe and 84.89 by the LC break. The LC break leaves
+the divider's load off VOUT, which at the crossing is worth at most 7
+percent of the loop gain, so the test allows 5 degrees.
+
+The PSRR bench takes .ac from VIN to VOUT with EN_FBPEC low and high.
+The psrr_tran bench applies a 10 mV sine to VIN at the same frequencies,
+waits 30 us from the operating point (the slowest closed-loop time
+constant is about 3 us), and projects VOUT on sine and cosine over whole
+periods. Its gap to .ac grows with the square of the amplitude, 0.02 dB
+at 10 mV at ss_cold with 1 mA. The unit tests
+(``tests/unit/psrr_bench.tcl``) run both decks on stand-in blocks with
+one pole at 100 kHz and a gain that EN selects, better with EN high in
+one and worse in the other, and on stand-ins with a cubic term that the
+.ac cannot see, where the cross-check reads 3.52 and 6.02 dB by hand.
+
+The op and startup benches read the bias cell through its inner nets.
+They turn the drop across R_t into a current with a replica of
+``ldo_rt`` in the bench, so that figure also holds after extraction. The
+op bench reads branch currents and Vds minus Vdsat from the device
 instances, which only the schematic names.
 
 .. list-table::
@@ -130,6 +256,17 @@ instances, which only the schematic names.
 
    * - Figure
      - Meaning
+   * - ``op.vout_v``, ``op.iq_ua``
+     - VOUT, and VIN's current less the bench sink's
+   * - ``op.load_ua``, ``op.divider_ua``
+     - the bench sink's current, and the divider's from VSENSE
+   * - ``op.line_pct``
+     - VOUT at VIN 1.32 V less VOUT at 1.1 V, over 0.9 V, in percent
+   * - ``op.gate_v``, ``op.x_v``, ``op.tail_v``
+     - the pass gate, node X and the pair's tail node
+   * - ``op.headroom_pair_mv``, ``op.headroom_load_mv``, ``op.headroom_cs_mv``, ``op.headroom_tail_mv``
+     - Vds minus Vdsat of the pair's B side, the load's output side, the
+       second stage and the tail
    * - ``op.bias_ua``
      - current in R_t (MP7 and MP6 together)
    * - ``op.core_ua``
@@ -141,13 +278,33 @@ instances, which only the schematic names.
    * - ``op.startup_ua``, ``op.inject_ua``
      - MB's current, and what MS1 still passes after release
    * - ``op.bias_cell_ua``
-     - the bias cell's own current from VIN, outputs taken off
-   * - ``op.headroom_*_mv``
+     - the bias cell's own current from VIN (MP9, R_t, MP10 and MB)
+   * - ``op.headroom_*_mv`` (others)
      - Vds minus Vdsat of MP8, MN9 and the sink's cascode, and of MP7,
        MN10 and the sink under them
    * - ``op.bias_headroom_mv``
      - one line for each device that carries a bias current (MD and MS1
        are left out)
+   * - ``loop.pm_deg``, ``loop.ugf_hz``, ``loop.gm_db``
+     - phase margin, unity-gain frequency and gain margin with no rail
+       capacitance
+   * - ``loop.t1k_db``, ``loop.t100k_db``
+     - loop gain at 1 and 100 kHz
+   * - ``loop.pm_20p_deg``, ``loop.ugf_20p_hz``
+     - the same with 20 pF at VSENSE
+   * - ``psrr.psrr_1k_off_db`` and so on
+     - PSRR at 1 kHz, 100 kHz and 1 MHz with EN_FBPEC low (``off``) and
+       high (``on``)
+   * - ``psrr.gain_100k_db``
+     - PSRR at 100 kHz with EN_FBPEC high less that with it low
+   * - ``psrr_tran.psrr_tran_*_db``, ``psrr_tran.xcheck_*_db``
+     - PSRR by the sine, and its difference from .ac in magnitude
+   * - ``startup.vout_v``, ``startup.iq_ua``
+     - VOUT 200 us after the ramp, and VIN's mean current over the last
+       20 us
+   * - ``startup.tstart_us``
+     - the last sample, from the start of the ramp, at which VOUT lies
+       outside 0.873 to 0.927 V (good to 0.1 us after the 1 us ramp)
    * - ``startup.bias_op_ua``
      - current in R_t at the reference operating point
    * - ``startup.bias_ua``
@@ -176,8 +333,8 @@ holds every ``op.bias_headroom_mv`` line to at least 0 at ss_cold. At
 ff_hot MN8 sits 15 mV under the model's Vdsat. MN8 is a diode, so its Vds
 is its Vgs, which is only about 0.12 V in weak inversion at 85 C.
 
-Results
--------
+Bias cell results
+-----------------
 
 Figures from ``signoff sim signoff/ldo_fbpec.toml op --samples 0 --at
 iload=0 --at en=1`` and ``signoff sim signoff/ldo_fbpec.toml startup`` at
@@ -211,7 +368,7 @@ each corner, on the schematic at commit 403189b, in uA unless marked.
      - 0.124
      - 0.080
      - 0.198
-   * - tail, drain on VIN for now
+   * - tail, drain on VIN at that commit
      - 0.855
      - 0.609
      - 1.218
@@ -234,11 +391,12 @@ each corner, on the schematic at commit 403189b, in uA unless marked.
 
 The bias cell draws 0.58 uA at tt and 0.88 uA at ff_hot, under the
 budget's 1.0 and 1.3 uA for the core, the cascode branches and the
-start-up. The tail reads high only because its drain is on VIN for now.
-The 2/2 NMOS at 125 nA passes about 78 percent more current at a drain
-voltage of 1.2 V than at 0.2 V, and 10 percent more at 0.3 V, which is
-where the tail's drain will sit in the amplifier (single-device runs of
-the kit's tt model). The sink and the FBPEC's output follow the core within their
+start-up. The tail read high at that commit only because its drain was
+on VIN. The 2/2 NMOS at 125 nA passes about 78 percent more current at a
+drain voltage of 1.2 V than at 0.2 V, and 10 percent more at 0.3 V
+(single-device runs of the kit's tt model). In the amplifier its drain
+sits at 0.36 V at tt, and the tail carries 0.552 uA (0.364 uA at ss_cold,
+0.846 uA at ff_hot, in the sign-off run of commit f195268). The sink and the FBPEC's output follow the core within their
 cascodes, but their bottom devices sit at the Vds that NC sets rather than
 at MN8's Vgs. That moves them from 0.90 times (ss_cold) to 1.21 times
 (ff_hot) four and one units of the core branch.
@@ -255,44 +413,146 @@ startup --corner tt --samples 30 --at ramp=1u,1m --at en=1``) gave a current
 in R_t of 0.249 to 0.299 uA (sigma 0.012 uA) and ``bias_ratio`` of 0.99998
 to 1 at both ramps.
 
-The crossings were run once with ``tclsh scripts/crossings.tcl`` at
-403189b, outside CI. It composes the same decks with the corner lines that
-signoff would write and runs them in ngspice.
+Regulator results
+-----------------
+
+Figures from the ``signoff run`` of commit f195268, on the schematic,
+where EN 1 runs the regulator without its booster. Every binding row that
+does not need the FBPEC is met. ``psrr_100k_on`` and ``fbpec_gain_100k``
+are missed, as they must be until the FBPEC is built.
 
 .. list-table::
    :header-rows: 1
-   :widths: 32 17 17 17 17
+   :widths: 40 20 20 20
 
-   * - Crossing
-     - current in R_t
-     - start-up after release
-     - least Vds minus Vdsat (mV)
-     - ``bias_ratio`` at both ramps
-   * - ss, 85 C, 1.1 V, res and cap wcs
-     - 0.307
-     - 0.011
-     - 61.6
-     - 1, 1
-   * - ff, -20 C, 1.1 V, res and cap bcs
-     - 0.256
-     - 0.065
-     - 84.0
-     - 1, 1
-   * - ss, -20 C, 1.1 V, res and cap bcs
-     - 0.243
-     - 0.018
-     - 77.4
-     - 1, 1
-   * - ff, 85 C, 1.32 V, res and cap wcs
-     - 0.318
-     - 0.100
-     - -24.3 (MN8)
-     - 1, 1
-   * - tt, 85 C, 1.2 V
-     - 0.347
-     - 0.038
-     - 21.4
-     - 1, 1
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VOUT, no load and 1 mA (V)
+     - 0.89974, 0.89968
+     - 0.89975, 0.89972
+     - 0.89987, 0.89973
+   * - VIN current at no load (uA)
+     - 5.74
+     - 4.80
+     - 7.11
+   * - pass gate, no load and 1 mA (V)
+     - 0.917, 0.631
+     - 0.680, 0.427
+     - 1.184, 0.868
+   * - node X (V)
+     - 0.842
+     - 0.684
+     - 1.028
+   * - second stage Vds minus Vdsat, no load (mV)
+     - 168.8
+     - 325.6
+     - -3.9
+   * - phase margin, 10 uA, 0.5 mA, 1 mA (deg)
+     - 85.2, 95.2, 95.8
+     - 84.1, 92.1, 93.6
+     - 83.7, 97.6, 98.2
+   * - phase margin at no load (deg)
+     - 66.2
+     - 67.5
+     - 65.6
+   * - phase margin with 20 pF of rail, 10 uA (deg)
+     - 79.0
+     - 79.7
+     - 75.6
+   * - PSRR at 1 kHz, no load and 1 mA (dB)
+     - 69.3, 62.3
+     - 67.0, 55.3
+     - 73.9, 67.5
+   * - PSRR at 100 kHz, no load and 1 mA (dB)
+     - 15.2, 15.8
+     - 10.7, 10.9
+     - 19.9, 20.8
+   * - PSRR at 1 MHz, no load and 1 mA (dB)
+     - 5.2, 2.3
+     - 5.0, 1.5
+     - 4.7, 3.7
+   * - largest .ac minus .tran (dB)
+     - 0.031
+     - 0.041
+     - 0.028
+   * - line regulation, 1 mA (percent)
+     - 0.0087
+     - 0.0073
+     - 0.0069
+   * - start-up time after the 1 us ramp (us)
+     - 7.6
+     - 30.1
+     - 2.8
 
-No crossing failed. The only device under its Vdsat is MN8 at 85 C with
-fast transistors, for the reason given above.
+The VIN current at no load is 4.8 to 7.1 uA against row 1's 12 uA. The
+FBPEC's budget of about 2.6 uA at ff_hot still fits. The figures at EN 1
+equal those at EN 0, because EN_FBPEC is not connected yet. The worst
+phase margin lies at 10 uA in every corner, where the output pole is
+lowest. With the FBPEC off, PSRR at 100 kHz is 10.7 to 20.8 dB from the
+loop alone, which is what the FBPEC has to lift by at least 6 dB and to
+20 dB. At 1 MHz the loop has run out of gain, and PSRR there rests on
+C_out against the pass array's gate and drain capacitance.
+
+After the 1 us ramp at ss_cold, VOUT takes 30 us to enter its band for
+good, which misses the stretch row ``startup_time`` (20 us). A copy of the
+startup bench with probes on X and the gate (ss_cold, 1 us ramp, commit
+f195268) showed VOUT at 0.51 V at the end of the ramp and between 0.49
+and 0.57 V until 15 us, while X rose from 0.65 V to 1.08 V and the gate
+stayed between 0.69 and 0.72 V. VOUT then overshot to 1.10 V at 25 us and
+settled. The binding start-up rows hold at every corner.
+
+The 500 mismatch samples of ``make mc N=500`` at tt (op bench, commit
+f195268 with that target added) gave VOUT from 0.8886 to 0.9100 V over
+all samples, with a sigma of 3.36 mV, so 0.8896 to 0.9099 V at 3 sigma
+against the band of 0.873 to 0.927 V. The VIN current over the same
+samples lay between 5.35 and 6.20 uA. The 30 samples of the sign-off run
+give 0.8907 to 0.9099 V at 3 sigma.
+
+The second stage's device at ff_hot with no load sits 3.9 mV under its
+model Vdsat, and 8.2 mV under it at ff, 85 C with res and cap at wcs (see
+the crossings below). The pass array needs only about 0.14 V of Vsg there
+for the divider's current. That device is in weak inversion, where the
+drain current saturates at about 4 Vt, and PSRR at 1 kHz at that point is
+73.9 dB.
+
+Planted faults
+--------------
+
+Three faults of ``signoff/ldo_fbpec.toml`` touch the block. Each is a
+patch under ``tests/faults/`` that ``signoff run`` applies to a copy of
+the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 44 18 20
+
+   * - Fault
+     - Patch
+     - Must fail
+     - Result
+   * - ``startup_removed``
+     - the start-up device MS1 left out of the bias cell
+     - ``startup_bias``
+     - caught (ss_cold)
+   * - ``divider_tap``
+     - the divider's tap moved from 10 to 9 in the parameter table, so
+       VOUT settles near 1.0 V
+     - ``vout``
+     - caught
+   * - ``miller_fifth``
+     - C_m cut to a fifth of its area (8.0 to 1.6 pF) in the parameter
+       table
+     - ``phase_margin``
+     - not caught, pending
+
+With C_m at a fifth the loop keeps 56.3 degrees at worst from 10 uA to
+1 mA (ss_cold, 10 uA), so ``phase_margin`` holds. The fault shows at no
+load, where the margin falls to 32.0 to 33.4 degrees, but that is the
+stretch row ``phase_margin_noload``. These figures come from
+``signoff sim signoff/ldo_fbpec.toml loop --schematic`` on a copy of
+commit 34a77e8 with the patch applied. We keep the loop's margin and list
+the fault as pending, as DR6 of the design review asks.
+
+CROSSINGS_PLACEHOLDER

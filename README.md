@@ -4,8 +4,9 @@ lubrailkit is a Magic Tcl package of matched layout primitives for the
 1.2 V devices of the IHP SG13G2 PDK. Every primitive draws its layout and
 writes its SPICE netlist from the same parameter dict, so LVS compares what
 we meant with what was drawn. The regulator `ldo_fbpec` is built from these
-primitives. So far its schematic holds the bias cell, and it is not laid
-out yet. `doc/primitives.rst` describes how the cells are drawn,
+primitives. So far its schematic holds the bias cell, the two-stage error
+amplifier, the pass array, the divider and the compensation, but not the
+FBPEC, and it is not laid out yet. `doc/primitives.rst` describes how the cells are drawn,
 `doc/ldo_fbpec.rst` describes the regulator and its benches, and
 `doc/design_review.rst` holds the reviews of the regulator's plan.
 
@@ -127,13 +128,23 @@ example cells. The benches are plain ngspice decks in `benches/`, which
 
 | Bench | Prints |
 | --- | --- |
-| `benches/op.sp` | the bias cell's branch currents and the Vds minus Vdsat of its devices |
-| `benches/startup.sp` | the current in R_t after VIN rises from 0 in 1 us or 1 ms, over its value at a live operating point (`bias_ratio`) |
+| `benches/op.sp` | VOUT, the VIN current, line regulation, the pass gate and node X, the bias cell's branch currents and the Vds minus Vdsat of its devices and of the amplifier |
+| `benches/loop.sp` | phase margin, unity-gain frequency, gain margin and loop gain at 1 and 100 kHz, by a Tian probe between VOUT and VSENSE, at 0 and 20 pF of rail capacitance |
+| `benches/psrr.sp` | PSRR at 1 kHz, 100 kHz and 1 MHz with EN_FBPEC low and high, by .ac |
+| `benches/psrr_tran.sp` | the same PSRR figures by a 10 mV sine on VIN in .tran, and their difference from .ac |
+| `benches/startup.sp` | VOUT, the VIN current and the current in R_t after VIN rises from 0 in 1 us or 1 ms, the current in R_t over its value at a live operating point (`bias_ratio`), and the start-up time |
 
-`signoff sim signoff/ldo_fbpec.toml startup --corner ss_cold` runs one bench
-at one corner while designing. `tclsh scripts/crossings.tcl` runs both
-benches at the corner crossings, which `signoff` does not run, after
-`make`.
+The op bench prints no regulator figure when the pass gate lies outside
+0.2 V to 50 mV under VIN, because the loop has then lost control.
+`benches/loop_lc.sp` breaks the loop with a large inductor and capacitor
+instead. The unit tests hold its phase margin against the Tian probe's on
+the block at tt.
+
+`signoff sim signoff/ldo_fbpec.toml loop --corner ss_cold` runs one bench
+at one corner while designing. `signoff/crossings.toml` adds the corner
+crossings that the specification does not name, and
+`signoff sim signoff/crossings.toml op --schematic --corner ss_hot` runs a
+bench at one of them.
 
 ## Tools
 
