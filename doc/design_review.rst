@@ -35,7 +35,7 @@ The primitives, the bias cell, the two-stage amplifier with the pass
 array, and the op, loop, psrr, psrr_tran and startup benches exist on the
 block's schematic. The FBPEC, the step bench, the sizing script and the
 layout do not, so the covers that need them are not built yet. The
-figures below come from the ``signoff run`` of commit COMMIT, on the
+figures below come from the ``signoff run`` of commit f195268, on the
 schematic at tt, ss_cold and ff_hot, unless they name another run.
 
 .. list-table::
