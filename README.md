@@ -24,6 +24,8 @@ ring check fails or when `signoff` exits non-zero. The whole run takes minutes.
 | `make gds` | builds the GDS views only |
 | `make drc`, `make lvs`, `make pex` | builds, then runs that sign-off group alone |
 | `make rings` | checks the tap ring of every listed cell in `build/gds` |
+| `make bench CORNER=ss_cold` | builds, then runs every bench of the block at that corner (tt by default) |
+| `make mc N=500` | builds, then runs the op bench over N mismatch samples at tt (30 by default) |
 | `make test` | builds, runs `tests/run.tcl`, the ring check tests and `make rings`, prints their combined count, runs sign-off and prints `signoff/pending` |
 | `make clean` | removes `build/` |
 
