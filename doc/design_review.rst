@@ -164,10 +164,12 @@ schematic at tt, ss_cold and ff_hot, unless they name another run.
        fault. Crossings and 30 mismatch samples outside CI. On the
        schematic at commit 403189b the bias cell's ``bias_ratio`` was
        1.000 at tt, ss_cold and ff_hot with both ramps, and at the four
-       crossings and tt at 85 C (``scripts/crossings.tcl``). Thirty
-       mismatch samples at tt gave 0.99998 to 1. ``startup_iq`` and
-       ``startup_settled`` wait for the regulator's output stage.
-     - bias part covered on the schematic
+       crossings and tt at 85 C (by a script that
+       ``signoff/crossings.toml`` has since replaced). Thirty mismatch
+       samples at tt gave 0.99998 to 1. With the regulator in the
+       netlist, ``startup_iq`` is 7.11 uA at worst (ff_hot) and
+       ``startup_settled`` holds at every corner and crossing.
+     - covered on the schematic
    * - DR9
      - A whole CI run on 2 cores. The aggressor bench (about 1,200 devices,
        about 25,000 steps at 50 MHz) takes about 10 minutes per corner.

@@ -324,7 +324,12 @@ block (``tests/cases/bias_stub.spice``) with a set current in a real R_t,
 at 0.0995, 0.1005, 0.5995 and 0.6005 uA. In ngspice the seed is not
 needed today, because .op reached the live state at every corner even
 when seeded with the dead state and with MS1 removed. The check is kept
-because that depends on the solver.
+because that depends on the solver. The same tests drive the stand-in's
+VOUT with set waveforms for the regulator's figures: an exponential of
+2 us that enters the band for good at 7.013 us by hand, an overshoot to
+0.95 V that falls back through 0.927 V at 10.92 us, a VOUT that ends
+outside the band (no ``tstart_us`` is printed), and 120 kOhm more on VIN
+(10 uA more in ``iq_ua``).
 
 Two rows of our own sit in ``signoff/ldo_fbpec.toml``. ``case_dead_bias``
 holds ``startup.bias_ua`` to the same 0.1 to 0.6 uA, so a cell that ends
@@ -555,4 +560,103 @@ stretch row ``phase_margin_noload``. These figures come from
 commit 34a77e8 with the patch applied. We keep the loop's margin and list
 the fault as pending, as DR6 of the design review asks.
 
-CROSSINGS_PLACEHOLDER
+Crossings
+---------
+
+``signoff/crossings.toml`` includes ``signoff/ldo_fbpec.toml`` and adds
+six corners that the specification does not name. The op, loop, psrr and
+startup benches were run once at each of them with
+``signoff sim signoff/crossings.toml BENCH --schematic --samples 0
+--corner NAME`` at commit aea71f3, outside CI. The psrr_tran bench was not
+run there, because its figures track the psrr bench's within 0.041 dB at
+the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - ss, 85 C, 1.1 V, wcs
+     - ff, -20 C, 1.1 V, bcs
+     - ss, -20 C, 1.1 V, bcs
+     - ff, 85 C, 1.32 V, wcs
+     - tt, 85 C, 1.2 V
+     - ff, 85 C, 1.1 V, bcs
+   * - VIN current at no load (uA)
+     - 5.69
+     - 6.08
+     - 5.91
+     - 5.77
+     - 6.31
+     - 7.23
+   * - pass gate, no load and 1 mA (V)
+     - 0.801, 0.481
+     - 0.832, 0.564
+     - 0.674, 0.426
+     - 1.192, 0.868
+     - 0.988, 0.668
+     - 0.954, 0.629
+   * - second stage Vds minus Vdsat, no load (mV)
+     - 161.1
+     - 170.6
+     - 329.6
+     - -8.2
+     - 73.7
+     - 4.0
+   * - least phase margin, 10 uA to 1 mA, 0 and 20 pF (deg)
+     - 89.3, 82.5
+     - 82.8, 76.5
+     - 81.5, 76.0
+     - 88.3, 81.3
+     - 86.6, 79.2
+     - 84.9, 76.5
+   * - phase margin at no load (deg)
+     - 67.4
+     - 65.6
+     - 66.4
+     - 67.6
+     - 66.0
+     - 66.3
+   * - PSRR at 1 kHz, no load and 1 mA (dB)
+     - 69.7, 55.9
+     - 67.3, 59.6
+     - 70.6, 59.0
+     - 68.6, 63.7
+     - 72.9, 63.6
+     - 72.0, 60.3
+   * - PSRR at 100 kHz, no load and 1 mA (dB)
+     - 14.7, 14.4
+     - 17.3, 16.7
+     - 16.0, 15.2
+     - 15.2, 16.5
+     - 17.1, 17.7
+     - 20.5, 19.2
+   * - start-up time after the 1 us ramp (us)
+     - 14.2
+     - 9.4
+     - 21.9
+     - 3.7
+     - 5.4
+     - 3.6
+   * - current in R_t (uA)
+     - 0.307
+     - 0.255
+     - 0.243
+     - 0.318
+     - 0.347
+     - 0.400
+   * - least bias cell Vds minus Vdsat (mV)
+     - 61.6
+     - 83.9
+     - 77.4
+     - -24.3 (MN8)
+     - 21.4
+     - -12.3 (MN8)
+
+VOUT stayed between 0.89964 and 0.89985 V, ``bias_ratio`` was 1 after both
+ramps, and line regulation was at most 0.0105 percent at every crossing.
+No binding row failed at any crossing. The stretch row ``startup_time``
+is missed at ss, -20 C with res and cap at bcs (21.9 us), as at ss_cold.
+The devices under their model Vdsat are MN8 at 85 C with fast
+transistors, a diode whose Vds is its own Vgs (see the bias cell), and
+the second stage's device with no load at 85 C and 1.32 V, as at ff_hot.
