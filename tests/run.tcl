@@ -101,6 +101,14 @@ proc spice_figure {text name} {
     return $value
 }
 
+# The value of a figure that a bench printed exactly once, or nothing
+proc single_figure {figures name} {
+    if {![dict exists $figures $name] || [llength [dict get $figures $name]] != 1} {
+        return {}
+    }
+    return [dict get $figures $name]
+}
+
 # Runs benches/DECK.sp in its own folder under the test output, with the
 # kit's .spiceinit and any files given as {source name} pairs beside it,
 # and returns what ngspice printed

@@ -12,16 +12,8 @@ proc loop_stub_run {name deck params {stub tests/cases/loop_stub.spice}} {
     return [bench_figures $output]
 }
 
-# The value of a figure printed exactly once, or nothing
-proc loop_figure {figures name} {
-    if {![dict exists $figures $name] || [llength [dict get $figures $name]] != 1} {
-        return {}
-    }
-    return [dict get $figures $name]
-}
-
 proc check_near {name figures figure want tolerance} {
-    set got [loop_figure $figures $figure]
+    set got [single_figure $figures $figure]
     set detail "$figure \"$got\", want $want within $tolerance"
     if {[dict exists $figures error]} {
         append detail ": [dict get $figures error]"
@@ -68,8 +60,8 @@ set figures [loop_stub_run rail loop {stub_gain 1000 stub_f1 100 stub_f2 100k st
 check_near loop_pm_rail_0p $figures pm_deg 51.900 0.05
 check_near loop_pm_rail_20p $figures pm_20p_deg 46.375 0.05
 check_near loop_ugf_rail_20p $figures ugf_20p_hz 78341 78
-set pm [loop_figure $figures pm_deg]
-set pm_20p [loop_figure $figures pm_20p_deg]
+set pm [single_figure $figures pm_deg]
+set pm_20p [single_figure $figures pm_20p_deg]
 report loop_pm_rail_drop [expr {$pm ne {} && $pm_20p ne {} && abs($pm - $pm_20p - 5.525) < 0.05}] \
     "pm_deg \"$pm\" less pm_20p_deg \"$pm_20p\", want 5.525"
 
@@ -126,7 +118,7 @@ foreach deck {loop loop_lc} {
         set output {}
     }
     set figures [bench_figures $output]
-    dict set margins $deck [list [loop_figure $figures pm_deg] [loop_figure $figures ugf_hz]]
+    dict set margins $deck [list [single_figure $figures pm_deg] [single_figure $figures ugf_hz]]
 }
 lassign [dict get $margins loop] pm ugf
 lassign [dict get $margins loop_lc] pm_lc ugf_lc

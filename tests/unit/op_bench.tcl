@@ -26,24 +26,16 @@ proc op_block_run {name changes {params {}}} {
     return [run_deck [file join $lub::outdir op_$name] [bench_deck benches/op.sp $corner $includes]]
 }
 
-proc op_figure {output name} {
-    set figures [bench_figures $output]
-    if {![dict exists $figures $name]} {
-        return {}
-    }
-    return [lindex [dict get $figures $name] 0]
-}
-
 # Unchanged block. The divider's current by hand is VOUT over 16 default
 # rppd segments of 14072 Ohm (see rppd_segment.tcl).
 if {[catch {op_block_run plain {}} plain]} {
     report op_plain 0 $plain
     set plain {}
 }
-set vout [op_figure $plain vout_v]
-set iq [op_figure $plain iq_ua]
+set vout [single_figure [bench_figures $plain] vout_v]
+set iq [single_figure [bench_figures $plain] iq_ua]
 report op_vout [expr {$vout ne {} && abs($vout - 0.9) < 0.01}] "vout_v \"$vout\""
-set divider [op_figure $plain divider_ua]
+set divider [single_figure [bench_figures $plain] divider_ua]
 set hand [expr {$vout ne {} ? $vout / (16 * 14072.0) * 1e6 : {}}]
 report op_divider_hand [expr {$divider ne {} && abs($divider / $hand - 1) < 0.005}] \
     "divider_ua \"$divider\", by hand \"$hand\""
@@ -53,8 +45,8 @@ report op_divider_hand [expr {$divider ne {} && abs($divider / $hand - 1) < 0.00
 # bench's 1 mA, and its output runs about 9 percent high because its
 # drain sits higher than the reference's.
 if {![catch {op_block_run loaded {} {iload 1m}} output]} {
-    set loaded [op_figure $output iq_ua]
-    set load [op_figure $output load_ua]
+    set loaded [single_figure [bench_figures $output] iq_ua]
+    set load [single_figure [bench_figures $output] load_ua]
     report op_iq_loaded [expr {$loaded ne {} && $iq ne {} && abs($loaded - $iq) < 0.1}] \
         "iq_ua \"$loaded\" at 1 mA, \"$iq\" at no load"
     report op_load_ua [expr {$load ne {} && $load > 1000 && $load < 1100}] "load_ua \"$load\""
@@ -64,7 +56,7 @@ if {![catch {op_block_run loaded {} {iload 1m}} output]} {
 
 # 1.2 MOhm more from VIN to VSS draws exactly 1 uA more at 1.2 V
 if {![catch {op_block_run leak [list "XFB VSS fb VSENSE VSS ldo_fb\n" "XFB VSS fb VSENSE VSS ldo_fb\nRLEAK VIN VSS 1.2meg\n"]} output]} {
-    set leak [op_figure $output iq_ua]
+    set leak [single_figure [bench_figures $output] iq_ua]
     report op_iq_step [expr {$leak ne {} && $iq ne {} && abs($leak - $iq - 1.0) < 0.005}] \
         "iq_ua \"$leak\" with 1 uA more, \"$iq\" without"
 } else {
@@ -77,7 +69,7 @@ if {![catch {op_block_run leak [list "XFB VSS fb VSENSE VSS ldo_fb\n" "XFB VSS f
 set changes [list "XPAIR d1 x VREF fb tail VSS ldo_pair" \
     "XPAIR d1 x vref_line fb tail VSS ldo_pair\nELINE vref_line VREF VIN VSS 0.01"]
 if {![catch {op_block_run line $changes} output]} {
-    set line [op_figure $output line_pct]
+    set line [single_figure [bench_figures $output] line_pct]
     report op_line_hand [expr {$line ne {} && abs($line / 0.3911 - 1) < 0.03}] "line_pct \"$line\", by hand 0.3911"
 } else {
     report op_line_hand 0 $output

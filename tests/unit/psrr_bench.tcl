@@ -9,16 +9,8 @@ proc psrr_stub_run {name deck stub {params {}}} {
     return [bench_figures $output]
 }
 
-# The figure's value, or nothing when it is missing or printed twice
-proc psrr_figure {figures name} {
-    if {![dict exists $figures $name] || [llength [dict get $figures $name]] != 1} {
-        return {}
-    }
-    return [dict get $figures $name]
-}
-
 proc check_psrr {test figures name want} {
-    set got [psrr_figure $figures $name]
+    set got [single_figure $figures $name]
     report ${test}_$name [expr {$got ne {} && abs($got - $want) < 0.05}] \
         "$name \"$got\", want $want within 0.05 dB"
 }

@@ -57,27 +57,20 @@ proc startup_vout_run {name lines} {
     return [startup_stub_run $name 0.3 $stub]
 }
 
-proc startup_figure {figures name} {
-    if {![dict exists $figures $name]} {
-        return {}
-    }
-    return [lindex [dict get $figures $name] 0]
-}
-
 # VOUT = 0.9 (1 - exp(-t / 2 us)) enters 0.873 V for good at
 # -2 us ln(0.03) = 7.013 us. The bench reports the last sample outside the
 # band, which lies at most one 0.1 us step before that.
 set figures [startup_vout_run rising {{BOUT VOUT VSS V = 0.9 * (1 - exp(-time / 2u))}}]
-set tstart [startup_figure $figures tstart_us]
+set tstart [single_figure $figures tstart_us]
 report startup_tstart_rising [expr {$tstart ne {} && $tstart <= 7.013 && $tstart > 6.91}] "tstart_us \"$tstart\", by hand 7.013"
-set vout [startup_figure $figures vout_v]
+set vout [single_figure $figures vout_v]
 report startup_vout_end [expr {$vout ne {} && abs($vout - 0.9) < 1e-4}] "vout_v \"$vout\""
 
 # VOUT overshoots to 0.95 V and falls back to 0.9 V from 10 to 12 us, so it
 # leaves the band for good going down through 0.927 V at
 # 10 + 2 * 0.023 / 0.05 = 10.92 us.
 set figures [startup_vout_run falling {{VOUTSET VOUT VSS pwl(0 0 5u 0.95 10u 0.95 12u 0.9)}}]
-set tstart [startup_figure $figures tstart_us]
+set tstart [single_figure $figures tstart_us]
 report startup_tstart_falling [expr {$tstart ne {} && $tstart <= 10.92 && $tstart > 10.82}] "tstart_us \"$tstart\", by hand 10.92"
 
 # A VOUT that ends outside the band gives no start-up time
@@ -85,7 +78,7 @@ set figures [startup_vout_run stuck {{VOUTSET VOUT VSS pwl(0 0 5u 0.95)}}]
 check_equal startup_tstart_stuck [dict exists $figures tstart_us] 0
 
 # 120 kOhm more on VIN draws 10 uA more over the last 20 us
-set base [startup_figure [startup_vout_run base {{VOUTSET VOUT VSS dc 0.9}}] iq_ua]
-set more [startup_figure [startup_vout_run more {{VOUTSET VOUT VSS dc 0.9} {RMORE VIN VSS 120k}}] iq_ua]
+set base [single_figure [startup_vout_run base {{VOUTSET VOUT VSS dc 0.9}}] iq_ua]
+set more [single_figure [startup_vout_run more {{VOUTSET VOUT VSS dc 0.9} {RMORE VIN VSS 120k}}] iq_ua]
 report startup_iq_step [expr {$base ne {} && $more ne {} && abs($more - $base - 10.0) < 0.01}] \
     "iq_ua \"$more\" with 10 uA more, \"$base\" without"
