@@ -47,7 +47,7 @@ set check_at = $&check_at
 * The 1 us ramp is stepped at 0.1 us at most, so that tstart_us is good
 * to 0.1 us.
 let max_step = ramp / 10
-if max_step > 2e-6
+if max_step gt 2e-6
   let max_step = 2e-6
 end
 set max_step = $&max_step
