@@ -21,6 +21,17 @@ proc bench_deck {deck corner includes} {
     return [join [concat $text [lrange $lines 1 end]] \n]
 }
 
+# The SPICE views of a block's parts as make builds them, then the block's
+# netlist. Needs the lubrailkit package for the parameter table.
+proc block_includes {block netlist} {
+    set includes {}
+    foreach command [lub::block_parts $block] {
+        lappend includes build/spice/[lindex $command 1].spice
+    }
+    lappend includes $netlist
+    return $includes
+}
+
 # Corner lines for one process, supply and temperature, with res and cap
 # set apart from the transistors where asked
 proc corner_lines {process vdd temp {res typ} {cap typ} {params {}}} {

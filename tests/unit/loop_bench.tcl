@@ -103,11 +103,7 @@ check_fails loop_missing_stub {bench_deck benches/loop.sp {} {tests/cases/loop_n
 # 0.51 MHz. That moves the crossing by at most that share and the phase by
 # at most atan(|z|), 4.0 deg. We allow 1 deg more for the phase slope
 # across the moved crossing.
-set includes {}
-foreach command [lub::block_parts ldo_fbpec] {
-    lappend includes build/spice/[lindex $command 1].spice
-}
-lappend includes cells/ldo_fbpec.spice
+set includes [block_includes ldo_fbpec cells/ldo_fbpec.spice]
 set corner [corner_lines tt 1.2 27 typ typ {iload 10u en 0}]
 set margins {}
 foreach deck {loop loop_lc} {
