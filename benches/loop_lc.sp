@@ -115,5 +115,16 @@ while pass lt 2
 
   let pass = pass + 1
 end
+
+* The amplifier's gain with the loop open, at 10 mHz, far under its
+* dominant pole: from the divider's tap to X, and from X to the gate.
+* It runs last, because vectors belong to the plot of their own analysis.
+ac lin 1 10m 10m
+let amp1_gain_db = db(v(xdut.x) / v(xdut.fb))
+let amp2_gain_db = db(v(xdut.gate) / v(xdut.x))
+let amp_gain_db = amp1_gain_db + amp2_gain_db
+echo "amp1_gain_db = $&amp1_gain_db"
+echo "amp2_gain_db = $&amp2_gain_db"
+echo "amp_gain_db = $&amp_gain_db"
 .endc
 .end

@@ -26,6 +26,12 @@ VLOAD_SENSE vout load_drain dc 0
 xrt_replica replica replica_tap 0 0 ldo_rt
 VREPLICA replica 0 dc 0.1
 
+* Pass array off-leakage: a replica of ldo_mp with its gate on its source
+* at 1.32 V and its drain at 0.9 V, so Vsd is 0.42 V as at VIN's top
+VLEAK_S leak_s 0 dc 1.32
+VLEAK_D leak_d 0 dc 0.9
+xleak_replica leak_d leak_s leak_s leak_s ldo_mp
+
 .nodeset v(xdut.xbias.nb)=0.19 v(xdut.xbias.pb)=0.87 v(xdut.xbias.pc)=0.52
 + v(xdut.xbias.nc)=0.44 v(xdut.xbias.su)=0.02 v(xdut.xbias.rt)=1.14
 + v(xdut.gate)=0.8 v(xdut.x)=0.84 v(vout)=0.9
@@ -65,6 +71,8 @@ end
 let r_t = -0.1 / i(VREPLICA)
 let bias_ua = (v(vin) - v(xdut.xbias.rt)) / r_t * 1e6
 echo "bias_ua = $&bias_ua"
+let pass_leak_ua = i(VLEAK_D) * 1e6
+echo "pass_leak_ua = $&pass_leak_ua"
 
 * branch currents, summed over the fingers of each branch
 let core_ua = @n.xdut.xbias.xn.xm1_1.nsg13_lv_nmos[ids] * 1e6
@@ -123,6 +131,61 @@ echo "headroom_load_mv = $&headroom_load_mv"
 echo "headroom_cs_mv = $&headroom_cs_mv"
 echo "headroom_tail_mv = $&headroom_tail_mv"
 
+* The pass array's and the second stage's currents, summed over fingers
+let pass_ua = 0
+let finger = 1
+while finger le 144
+  let pass_ua = pass_ua + @n.xdut.xmp.xm{$&finger}.nsg13_lv_pmos[ids] * 1e6
+  let finger = finger + 1
+end
+let cs_ua = 0
+let finger = 1
+while finger le 4
+  let cs_ua = cs_ua + @n.xdut.xcs.xm{$&finger}.nsg13_lv_pmos[ids] * 1e6
+  let finger = finger + 1
+end
+echo "pass_ua = $&pass_ua"
+echo "cs_ua = $&cs_ua"
+
+* Small-signal figures from the devices' own gm and gds, summed over the
+* fingers of each side, which share their nodes. The sink's output
+* resistance is that of a cascode, (gm + gmb + gds_c + gds_s) over
+* (gds_c gds_s). The amplifier's DC gain is gm over the conductance at X
+* (the pair's B side and the load's output side), times the second
+* stage's gm over the conductance at the gate (its own gds and the sink).
+let gm_pair = 0
+let gds_pair = 0
+let gm_cs = 0
+let gds_cs = 0
+let gm_cascode = 0
+let gmb_cascode = 0
+let gds_cascode = 0
+let gds_sink = 0
+let finger = 1
+while finger le 4
+  let gm_pair = gm_pair + @n.xdut.xpair.xb{$&finger}.nsg13_lv_nmos[gm]
+  let gds_pair = gds_pair + @n.xdut.xpair.xb{$&finger}.nsg13_lv_nmos[gds]
+  let gm_cs = gm_cs + @n.xdut.xcs.xm{$&finger}.nsg13_lv_pmos[gm]
+  let gds_cs = gds_cs + @n.xdut.xcs.xm{$&finger}.nsg13_lv_pmos[gds]
+  let gm_cascode = gm_cascode + @n.xdut.xbias.xsink.xm{$&finger}.nsg13_lv_nmos[gm]
+  let gmb_cascode = gmb_cascode + @n.xdut.xbias.xsink.xm{$&finger}.nsg13_lv_nmos[gmb]
+  let gds_cascode = gds_cascode + @n.xdut.xbias.xsink.xm{$&finger}.nsg13_lv_nmos[gds]
+  let gds_sink = gds_sink + @n.xdut.xbias.xn.xm5_{$&finger}.nsg13_lv_nmos[gds]
+  let finger = finger + 1
+end
+let gds_load = @n.xdut.xload.xm2_1.nsg13_lv_pmos[gds] + @n.xdut.xload.xm2_2.nsg13_lv_pmos[gds]
+let g_sink = gds_cascode * gds_sink / (gm_cascode + gmb_cascode + gds_cascode + gds_sink)
+let sink_rout_mohm = 1 / g_sink / 1e6
+let amp1_gain_db = db(gm_pair / (gds_pair + gds_load))
+let amp2_gain_db = db(gm_cs / (gds_cs + g_sink))
+let amp_gain_db = amp1_gain_db + amp2_gain_db
+let sink_share = g_sink / (gds_cs + g_sink)
+echo "sink_rout_mohm = $&sink_rout_mohm"
+echo "sink_share = $&sink_share"
+echo "amp1_gain_db = $&amp1_gain_db"
+echo "amp2_gain_db = $&amp2_gain_db"
+echo "amp_gain_db = $&amp_gain_db"
+
 foreach device xp.xm1_1.nsg13_lv_pmos xp.xm2_1.nsg13_lv_pmos xp.xm3_1.nsg13_lv_pmos xmp8.xm1.nsg13_lv_pmos xmp6.xm1.nsg13_lv_pmos xmb.xm1.nsg13_lv_pmos xn.xm1_1.nsg13_lv_nmos xn.xm2_1.nsg13_lv_nmos xn.xm3_1.nsg13_lv_nmos xn.xm4_1.nsg13_lv_nmos xn.xm5_1.nsg13_lv_nmos xn.xm6_1.nsg13_lv_nmos xfbpec.xm1.nsg13_lv_nmos xmn9.xm1.nsg13_lv_nmos xmn11.xm1.nsg13_lv_nmos xsink.xm1.nsg13_lv_nmos
   let bias_headroom_mv = (@n.xdut.xbias.{$device}[vds] - @n.xdut.xbias.{$device}[vdss]) * 1000
   echo "bias_headroom_mv = $&bias_headroom_mv"
@@ -135,10 +198,12 @@ if regulating
   alter VIN dc = 1.1
   op
   set vout_low = $&v(vout)
+  echo "vout_low_v = $vout_low"
   let in_band = gate_in_band(v(xdut.gate), v(vin))
   set low_in_band = $&in_band
   alter VIN dc = 1.32
   op
+  echo "vout_high_v = $&v(vout)"
   let in_band = gate_in_band(v(xdut.gate), v(vin)) & $low_in_band
   if in_band
     let line_pct = abs(v(vout) - $vout_low) / 0.9 * 100

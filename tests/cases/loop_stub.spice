@@ -2,9 +2,12 @@
 * stages into 1 kOhm, then an ideal buffer behind stub_rout, so the loop
 * gain is stub_gain / ((1 + jf/stub_f1) (1 + jf/stub_f2) (1 + jf/stub_f3))
 * with 1 GOhm on VSENSE and whatever the bench hangs on VSENSE and VOUT.
-* The bias cell's nets only carry the bench's .nodeset lines.
+* The tap node fb follows VSENSE, so the gain from fb to x is stub_gain
+* and from x to gate is 1 at low frequency. The bias cell's nets only
+* carry the bench's .nodeset lines.
 .subckt ldo_fbpec VIN VSS VOUT VSENSE VREF EN_FBPEC
 Rsense VSENSE VSS 1g
+Efb fb VSS VSENSE VSS 1
 
 * stages, one pole each
 G1 VSS x VREF VSENSE {stub_gain * 1m}

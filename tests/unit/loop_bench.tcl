@@ -69,6 +69,9 @@ report loop_pm_rail_drop [expr {$pm ne {} && $pm_20p ne {} && abs($pm - $pm_20p 
 set figures [loop_stub_run rail_lc loop_lc {stub_gain 1000 stub_f1 100 stub_f2 100k stub_rout 10k}]
 check_near loop_lc_pm_rail_0p $figures pm_deg 51.900 0.05
 check_near loop_lc_pm_rail_20p $figures pm_20p_deg 46.375 0.05
+check_near loop_lc_amp1_gain $figures amp1_gain_db 60.000 0.01
+check_near loop_lc_amp2_gain $figures amp2_gain_db 0.000 0.01
+check_near loop_lc_amp_gain $figures amp_gain_db 60.000 0.01
 
 # |T| is at most 0.5, so there is no crossing and no margin, only the gain
 # at 1 kHz: 0.5 / sqrt(101.0001) = -26.064 dB
@@ -106,7 +109,8 @@ check_fails loop_missing_stub {bench_deck benches/loop.sp {} {tests/cases/loop_n
 set includes [block_includes ldo_fbpec cells/ldo_fbpec.spice]
 set corner [corner_lines tt 1.2 27 typ typ {iload 10u en 0}]
 set margins {}
-foreach deck {loop loop_lc} {
+set gains {}
+foreach deck {loop loop_lc op} {
     if {[catch {
         run_deck [file join $lub::outdir block_$deck] [bench_deck benches/$deck.sp $corner $includes]
     } output]} {
@@ -115,6 +119,8 @@ foreach deck {loop loop_lc} {
     }
     set figures [bench_figures $output]
     dict set margins $deck [list [single_figure $figures pm_deg] [single_figure $figures ugf_hz]]
+    dict set gains $deck [list [single_figure $figures amp1_gain_db] [single_figure $figures amp2_gain_db] \
+        [single_figure $figures sink_share]]
 }
 lassign [dict get $margins loop] pm ugf
 lassign [dict get $margins loop_lc] pm_lc ugf_lc
@@ -128,4 +134,21 @@ if {$pm eq {} || $ugf eq {} || $pm_lc eq {} || $ugf_lc eq {}} {
     puts "loop_two_methods: $detail"
     report loop_two_methods_pm [expr {abs($pm - $pm_lc) <= $tolerance}] $detail
     report loop_two_methods_ugf [expr {abs($ugf_lc / $ugf - 1) <= $share}] $detail
+}
+
+# The op bench's amplifier gain, from the devices' gm and gds, against the
+# LC break's .ac at 10 mHz with the loop open, stage by stage. The sink
+# takes sink_share of the gate's conductance (0.22 at tt), so its output
+# resistance off by a factor of 2 would move the second stage's gain by
+# 20 log10(1 + sink_share), 1.7 dB, and 0.5 dB is allowed.
+lassign [dict get $gains op] op1 op2 share
+lassign [dict get $gains loop_lc] lc1 lc2
+if {$op1 eq {} || $op2 eq {} || $share eq {} || $lc1 eq {} || $lc2 eq {}} {
+    report amp_gain_two_methods 0 "op \"$op1\" \"$op2\" share \"$share\", LC \"$lc1\" \"$lc2\""
+} else {
+    set detail [format "op %.2f and %.2f dB, LC %.2f and %.2f dB, sink share %.3f" $op1 $op2 $lc1 $lc2 $share]
+    puts "amp_gain_two_methods: $detail"
+    report amp1_gain_two_methods [expr {abs($op1 - $lc1) <= 0.5}] $detail
+    report amp2_gain_two_methods [expr {abs($op2 - $lc2) <= 0.5}] $detail
+    report amp2_gain_sink_seen [expr {20 * log10(1 + $share) > 1.0}] $detail
 }

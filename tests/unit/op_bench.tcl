@@ -36,6 +36,14 @@ set hand [expr {$vout ne {} ? $vout / (16 * 14072.0) * 1e6 : {}}]
 report op_divider_hand [expr {$divider ne {} && abs($divider / $hand - 1) < 0.005}] \
     "divider_ua \"$divider\", by hand \"$hand\""
 
+# VOUT's node takes the pass array's current and gives it to the bench
+# sink and the divider, so the three summed over fingers and sources agree
+set pass [single_figure [bench_figures $plain] pass_ua]
+set load [single_figure [bench_figures $plain] load_ua]
+report op_pass_sum [expr {$pass ne {} && $load ne {} && $divider ne {}
+        && abs($pass - $load - $divider) < 0.001}] \
+    "pass_ua \"$pass\", load_ua \"$load\" and divider_ua \"$divider\""
+
 # At 1 mA the sink's own current is taken off VIN's, so iq_ua stays
 # within 0.1 uA of its value at no load. The sink is a mirror of the
 # bench's 1 mA, and its output runs about 9 percent high because its
