@@ -132,9 +132,13 @@ schematic at tt, ss_cold and ff_hot, unless they name another run.
        not weakened for it.
      - ``miller_fifth`` fault in CI. loop bench at ff_hot and tt, 10 uA,
        EN 0 and 1, with and without the patch.
-     - fault planted and not caught, listed. The nominal margin at 10 uA
-       is 83.7 degrees at worst, and with C_m at a fifth it is 56.3
-       (ss_cold, EN 0). The loop is not weakened for the fault.
+     - fault planted and not caught, listed. The loop bench at 10 uA, EN 0
+       and 1, gave 85.2, 84.1 and 83.7 degrees at tt, ss_cold and ff_hot,
+       and 60.0, 56.3 and 61.8 with C_m at a fifth (``signoff sim`` on
+       copies of commit 1eaa517, in ldo_fbpec.rst, Planted faults). With
+       ideal 0.5 uA tail and sink currents, as in the model, the cut left
+       43.0 degrees at ff_hot. The bias cell's larger currents there are
+       what keep the row. The loop is not weakened for the fault.
    * - DR7
      - EN_FBPEC rising at 0, 10 uA and 1 mA. If one EN signal releases the
        bias and closes the node B switch at once, node B is at a rail when
@@ -374,9 +378,10 @@ part fixed it, so this section records no new review.
        which is judged at EN 0 and EN 1.
      - the two faults. loop bench with and without each patch.
      - ``miller_fifth`` planted and not caught (56.3 degrees at worst).
-       ``pass_miller_fifth`` waits for the FBPEC. With EN 0, C_c at a
-       fifth (0.60 pF) leaves 51.0 degrees at ff_hot with 10 uA, in a
-       ``signoff sim`` loop run on a copy with that change.
+       ``pass_miller_fifth`` waits for the FBPEC. Without it, C_c at a
+       fifth (0.60 pF) leaves 60.3, 68.4 and 51.0 degrees at tt, ss_cold
+       and ff_hot with 10 uA, in ``signoff sim`` loop runs on a copy of
+       commit 1eaa517 with that change.
    * - DR19
      - 0 to 1 mA in 1 us from no load, EN 0. The first stage slews X at
        about 62.5 mV/us, and VOUT falls to 0.12 V at tt in the model.
@@ -393,7 +398,9 @@ part fixed it, so this section records no new review.
      - The sink is cascoded from NC.
      - the two faults. op bench printing the sink's headroom.
      - built. The sink's cascode keeps 179 mV over its Vdsat at ss_cold
-       with 1 mA. The C_m fault is still not caught (DR6).
+       with 1 mA, and the op bench gives the sink 70 to 146 MOhm of
+       output resistance over the corners (op run of commit f342e0b). The
+       C_m fault is still not caught (DR6).
    * - DR21
      - EN 1. VIN's ripple through MP3 reaches the gate through C_B when
        MP3's bias lines return to VSS.

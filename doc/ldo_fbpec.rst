@@ -219,6 +219,20 @@ just outside both edges on a copy of the schematic. They also check
 whose VREF moves by 1 percent of VIN (0.391 percent by hand), and
 ``divider_ua`` against VOUT over the hand resistance of the divider.
 
+The op bench takes the amplifier's gain from the small-signal
+parameters of its devices. The first stage's gain is the B side's gm over
+the conductance at X (the B side's and the load's output gds). The
+second's is its gm over its own gds and the sink's output conductance, a
+cascode's gds_c gds_s / (gm + gmb + gds_c + gds_s). The unit tests hold
+both stages against ``benches/loop_lc.sp``, which prints the same gains
+from an .ac at 10 mHz with the loop open. At tt and 10 uA that gave
+29.08 and 48.46 dB from the devices and 29.04 and 48.23 dB from the .ac,
+and the test allows 0.5 dB. The sink takes 22 percent of the gate's
+conductance there, so its output resistance off by a factor of 2 would
+move the second stage's gain by 1.7 dB. The same tests check that the
+pass array's current equals the bench sink's and the divider's together
+within 1 nA.
+
 The loop bench breaks the loop between the VOUT and VSENSE pins with a
 Tian probe ("Striving for small-signal stability", IEEE Circuits and
 Devices Magazine, 2001), so it sees every loop that closes through
@@ -285,6 +299,20 @@ instances, which only the schematic names.
    * - ``op.bias_headroom_mv``
      - one line for each device that carries a bias current (MD and MS1
        are left out)
+   * - ``op.pass_ua``, ``op.cs_ua``
+     - the pass array's and the second stage's currents, summed over
+       their fingers
+   * - ``op.amp1_gain_db``, ``op.amp2_gain_db``, ``op.amp_gain_db``
+     - the amplifier's DC gain, stage by stage and whole, from the
+       devices' gm and gds at the operating point
+   * - ``op.sink_rout_mohm``, ``op.sink_share``
+     - the cascoded sink's output resistance, and its share of the
+       conductance at the gate
+   * - ``op.pass_leak_ua``
+     - the off-leakage of a replica of the pass array in the bench, its
+       gate on its source at 1.32 V and its drain at 0.9 V
+   * - ``op.vout_low_v``, ``op.vout_high_v``
+     - VOUT at VIN 1.1 V and 1.32 V, the two points of ``line_pct``
    * - ``loop.pm_deg``, ``loop.ugf_hz``, ``loop.gm_db``
      - phase margin, unity-gain frequency and gain margin with no rail
        capacitance
@@ -500,6 +528,125 @@ loop alone, which is what the FBPEC has to lift by at least 6 dB and to
 20 dB. At 1 MHz the loop has run out of gain, and PSRR there rests on
 C_out against the pass array's gate and drain capacitance.
 
+The op bench's further figures come from ``signoff sim
+signoff/ldo_fbpec.toml op --schematic --samples 0 --at iload=0,1m --at
+en=0`` at commit f342e0b. Currents are in uA, at no load unless two
+figures are given (no load, then 1 mA).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VOUT at VIN 1.1 and 1.32 V, no load (V)
+     - 0.89971, 0.89977
+     - 0.89975, 0.89981
+     - 0.89985, 0.89987
+   * - VOUT at VIN 1.1 and 1.32 V, 1 mA (V)
+     - 0.89964, 0.89972
+     - 0.89972, 0.89978
+     - 0.89967, 0.89973
+   * - line regulation, no load and 1 mA (percent)
+     - 0.0062, 0.0086
+     - 0.0059, 0.0073
+     - 0.0022, 0.0068
+   * - divider
+     - 3.996
+     - 3.660
+     - 4.391
+   * - pass array
+     - 4.019
+     - 3.660
+     - 5.238
+   * - tail, second stage
+     - 0.553, 0.495
+     - 0.364, 0.321
+     - 0.847, 0.791
+   * - bias cell from VIN
+     - 0.577
+     - 0.376
+     - 0.884
+   * - tail node (V)
+     - 0.356
+     - 0.281
+     - 0.437
+   * - first stage's gain (dB)
+     - 29.1
+     - 29.3
+     - 28.9
+   * - amplifier's DC gain, no load and 1 mA (dB)
+     - 76.0, 80.1
+     - 80.2, 82.1
+     - 57.5, 77.7
+   * - sink's output resistance, no load and 1 mA (MOhm)
+     - 117.6, 84.5
+     - 146.1, 107.1
+     - 96.7, 70.0
+   * - Vds minus Vdsat of the pair, the load and the tail (mV)
+     - 378, 242, 245
+     - 311, 321, 187
+     - 462, 151, 304
+   * - Vds minus Vdsat of the sink and its cascode, 1 mA (mV)
+     - 113, 297
+     - 61, 179
+     - 197, 406
+   * - pass array off-leakage at Vsd 0.42 V
+     - 0.0032
+     - 0.00001
+     - 0.308
+
+At ff_hot with no load the pass array carries 0.85 uA more than the
+divider, which is the leakage of the bench's load sink. The pass array's
+own leakage of 0.31 uA at ff_hot (with 1.32 V on its gate and source)
+stays far under the divider's floor of 4.4 uA there, as the architecture
+expected (about 0.3 uA). The amplifier's gain falls to 57.5 dB at ff_hot
+with no load, because the second stage sits at the edge of saturation
+there, and PSRR at 1 kHz at that point is still 73.9 dB. The sink's
+cascode keeps 179 mV over its Vdsat at ss_cold with 1 mA, where the gate
+is lowest (DR1).
+
+Against the loop model
+~~~~~~~~~~~~~~~~~~~~~~
+
+The architecture's margin table (section Budgets, the paragraph Loop)
+came from a model with ideal tail and sink currents of 0.5 uA and an
+ideal divider. With the FBPEC off its worst margins over the three
+corners were 59, 71, 84 and 84 degrees at the 4 uA floor, 10 uA, 0.5 mA
+and 1 mA, and 49, 64, 82 and 83 degrees with 20 pF of rail. The loop
+bench (``signoff sim signoff/ldo_fbpec.toml loop --schematic`` at commit
+1eaa517, whose loop is the one measured here) gave 65.6, 83.7, 92.1 and
+93.6 degrees, and 58.9, 75.6, 91.7 and 93.3 degrees with 20 pF. The
+block has 6 to 13 degrees more.
+
+The difference is the bias cell's currents. At ff_hot, where the model
+had every FBPEC-off worst case, the cell gives 0.85 uA of tail and
+0.79 uA of sink, not 0.5 uA. A copy of the block at ff_hot with the tail
+and the sink replaced by ideal 0.5 uA sources and the divider by two
+ideal resistors (the loop bench run by a script outside CI on commit
+f342e0b) gave 59.1 and 74.6 degrees at no load and 10 uA, and 50.0 and
+69.1 degrees with 20 pF, within 4 and 5 degrees of the model. The
+crossover at no load fell from 0.47 to 0.23 MHz with them. The ideal
+divider alone moved the margins by less than 1 degree, and an ideal sink
+at the cell's own 0.79 uA by less than 0.2 degrees. Setting only the sink
+to 0.5 uA gave 61.4 and 80.0 degrees, and only the tail, 65.8 and
+81.9 degrees, so the sink's current (the second stage's gm, and with it
+the gate pole) does most of it at no load and both share it at 10 uA.
+These runs did not separate what is left at 10 uA, 3.6 degrees against
+the model. The copy still differs from the model in the devices' sizes
+(the pair of 8/1 um and the second stage of 8/2 um), in R_m of 305 rather
+than 300 kOhm, and in the plates' capacitance to their shields.
+
+The model's loop gain at 1 kHz was 56.5 dB at worst (ss_cold, 1 mA), and
+the block gives 52.9 dB there. The gain at 100 kHz with the FBPEC off was
+4.6 dB at worst in the model (ff_hot, no load, 20 pF), and the block
+gives 9.1 dB at worst without rail capacitance (ss_cold, no load). PSRR
+at 1 kHz was 54.8 to 59.1 dB in the model and is 55.3 to 73.9 dB in the
+block, and PSRR at 100 kHz from the loop alone was 9.4 to 16.9 dB in the
+model and is 10.7 to 20.8 dB in the block.
+
 After the 1 us ramp at ss_cold, VOUT takes 30 us to enter its band for
 good, which misses the stretch row ``startup_time`` (20 us). A copy of the
 startup bench with probes on X and the gate (ss_cold, 1 us ramp, commit
@@ -555,10 +702,46 @@ the repository.
 With C_m at a fifth the loop keeps 56.3 degrees at worst from 10 uA to
 1 mA (ss_cold, 10 uA), so ``phase_margin`` holds. The fault shows at no
 load, where the margin falls to 32.0 to 33.4 degrees, but that is the
-stretch row ``phase_margin_noload``. These figures come from
-``signoff sim signoff/ldo_fbpec.toml loop --schematic`` on a copy of
-commit 34a77e8 with the patch applied. We keep the loop's margin and list
+stretch row ``phase_margin_noload``. We keep the loop's margin and list
 the fault as pending, as DR6 of the design review asks.
+
+The margins at 10 uA with each Miller capacitor at a fifth came from
+``signoff sim signoff/ldo_fbpec.toml loop --schematic --at iload=10u`` on
+two copies of commit 1eaa517: one with the ``miller_fifth`` patch (C_m
+1.6 pF), one with C_c's side cut from 44.67 to 19.95 um (0.60 pF). The
+nominal figures are from the same command on the commit itself. EN 0
+and EN 1 give the same figures while the FBPEC is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Margin at 10 uA, 0 and 20 pF of rail (deg)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - nominal
+     - 85.2, 79.0
+     - 84.1, 79.7
+     - 83.7, 75.6
+   * - C_m at a fifth
+     - 60.0, 51.5
+     - 56.3, 50.4
+     - 61.8, 50.4
+   * - C_c at a fifth
+     - 60.3, 61.3
+     - 68.4, 67.1
+     - 51.0, 55.9
+
+The model of the architecture left 41.3 degrees at ff_hot with C_m at a
+fifth. The block keeps 61.8 there for the same reason that it keeps more
+margin when whole (see Against the loop model): the bias cell gives 0.85
+and 0.79 uA of tail and sink at ff_hot, not 0.5 uA. The C_m copy at
+ff_hot with both replaced by ideal 0.5 uA sources and the divider by
+ideal resistors (the script run outside CI named there) gave 43.0
+degrees at 10 uA, which would fail the row. C_c at a fifth leaves 51.0
+degrees at worst with the FBPEC off, which the model expected. Its fault
+is judged with the FBPEC on (DR18).
 
 Crossings
 ---------
