@@ -132,7 +132,7 @@ example cells. The benches are plain ngspice decks in `benches/`, which
 
 | Bench | Prints |
 | --- | --- |
-| `benches/op.sp` | VOUT, the VIN current, line regulation, the pass gate and node X, the bias cell's branch currents and the Vds minus Vdsat of its devices and of the amplifier |
+| `benches/op.sp` | VOUT at both ends of VIN, the VIN current, line regulation, the pass gate and node X, every branch's current, the amplifier's DC gain, the sink's output resistance, the pass array's off-leakage, and the Vds minus Vdsat of the bias cell's devices and of the amplifier |
 | `benches/loop.sp` | phase margin, unity-gain frequency, gain margin and loop gain at 1 and 100 kHz, by a Tian probe between VOUT and VSENSE, at 0 and 20 pF of rail capacitance |
 | `benches/psrr.sp` | PSRR at 1 kHz, 100 kHz and 1 MHz with EN_FBPEC low and high, by .ac |
 | `benches/psrr_tran.sp` | the same PSRR figures by a 10 mV sine on VIN in .tran, and their difference from .ac |
@@ -141,8 +141,9 @@ example cells. The benches are plain ngspice decks in `benches/`, which
 The op bench prints no regulator figure when the pass gate lies outside
 0.2 V to 50 mV under VIN, because the loop has then lost control.
 `benches/loop_lc.sp` breaks the loop with a large inductor and capacitor
-instead. The unit tests hold its phase margin against the Tian probe's on
-the block at tt.
+instead, and also prints the amplifier's gain with the loop open at
+10 mHz. The unit tests hold its phase margin against the Tian probe's,
+and its gain against the op bench's, on the block at tt.
 
 `signoff sim signoff/ldo_fbpec.toml loop --corner ss_cold` runs one bench
 at one corner while designing. `signoff/crossings.toml` adds the corner
