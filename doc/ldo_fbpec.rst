@@ -245,7 +245,8 @@ the block at tt and 10 uA against ``benches/loop_lc.sp``, which breaks
 the loop with a 1 GH inductor and a 1 F capacitor. That run gave 85.24
 degrees by the Tian probe and 84.89 by the LC break. The LC break leaves
 the divider's load off VOUT, which at the crossing is worth at most 7
-percent of the loop gain, so the test allows 5 degrees.
+percent of the loop gain and 4 degrees of phase. The test holds the two
+within 3 degrees, the limit of the check ``pm_second_method``.
 
 The PSRR bench takes .ac from VIN to VOUT with EN_FBPEC low and high.
 The psrr_tran bench applies a 10 mV sine to VIN at the same frequencies,

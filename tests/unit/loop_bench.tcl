@@ -104,8 +104,8 @@ check_fails loop_missing_stub {bench_deck benches/loop.sp {} {tests/cases/loop_n
 # holds at least C_out (20 pF at tt), so with the divider the loop gain
 # there is T / (1 + z) with |z| at most 1 / (2 pi f_u 20p 225k), 0.069 at
 # 0.51 MHz. That moves the crossing by at most that share and the phase by
-# at most atan(|z|), 4.0 deg. We allow 1 deg more for the phase slope
-# across the moved crossing.
+# at most atan(|z|), 4.0 deg. The margins must agree within 3 deg, the
+# limit of the check pm_second_method, which is tighter than that bound.
 set includes [block_includes ldo_fbpec cells/ldo_fbpec.spice]
 set corner [corner_lines tt 1.2 27 typ typ {iload 10u en 0}]
 set margins {}
@@ -128,7 +128,7 @@ if {$pm eq {} || $ugf eq {} || $pm_lc eq {} || $ugf_lc eq {}} {
     report loop_two_methods 0 "Tian pm_deg \"$pm\" ugf_hz \"$ugf\", LC pm_deg \"$pm_lc\" ugf_hz \"$ugf_lc\""
 } else {
     set share [expr {1.0 / (2 * acos(-1) * $ugf * 20e-12 * 225e3)}]
-    set tolerance [expr {atan($share) * 180 / acos(-1) + 1}]
+    set tolerance 3.0
     set detail [format "Tian %.2f deg at %.0f Hz, LC %.2f deg at %.0f Hz, within %.2f deg and %.1f percent" \
         $pm $ugf $pm_lc $ugf_lc $tolerance [expr {100 * $share}]]
     puts "loop_two_methods: $detail"
