@@ -26,12 +26,6 @@ VLOAD_SENSE vout load_drain dc 0
 xrt_replica replica replica_tap 0 0 ldo_rt
 VREPLICA replica 0 dc 0.1
 
-* Pass array off-leakage: a replica of ldo_mp with its gate on its source
-* at 1.32 V and its drain at 0.9 V, so Vsd is 0.42 V as at VIN's top
-VLEAK_S leak_s 0 dc 1.32
-VLEAK_D leak_d 0 dc 0.9
-xleak_replica leak_d leak_s leak_s leak_s ldo_mp
-
 .nodeset v(xdut.xbias.nb)=0.19 v(xdut.xbias.pb)=0.87 v(xdut.xbias.pc)=0.52
 + v(xdut.xbias.nc)=0.44 v(xdut.xbias.su)=0.02 v(xdut.xbias.rt)=1.14
 + v(xdut.gate)=0.8 v(xdut.x)=0.84 v(vout)=0.9
@@ -71,8 +65,6 @@ end
 let r_t = -0.1 / i(VREPLICA)
 let bias_ua = (v(vin) - v(xdut.xbias.rt)) / r_t * 1e6
 echo "bias_ua = $&bias_ua"
-let pass_leak_ua = i(VLEAK_D) * 1e6
-echo "pass_leak_ua = $&pass_leak_ua"
 
 * branch currents, summed over the fingers of each branch
 let core_ua = @n.xdut.xbias.xn.xm1_1.nsg13_lv_nmos[ids] * 1e6

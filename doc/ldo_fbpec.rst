@@ -309,9 +309,9 @@ instances, which only the schematic names.
    * - ``op.sink_rout_mohm``, ``op.sink_share``
      - the cascoded sink's output resistance, and its share of the
        conductance at the gate
-   * - ``op.pass_leak_ua``
-     - the off-leakage of a replica of the pass array in the bench, its
-       gate on its source at 1.32 V and its drain at 0.9 V
+   * - ``leak.pass_leak_ua``
+     - the off-leakage of the pass array alone (``benches/leak.sp``), its
+       gate on its source at VIN and its drain at 0.9 V
    * - ``op.vout_low_v``, ``op.vout_high_v``
      - VOUT at VIN 1.1 V and 1.32 V, the two points of ``line_pct``
    * - ``loop.pm_deg``, ``loop.ugf_hz``, ``loop.gm_db``
@@ -594,15 +594,14 @@ figures are given (no load, then 1 mA).
      - 113, 297
      - 61, 179
      - 197, 406
-   * - pass array off-leakage at Vsd 0.42 V
-     - 0.0032
-     - 0.00001
-     - 0.308
 
 At ff_hot with no load the pass array carries 0.85 uA more than the
-divider, which is the leakage of the bench's load sink. The pass array's
-own leakage of 0.31 uA at ff_hot (with 1.32 V on its gate and source)
-stays far under the divider's floor of 4.4 uA there, as the architecture
+divider, which is the leakage of the bench's load sink. The leak bench
+(``signoff sim signoff/ldo_fbpec.toml leak`` at commit 5d0f3a1e, on the
+extracted netlist of ``ldo_mp``) puts the pass array's own off-leakage
+at 0.0028, 0.0000064 and 0.308 uA at tt, ss_cold and ff_hot, with its gate
+and source at VIN and its drain at 0.9 V. At ff_hot (Vsd 0.42 V) that
+stays far under the divider's floor of 4.4 uA, as the architecture
 expected (about 0.3 uA). The amplifier's gain falls to 57.5 dB at ff_hot
 with no load, because the second stage sits at the edge of saturation
 there, and PSRR at 1 kHz at that point is still 73.9 dB. The sink's

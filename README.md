@@ -132,8 +132,9 @@ example cells. The benches are plain ngspice decks in `benches/`, which
 
 | Bench | Prints |
 | --- | --- |
-| `benches/op.sp` | VOUT at both ends of VIN, the VIN current, line regulation, the pass gate and node X, every branch's current, the amplifier's DC gain, the sink's output resistance, the pass array's off-leakage, and the Vds minus Vdsat of the bias cell's devices and of the amplifier |
+| `benches/op.sp` | VOUT at both ends of VIN, the VIN current, line regulation, the pass gate and node X, every branch's current, the amplifier's DC gain, the sink's output resistance, and the Vds minus Vdsat of the bias cell's devices and of the amplifier |
 | `benches/loop.sp` | phase margin, unity-gain frequency, gain margin and loop gain at 1 and 100 kHz, by a Tian probe between VOUT and VSENSE, at 0 and 20 pF of rail capacitance |
+| `benches/leak.sp` | the pass array's off-leakage with its gate on its source, at VIN less 0.9 V of Vsd |
 | `benches/psrr.sp` | PSRR at 1 kHz, 100 kHz and 1 MHz with EN_FBPEC low and high, by .ac |
 | `benches/psrr_tran.sp` | the same PSRR figures by a 10 mV sine on VIN in .tran, and their difference from .ac |
 | `benches/startup.sp` | VOUT, the VIN current and the current in R_t after VIN rises from 0 in 1 us or 1 ms, the current in R_t over its value at a live operating point (`bias_ratio`), and the start-up time |
