@@ -597,7 +597,7 @@ figures are given (no load, then 1 mA).
 
 At ff_hot with no load the pass array carries 0.85 uA more than the
 divider, which is the leakage of the bench's load sink. The leak bench
-(``signoff sim signoff/ldo_fbpec.toml leak`` at commit 5d0f3a1e, on the
+(``signoff sim signoff/ldo_fbpec.toml leak`` at commit 5f5a9fc, on the
 extracted netlist of ``ldo_mp``) puts the pass array's own off-leakage
 at 0.0028, 0.0000064 and 0.308 uA at tt, ss_cold and ff_hot, with its gate
 and source at VIN and its drain at 0.9 V. At ff_hot (Vsd 0.42 V) that
