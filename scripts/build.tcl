@@ -17,6 +17,7 @@ set cells {
     {lub::mirror m_min -dev sg13_lv_nmos -w 0.3 -l 0.13 -ratio {1 3 2} -dummies 2}
     {lub::mirror m_wide -dev sg13_lv_pmos -w 10 -l 0.5 -ratio {2 2 4 1} -dummies 4 -ring ntap}
     {lub::mirror m_split -dev sg13_lv_pmos -w 4 -l 2 -ratio {1 8 2} -split 1 -dummies 1 -ring ntap}
+    {lub::mirror m_nodiode -dev sg13_lv_pmos -w 0.3 -l 1.2 -ratio {2 10} -diode 0 -dummies 1 -ring ntap}
     {lub::resarray r_fb -dev rppd -seg 16 -taps {6 10} -dummies 2}
     {lub::resarray r_min -dev rppd -seg 5 -taps {1 2 4} -w 0.5 -l 5 -ring ptap}
     {lub::passarray mp -dev sg13_lv_pmos -fingers 48 -ring ntap}

@@ -179,6 +179,10 @@ check_refused mirror_split_padded [list lub::mirror bad {*}$nmos -ratio {1 2} -s
 check_refused mirror_split_missing [list lub::mirror bad {*}$nmos -ratio {1 2} -split] {-split {needs a value}}
 check_accepted mirror_split_zero [list lub::mirror_params [list bad {*}$nmos -ratio {1 2} -split 0]]
 check_accepted mirror_split_one [list lub::mirror_params [list bad {*}$nmos -ratio {1 2} -split 1]]
+check_refused mirror_diode_two [list lub::mirror bad {*}$nmos -ratio {1 2} -diode 2] {{-diode "2" must be 0 or 1}}
+check_refused mirror_diode_word [list lub::mirror bad {*}$nmos -ratio {1 2} -diode no] {-diode {"no"}}
+check_refused mirror_diode_missing [list lub::mirror bad {*}$nmos -ratio {1 2} -diode] {-diode {needs a value}}
+check_accepted mirror_diode_zero [list lub::mirror_params [list bad {*}$nmos -ratio {1 2} -diode 0]]
 
 # A failure while drawing or writing leaves nothing behind
 
@@ -238,6 +242,13 @@ set m_tail_zero [lub::mirror_params {m_tail -dev sg13_lv_nmos -w 2 -l 2 -ratio {
 check_equal mirror_split_zero_order [dict get $m_tail_zero order] {3 3 1 2 3 3}
 check_equal mirror_split_zero_spice [lub::mirror_spice $m_tail_zero] [lub::mirror_spice $m_tail]
 
+# The gate takes no part in the order, and split sources follow G
+set m_tail_gate [lub::mirror_params {m_tail -dev sg13_lv_nmos -w 2 -l 2 -ratio {1 1 4} -diode 0 -dummies 1 -ring ptap}]
+check_equal mirror_diode_zero_order [dict get $m_tail_gate order] {3 3 1 2 3 3}
+set split_gate [lub::mirror_params [list split_gate {*}$nmos -ratio {1 2} -split 1 -diode 0]]
+check_equal mirror_diode_zero_split_ports \
+    [lsearch -inline [split [lub::mirror_spice $split_gate] \n] .subckt*] {.subckt split_gate D1 D2 G S1 S2 B}
+
 # The best score must win whichever order the two come in
 check_equal score_less_breaks [lub::score_less {0.5 1 1.0} {0.5 2 0.0}] 1
 check_equal score_less_breaks_swapped [lub::score_less {0.5 2 0.0} {0.5 1 1.0}] 0
@@ -284,15 +295,21 @@ foreach {cell subckt devices} {
 
 # Unsplit, every finger has its source on S. Split, each finger has its
 # source on its own branch's net, and the sources follow the drains as ports.
+# Every gate is on D1, except in m_nodiode, where they are all on the port G
+# between the drains and the source.
 set headers {
-    m_tail {* -dev sg13_lv_nmos -w 2 -l 2 -ratio {1 1 4} -split 0 -dummies 1 -ring ptap}
-    m_split {* -dev sg13_lv_pmos -w 4 -l 2 -ratio {1 8 2} -split 1 -dummies 1 -ring ntap}
+    m_tail {* -dev sg13_lv_nmos -w 2 -l 2 -ratio {1 1 4} -split 0 -diode 1 -dummies 1 -ring ptap}
+    m_split {* -dev sg13_lv_pmos -w 4 -l 2 -ratio {1 8 2} -split 1 -diode 1 -dummies 1 -ring ntap}
+    m_nodiode {* -dev sg13_lv_pmos -w 0.3 -l 1.2 -ratio {2 10} -split 0 -diode 0 -dummies 1 -ring ntap}
 }
 check_accepted usage_m_split {lub::mirror m_split -dev sg13_lv_pmos -w 4 -l 2 -ratio {1 8 2} -split 1 -dummies 1 -ring ntap}
 set views(m_split) [built_views m_split]
-foreach {cell ports sources ratio} {
-    m_tail {D1 D2 D3 S B} {S S S} {1 1 4}
-    m_split {D1 D2 D3 S1 S2 S3 B} {S1 S2 S3} {1 8 2}
+check_accepted usage_m_nodiode {lub::mirror m_nodiode -dev sg13_lv_pmos -w 0.3 -l 1.2 -ratio {2 10} -diode 0 -dummies 1 -ring ntap}
+set views(m_nodiode) [built_views m_nodiode]
+foreach {cell ports gate sources ratio} {
+    m_tail {D1 D2 D3 S B} D1 {S S S} {1 1 4}
+    m_split {D1 D2 D3 S1 S2 S3 B} D1 {S1 S2 S3} {1 8 2}
+    m_nodiode {D1 D2 G S B} G {S S} {2 10}
 } {
     if {$views($cell) eq {}} {
         continue
@@ -301,16 +318,22 @@ foreach {cell ports sources ratio} {
     check_equal ${cell}_header [lindex $lines 1] [dict get $headers $cell]
     check_equal ${cell}_ports [lsearch -inline $lines .subckt*] ".subckt $cell $ports"
     set wrong {}
-    set counts {1 0 2 0 3 0}
+    set gates {}
+    set counts {}
+    foreach branch [lsearch -all $ratio *] {
+        dict set counts [expr {$branch + 1}] 0
+    }
     foreach line [lsearch -all -inline $lines X*] {
-        if {![regexp {^XM([0-9]+)_[0-9]+ D([0-9]+) D1 (\S+) B } $line - branch drain source]
+        if {![regexp {^XM([0-9]+)_[0-9]+ D([0-9]+) (\S+) (\S+) B } $line - branch drain finger_gate source]
                 || $drain ne $branch || $source ne [lindex $sources $branch-1]} {
             lappend wrong $line
-        } else {
-            dict incr counts $branch
+            continue
         }
+        dict incr counts $branch
+        lappend gates $finger_gate
     }
     check_equal ${cell}_sources $wrong {}
+    check_equal ${cell}_gates [lsort -unique $gates] $gate
     check_equal ${cell}_fingers [dict values $counts] $ratio
 }
 

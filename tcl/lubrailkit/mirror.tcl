@@ -1,5 +1,5 @@
-# Current mirror: branches of unit fingers on one gate, the first one the
-# diode-connected reference
+# Current mirror: branches of unit fingers on one gate, by default with
+# the first one diode-connected as the reference
 
 namespace eval lub {
     # Placements are searched in full up to this many orderings, and past
@@ -13,7 +13,7 @@ proc lub::mirror {args} {
 }
 
 proc lub::mirror_params {words} {
-    set params [lub::finger_params lub::mirror {-ratio {} -split 0} $words]
+    set params [lub::finger_params lub::mirror {-ratio {} -split 0 -diode 1} $words]
 
     set ratio [dict get $params ratio]
     if {[catch {llength $ratio} size] || $size < 2 || $size > 8} {
@@ -33,9 +33,14 @@ proc lub::mirror_params {words} {
         lub::fail $params "-split \"$split\" must be 0 or 1"
     }
 
+    set diode [dict get $params diode]
+    if {$diode ni {0 1}} {
+        lub::fail $params "-diode \"$diode\" must be 0 or 1"
+    }
+
     set order [lub::mirror_order $ratio [dict get $params l_nm] $split]
     dict set params order $order
-    set fingers [lub::mirror_fingers $order $split]
+    set fingers [lub::mirror_fingers $order $split [lub::gate_net $diode]]
     set segments [lub::add_dummies [lub::chain $fingers] [dict get $params dummies]]
     set placement [lub::place_row $segments [dict get $params l_nm]]
     dict set params placement $placement
@@ -106,10 +111,14 @@ proc lub::orderings {counts length} {
 }
 
 # Fingers as {device gate drain source}, from left to right
-proc lub::mirror_fingers {order split} {
+proc lub::mirror_fingers {order split {gate D1}} {
     return [lmap branch $order {
-        list M$branch D1 D$branch [lub::source_net $branch $split]
+        list M$branch $gate D$branch [lub::source_net $branch $split]
     }]
+}
+
+proc lub::gate_net {diode} {
+    return [expr {$diode ? "D1" : "G"}]
 }
 
 proc lub::source_net {branch split} {
@@ -170,9 +179,14 @@ proc lub::symmetric_order {ratio} {
     return [concat $left $middle $right]
 }
 
-# Drains, then sources, in the order of the ports
+# Drains, the gate if it is a port of its own, then sources, in the order
+# of the ports
 proc lub::mirror_nets {params} {
     set drains {}
+    set gates {}
+    if {![dict get $params diode]} {
+        lappend gates G
+    }
     set sources {}
     foreach branch [lsearch -all [dict get $params ratio] *] {
         incr branch
@@ -182,27 +196,29 @@ proc lub::mirror_nets {params} {
             lappend sources $source
         }
     }
-    return [list $drains $sources]
+    return [list $drains $gates $sources]
 }
 
 proc lub::draw_mirror {params} {
     variable extent
-    lassign [lub::mirror_nets $params] drains sources
-    set nets [concat $drains $sources]
+    lassign [lub::mirror_nets $params] drains gates sources
+    set nets [concat $drains $gates $sources]
     set below [concat $sources $drains]
-    set buses [lub::draw_row $params [dict get $params placement] 0 $below {D1}]
+    set gate [lub::gate_net [dict get $params diode]]
+    set buses [lub::draw_row $params [dict get $params placement] 0 $below [list $gate]]
     lub::trunks $buses $nets [lindex $extent 2]
     lub::ring $params [expr {[llength $nets] + 1}]
 }
 
 proc lub::mirror_spice {params} {
     set nets [concat {*}[lub::mirror_nets $params]]
+    set gate [lub::gate_net [dict get $params diode]]
     set lines [list [lub::spice_header $params] ".subckt [dict get $params name] [join $nets] B"]
     foreach count [dict get $params ratio] branch [lsearch -all [dict get $params ratio] *] {
         incr branch
         set source [lub::source_net $branch [dict get $params split]]
         for {set finger 1} {$finger <= $count} {incr finger} {
-            lappend lines [lub::spice_device XM${branch}_$finger D$branch D1 $source B $params]
+            lappend lines [lub::spice_device XM${branch}_$finger D$branch $gate $source B $params]
         }
     }
     lappend lines ".ends" ""
