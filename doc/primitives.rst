@@ -88,8 +88,8 @@ pattern that is not centred itself.
 Mirror
 ------
 
-``lub::mirror`` ties every gate to ``D1``, so the first branch is the
-diode-connected reference. Its fingers are ordered by trying every
+``lub::mirror`` normally ties every gate to ``D1``, so the first branch
+is the diode-connected reference. Its fingers are ordered by trying every
 distinct order of the unit fingers (up to 20000 orders) and keeping the one
 whose worst branch centroid, as drawn with its breaks, lies nearest the
 middle of the row. Ties go to the order with fewer breaks. Past 20000
@@ -114,6 +114,21 @@ and the single M1 in the middle. That order has four breaks, where the
 same order unsplit needs only two. The source buses run nearest the row,
 ``S1`` first, with the drain buses under them.
 
+With ``-diode 0`` no branch is diode-connected, and every gate goes to a
+port ``G`` of its own. The gate contacts go up to a ``G`` bus over the row,
+and the bus runs to a ``G`` trunk placed between the drain trunks and the
+source trunks, where a diode-connected mirror takes its gate bus to the
+``D1`` trunk instead. The order search does not look at the gate, so the
+fingers are placed as they would be with ``-diode 1``. The regulator needs
+this for a 1:5 PMOS mirror whose input device is driven by a flipped
+voltage follower, which holds the gate on a net of its own:
+
+    lub::mirror m_nodiode -dev sg13_lv_pmos -w 0.3 -l 1.2 -ratio {2 10} -diode 0 -dummies 1 -ring ntap
+
+m_nodiode has one common source, so its twelve fingers share one active
+with the two M1 fingers at its ends. With ``-split 1`` as well, the ports
+run ``D1`` to ``Dn``, ``G``, ``S1`` to ``Sn`` and ``B``.
+
 .. list-table::
    :header-rows: 1
    :widths: 20 80
@@ -121,7 +136,9 @@ same order unsplit needs only two. The source buses run nearest the row,
    * - Port
      - Net
    * - ``D1`` to ``Dn``
-     - drain of each branch, in the order of ``-ratio``, with every gate on ``D1``
+     - drain of each branch, in the order of ``-ratio``, with every gate on ``D1`` by default
+   * - ``G``
+     - common gate, with ``-diode 0``
    * - ``S``
      - common source, with ``-split 0``
    * - ``S1`` to ``Sn``
@@ -447,8 +464,8 @@ The offsets are those printed by ``make`` and written at the top of each
 SPICE view. They are the distance of each device's centroid from the middle
 of the real fingers, in um, as x for a mirror and as x and y for a pair.
 Every listed cell passes drc, lvs, pex and ``make rings`` in ``make test``.
-The nineteen other than m_split did so too in the run of ``.ci/run`` that
-closed the issue of the capacitor array.
+The nineteen other than m_split and m_nodiode did so too in the run of
+``.ci/run`` that closed the issue of the capacitor array.
 
 .. list-table::
    :header-rows: 1
@@ -484,6 +501,9 @@ closed the issue of the capacitor array.
    * - m_split
      - ``lub::mirror m_split -dev sg13_lv_pmos -w 4 -l 2 -ratio {1 8 2} -split 1 -dummies 1 -ring ntap``
      - M1 0, M2 0, M3 0
+   * - m_nodiode
+     - ``lub::mirror m_nodiode -dev sg13_lv_pmos -w 0.3 -l 1.2 -ratio {2 10} -diode 0 -dummies 1 -ring ntap``
+     - M1 0, M2 0
    * - r_fb
      - ``lub::resarray r_fb -dev rppd -seg 16 -taps {6 10} -dummies 2``
      - none
