@@ -79,6 +79,7 @@ while finger <= 4
   let finger = finger + 1
 end
 let fbpec_bias_ua = (@n.xdut.xbias.xfbpec.xm1.nsg13_lv_nmos[ids] + @n.xdut.xbias.xfbpec.xm2.nsg13_lv_nmos[ids]) * 1e6
+let replica_bias_ua = @n.xdut.xbias.xn.xm7_1.nsg13_lv_nmos[ids] * 1e6
 let startup_ua = (@n.xdut.xbias.xmb.xm1.nsg13_lv_pmos[ids] + @n.xdut.xbias.xmb.xm2.nsg13_lv_pmos[ids]) * 1e6
 let inject_ua = (@n.xdut.xbias.xms1.xm1.nsg13_lv_nmos[ids] + @n.xdut.xbias.xms1.xm2.nsg13_lv_nmos[ids]) * 1e6
 echo "core_ua = $&core_ua"
@@ -87,6 +88,7 @@ echo "nc_branch_ua = $&nc_branch_ua"
 echo "tail_ua = $&tail_ua"
 echo "sink_ua = $&sink_ua"
 echo "fbpec_bias_ua = $&fbpec_bias_ua"
+echo "replica_bias_ua = $&replica_bias_ua"
 echo "startup_ua = $&startup_ua"
 echo "inject_ua = $&inject_ua"
 
@@ -178,7 +180,7 @@ echo "amp1_gain_db = $&amp1_gain_db"
 echo "amp2_gain_db = $&amp2_gain_db"
 echo "amp_gain_db = $&amp_gain_db"
 
-foreach device xp.xm1_1.nsg13_lv_pmos xp.xm2_1.nsg13_lv_pmos xp.xm3_1.nsg13_lv_pmos xmp8.xm1.nsg13_lv_pmos xmp6.xm1.nsg13_lv_pmos xmb.xm1.nsg13_lv_pmos xn.xm1_1.nsg13_lv_nmos xn.xm2_1.nsg13_lv_nmos xn.xm3_1.nsg13_lv_nmos xn.xm4_1.nsg13_lv_nmos xn.xm5_1.nsg13_lv_nmos xn.xm6_1.nsg13_lv_nmos xfbpec.xm1.nsg13_lv_nmos xmn9.xm1.nsg13_lv_nmos xmn11.xm1.nsg13_lv_nmos xsink.xm1.nsg13_lv_nmos
+foreach device xp.xm1_1.nsg13_lv_pmos xp.xm2_1.nsg13_lv_pmos xp.xm3_1.nsg13_lv_pmos xmp8.xm1.nsg13_lv_pmos xmp6.xm1.nsg13_lv_pmos xmb.xm1.nsg13_lv_pmos xn.xm1_1.nsg13_lv_nmos xn.xm2_1.nsg13_lv_nmos xn.xm3_1.nsg13_lv_nmos xn.xm4_1.nsg13_lv_nmos xn.xm5_1.nsg13_lv_nmos xn.xm6_1.nsg13_lv_nmos xn.xm7_1.nsg13_lv_nmos xfbpec.xm1.nsg13_lv_nmos xmn9.xm1.nsg13_lv_nmos xmn11.xm1.nsg13_lv_nmos xsink.xm1.nsg13_lv_nmos
   let bias_headroom_mv = (@n.xdut.xbias.{$device}[vds] - @n.xdut.xbias.{$device}[vdss]) * 1000
   echo "bias_headroom_mv = $&bias_headroom_mv"
 end

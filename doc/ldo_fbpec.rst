@@ -4,24 +4,27 @@ ldo_fbpec
 
 The regulator's schematic is ``cells/ldo_fbpec.spice``, a hand-written
 netlist with the block's pins (VIN, VSS, VOUT, VSENSE, VREF, EN_FBPEC). It
-instantiates only subcircuits of its own file and parts of the block's
-parameter table, ``tcl/lubrailkit/ldo_fbpec.tcl``. ``make`` builds every
+instantiates the bias cell of ``cells/ldo_bias.spice`` and parts of the
+block's parameter table, ``tcl/lubrailkit/ldo_fbpec.tcl``. The FBPEC is a
+cell of its own, ``cells/fbpec.spice``, with its own list in the same
+table. ``make`` builds every
 part of that table into ``build/gds`` and ``build/spice`` beside the
 library's example cells, so the netlist uses exactly the subcircuits that
 the layout will draw. Every part is a listed cell of
 ``signoff/ldo_fbpec.toml`` and passes DRC, LVS and extraction on its own.
-The unit tests check the netlist against the table (``block_table.tcl``).
-Each X line must name a part or a local subcircuit, with as many nodes as
-the part has ports and no parameters, and every part must be used exactly
-once.
+The unit tests check the netlists against the table (``block_table.tcl``).
+Each X line must name a part or a subcircuit of the netlists, with as many
+nodes as the part has ports and no parameters, and every part must be used
+exactly once.
 
 So far the netlist holds the bias cell, the two-stage error amplifier,
 the pass array, the feedback divider, the two Miller networks and C_out.
-The FBPEC is not in it yet, so EN_FBPEC is not connected and the FBPEC's
-bias output sinks its current from VIN. Every bench that runs with EN 1
-therefore measures the regulator without its booster. The block is
-listed with ``layout = ""``, so sign-off simulates its benches on this
-schematic.
+The FBPEC is designed and measured on its own (see FBPEC below) but not
+yet in the block, so EN_FBPEC is not connected and the bias cell's two
+FBPEC outputs sink their current from VIN. Every bench of the block that
+runs with EN 1 therefore measures the regulator without its booster. The
+block, the bias cell and the FBPEC are listed with ``layout = ""``, so
+sign-off simulates their benches on these schematics.
 
 Bias cell
 ---------
@@ -45,8 +48,10 @@ MP7 at least 0.1 V over its Vdsat. MN7's current flows in R_t as well, which
 halves the resistor we need. MN11 is a long NMOS diode fed by MP10, and
 its gate voltage NC biases every NMOS cascode. The NMOS mirror also holds
 the outputs (the error amplifier's tail, the second stage's sink, the
-FBPEC's bias) and MD, the start-up detector. The sink and the FBPEC's
-output are cascoded from NC, so their currents do not follow VIN. The
+FBPEC's FVF and replica) and MD, the start-up detector. The sink and the
+FVF's output are cascoded from NC, so their currents do not follow VIN.
+The replica's output is not, because its drain sits at the gate of MGA in
+the FBPEC, about 0.25 V at ss_cold. The
 tail is not, because its drain has only 0.27 V at ss_cold.
 
 .. list-table::
@@ -69,8 +74,8 @@ tail is not, because its drain has only 0.27 V at ss_cold.
      - ``ldo_mp6``
      - 2 fingers of 0.3/15
      - diode setting PC, source on R_t
-   * - MN8, MN10, MN7, tail, sink, FBPEC, MD
-     - ``ldo_bias_n``, ratio 1 1 1 4 4 1 4
+   * - MN8, MN10, MN7, tail, sink, FVF, replica, MD
+     - ``ldo_bias_n``, ratio 1 1 1 4 4 2 2 4
      - 2/2 a finger
      - NMOS diode NB, core device, feed of PC, outputs, start-up detector
    * - MN9
@@ -81,7 +86,7 @@ tail is not, because its drain has only 0.27 V at ss_cold.
      - ``ldo_mn11``
      - 2 fingers of 0.3/60
      - diode setting NC
-   * - sink and FBPEC cascodes
+   * - sink and FVF cascodes
      - ``ldo_sink_cascode``, ``ldo_fbpec_cascode``
      - 4 fingers of 2/2, 2 fingers of 1/2
      - cascodes of the two outputs, gate NC

@@ -22,14 +22,13 @@ proc bench_deck {deck corner includes} {
 }
 
 # The SPICE views of a block's parts as make builds them, then the block's
-# netlist. Needs the lubrailkit package for the parameter table.
-proc block_includes {block netlist} {
+# netlists. Needs the lubrailkit package for the parameter table.
+proc block_includes {block netlists} {
     set includes {}
     foreach command [lub::block_parts $block] {
         lappend includes build/spice/[lindex $command 1].spice
     }
-    lappend includes $netlist
-    return $includes
+    return [concat $includes $netlists]
 }
 
 # Corner lines for one process, supply and temperature, with res and cap

@@ -32,7 +32,7 @@ set cells {
 }
 
 if {[catch {
-    foreach command [concat $cells [lub::block_parts ldo_fbpec]] {
+    foreach command [concat $cells [lub::block_parts ldo_fbpec] [lub::block_parts fbpec]] {
         set name [{*}$command]
         set params [[lindex $command 0]_params [lrange $command 1 end]]
         if {[dict exists $params centroid] && [dict get $params centroid] ne {}} {

@@ -109,6 +109,17 @@ proc single_figure {figures name} {
     return [dict get $figures $name]
 }
 
+# Fails if any of the wanted figures was printed
+proc check_missing {name figures wanted} {
+    set printed {}
+    foreach figure $wanted {
+        if {[dict exists $figures $figure]} {
+            lappend printed "$figure [dict get $figures $figure]"
+        }
+    }
+    report $name [expr {[llength $printed] == 0}] "printed: [join $printed {, }]"
+}
+
 # Runs benches/DECK.sp in its own folder under the test output, with the
 # kit's .spiceinit and any files given as {source name} pairs beside it,
 # and returns what ngspice printed

@@ -4,7 +4,7 @@
 namespace eval lub {
     variable ldo_fbpec_parts {
         {lub::mirror ldo_bias_p -dev sg13_lv_pmos -w 4 -l 2 -ratio {1 8 1} -split 1 -dummies 1 -ring ntap}
-        {lub::mirror ldo_bias_n -dev sg13_lv_nmos -w 2 -l 2 -ratio {1 1 1 4 4 1 4} -dummies 1 -ring ptap}
+        {lub::mirror ldo_bias_n -dev sg13_lv_nmos -w 2 -l 2 -ratio {1 1 1 4 4 2 2 4} -dummies 1 -ring ptap}
         {lub::resarray ldo_rt -dev rppd -seg 16 -taps {8} -w 0.5 -l 27 -dummies 1}
         {lub::passarray ldo_mp8 -dev sg13_lv_pmos -w 2 -l 2 -fingers 2 -current 0.01 -ring ntap}
         {lub::passarray ldo_mp6 -dev sg13_lv_pmos -w 0.3 -l 15 -fingers 2 -current 0.01 -ring ntap}
@@ -25,6 +25,31 @@ namespace eval lub {
         {lub::caparray ldo_cc -unit cap_cmim -side 44.67 -n 1 -shield Metal2}
         {lub::caparray ldo_cout -unit cap_cmim -side 66.615 -n 3 -shield Metal2}
     }
+
+    # The FBPEC, a cell of its own in cells/fbpec.spice
+    variable fbpec_parts {
+        {lub::mirror fb_mirror -dev sg13_lv_pmos -w 0.3 -l 1.2 -ratio {2 10} -diode 0 -dummies 1 -ring ntap}
+        {lub::passarray fb_in -dev sg13_lv_pmos -w 8 -l 0.3 -fingers 2 -current 0.01 -ring ntap}
+        {lub::resarray fb_rs -dev rppd -seg 10 -taps {5} -dummies 1}
+        {lub::caparray fb_ccap -unit cap_cmim -side 70 -n 3 -shield Metal2}
+        {lub::caparray fb_cin -unit cap_cmim -side 36.46 -n 1 -shield Metal2}
+        {lub::passarray fb_rep_shunt -dev sg13_lv_pmos -w 0.3 -l 1.2 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_rep_in -dev sg13_lv_pmos -w 8 -l 0.3 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_ra_bias -dev sg13_lv_pmos -w 0.3 -l 0.3 -fingers 40 -current 0.01 -ring ntap}
+        {lub::passarray fb_ra -dev sg13_lv_pmos -w 0.3 -l 24 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_load -dev sg13_lv_nmos -w 0.3 -l 8 -fingers 2 -current 0.01 -ring ptap}
+        {lub::caparray fb_hold -unit cap_cmim -side 57.68 -n 1 -shield Metal2}
+        {lub::passarray fb_servo_set -dev sg13_lv_pmos -w 0.3 -l 60 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_servo_bias -dev sg13_lv_nmos -w 0.3 -l 2 -fingers 160 -current 0.01 -ring ptap}
+        {lub::passarray fb_servo_r -dev sg13_lv_nmos -w 0.3 -l 2 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_switch -dev sg13_lv_nmos -w 0.5 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_plate_hold -dev sg13_lv_nmos -w 0.3 -l 2 -fingers 20 -current 0.01 -ring ptap}
+        {lub::caparray fb_cb -unit cap_cmim -side 57.68 -n 2 -shield Metal2}
+        {lub::passarray fb_en_fvf -dev sg13_lv_nmos -w 0.5 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_en_rep -dev sg13_lv_nmos -w 0.5 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_off_fvf -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_off_rep -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
+    }
 }
 
 proc lub::block_parts {block} {
@@ -35,14 +60,17 @@ proc lub::block_parts {block} {
     return [set ${block}_parts]
 }
 
-# Problems with a block's hand-written netlist against its parameter table:
-# every X line must name a subcircuit of the file or a part of the table
-# with as many nodes as the part's SPICE view has ports, and every part
-# must be used exactly once.
-proc lub::block_netlist_problems {block netlist views} {
-    set channel [open $netlist]
-    set text [read $channel]
-    close $channel
+# Problems with a block's hand-written netlists against its parameter
+# table: every X line must name a subcircuit of the netlists or a part of
+# the table with as many nodes as the part's SPICE view has ports, and
+# every part must be used exactly once over all of them.
+proc lub::block_netlist_problems {block netlists views} {
+    set text {}
+    foreach netlist $netlists {
+        set channel [open $netlist]
+        append text [read $channel] \n
+        close $channel
+    }
 
     # Join continuation lines
     set lines {}
@@ -82,7 +110,7 @@ proc lub::block_netlist_problems {block netlist views} {
             continue
         }
         if {![dict exists $parts $subcircuit]} {
-            lappend problems "$instance: $subcircuit is neither a part of the table nor a subcircuit of the file"
+            lappend problems "$instance: $subcircuit is neither a part of the table nor a subcircuit of the netlists"
             continue
         }
         dict incr parts $subcircuit

@@ -1,9 +1,11 @@
 # The block's netlist against its parameter table
 
-set netlist cells/ldo_fbpec.spice
-check_equal block_netlist_matches_table [lub::block_netlist_problems ldo_fbpec $netlist build/spice] {}
+set netlist cells/ldo_bias.spice
+set block {cells/ldo_bias.spice cells/ldo_fbpec.spice}
+check_equal block_netlist_matches_table [lub::block_netlist_problems ldo_fbpec $block build/spice] {}
+check_equal fbpec_netlist_matches_table [lub::block_netlist_problems fbpec cells/fbpec.spice build/spice] {}
 
-# Copies of the netlist, each with one fault
+# Copies of the bias cell, each with one fault
 set channel [open $netlist]
 set original [read $channel]
 close $channel
@@ -24,7 +26,7 @@ foreach {name from to words} {
     set channel [open $path w]
     puts -nonewline $channel $changed
     close $channel
-    set problems [join [lub::block_netlist_problems ldo_fbpec $path build/spice] "; "]
+    set problems [join [lub::block_netlist_problems ldo_fbpec [list $path cells/ldo_fbpec.spice] build/spice] "; "]
     set missing {}
     foreach word $words {
         if {[string first $word $problems] < 0} {
@@ -37,3 +39,8 @@ foreach {name from to words} {
 
 check_fails block_netlist_missing_file {lub::block_netlist_problems ldo_fbpec cells/none.spice build/spice} {cells/none.spice}
 check_fails block_netlist_unknown_block {lub::block_netlist_problems nokit cells/ldo_fbpec.spice build/spice} {nokit}
+
+# Without the bias cell's netlist, the block's call of ldo_bias is unknown
+set problems [join [lub::block_netlist_problems ldo_fbpec cells/ldo_fbpec.spice build/spice] "; "]
+report block_netlist_needs_bias_cell [expr {[string first "ldo_bias is neither" $problems] >= 0}] \
+    "problems \"$problems\""

@@ -21,16 +21,6 @@ proc check_near {name figures figure want tolerance} {
     report $name [expr {$got ne {} && abs($got - $want) <= $tolerance}] $detail
 }
 
-proc check_missing {name figures wanted} {
-    set printed {}
-    foreach figure $wanted {
-        if {[dict exists $figures $figure]} {
-            lappend printed "$figure [dict get $figures $figure]"
-        }
-    }
-    report $name [expr {[llength $printed] == 0}] "printed: [join $printed {, }]"
-}
-
 # Two poles, T = 1000 / ((1 + jf/100) (1 + jf/100k)). |T| = 1 where
 # (1 + (f/100)^2) (1 + (f/100k)^2) = 1e6, at 78.615 kHz, and the phase there
 # is -atan(786.15) - atan(0.78615) = -89.927 - 38.173 deg, so pm = 51.900.
@@ -106,7 +96,7 @@ check_fails loop_missing_stub {bench_deck benches/loop.sp {} {tests/cases/loop_n
 # 0.51 MHz. That moves the crossing by at most that share and the phase by
 # at most atan(|z|), 4.0 deg. The margins must agree within 3 deg, the
 # limit of the check pm_second_method, which is tighter than that bound.
-set includes [block_includes ldo_fbpec cells/ldo_fbpec.spice]
+set includes [block_includes ldo_fbpec {cells/ldo_bias.spice cells/ldo_fbpec.spice}]
 set corner [corner_lines tt 1.2 27 typ typ {iload 10u en 0}]
 set margins {}
 set gains {}
