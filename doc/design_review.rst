@@ -26,7 +26,9 @@ table takes in the Design review's part "Review of the loop change"
 with the project from a reading of the plan, and DR14 to DR16 came from
 one reviewer's simulations of the changed loop. The third table takes in
 the part on the two-stage error amplifier (DR17 to DR22), which came with
-the project too and is covered by the amplifier's benches.
+the project too and is covered by the amplifier's benches. The fourth
+takes in DR23 and DR24 on the FBPEC's band, and the fifth holds our own
+review of the FBPEC cell (DR27 to DR32).
 
 First review
 ------------
@@ -105,7 +107,11 @@ schematic at tt, ss_cold and ff_hot, unless they name another run.
        from a replica of MN1 and MN2 at the FVF's current density.
      - op bench on the schematic at ss_cold and ff_hot, printing Vds minus
        Vdsat of MN1 and MN2. psrr rows with EN 1 at both corners.
-     - not built yet
+     - built in the FBPEC cell, whose FVF is PMOS (MP1 input, MP2 shunt).
+       The fbpec bench at commit c34aca5 gives MP1 147, 256 and 21 mV
+       over its Vdsat and MP2 33, 21 and 40 mV at tt, ss_cold and ff_hot
+       (rows ``case_fbpec_headroom_in`` and ``case_fbpec_headroom_shunt``).
+       The psrr rows wait for the FBPEC in the block.
    * - DR5
      - Sizing script, any iload. In the block, node B sees C_c times the
        gain from the gate to VOUT, about 20 pF (ss_cold, 1 mA) to 116 pF
@@ -278,7 +284,11 @@ Review of the loop change
        DC current into the gate.
      - op bench at three corners, iload 0 and 1m, EN 1, and the ``vout``
        row with EN 1
-     - not built yet
+     - built in the FBPEC cell, with an NMOS load MN3 on node B that a slow
+       servo makes a diode at DC. The fbpec bench at commit c34aca5 puts
+       node B at 0.51 to 0.57 V and 0 nA into the held gate at every
+       corner and load (``case_fbpec_gate_dc``). The op bench's figure
+       waits for the FBPEC in the block.
    * - DR15
      - EN 1 at 1 kHz and 1 mA, every corner. The single-stage amplifier of
        that plan reached a gain of only 14 to 29, so PSRR at 1 kHz was
@@ -409,7 +419,14 @@ part fixed it, so this section records no new review.
        the FBPEC has at most 2 uS from VIN to node B.
      - FBPEC bench. ``psrr_1k_on`` and ``psrr_100k_on`` at ff_hot with no
        load.
-     - not built yet
+     - built in the FBPEC cell. Its signal device MP4 is PMOS with its gate
+       on node D, which follows VIN, and its load MN3 holds against VSS,
+       so no bias line crosses from one rail to the other's device. The
+       replica that biases node A follows VIN, so the input coupling's
+       corner was lowered to about 1.7 kHz. The fbpec bench at commit
+       c34aca5 gives at most 0.074, 0.89 and 0.50 uS from VIN at 1, 10
+       and 100 kHz (``case_fbpec_vin_*``). The psrr rows wait for the
+       FBPEC in the block.
    * - DR22
      - ss_cold with 1 mA. With an ideal 1 mA source as the load, .op found
        VOUT at -8.4 V with the pass array off.
@@ -421,6 +438,146 @@ part fixed it, so this section records no new review.
        with the gate held just inside and just outside each edge
      - covered on the schematic
 
+The FBPEC's band
+----------------
+
+A fourth check, which came with the project, ran the loop model with the
+bias cell's currents and simulated an FVF with C_cap in the kit's models
+(DR23). Its reviewer then read the flat band and the layout plan by hand
+(DR24 to DR26). We take in DR23 and DR24 here, because they bear on the
+FBPEC cell. DR25 and DR26 concern the block's layout and wait for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 27 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Cover
+     - Status
+   * - DR23
+     - EN 1, every corner and load. The FVF senses VOUT's ripple as the
+       current of C_cap, a derivative, so with C_cap alone the FBPEC gave
+       4, 36 and 103 uS at 10 kHz, 100 kHz and 1 MHz. In the loop model
+       that moved the crossover to 30 to 60 MHz and left no margin, and a
+       flat band that ends near the crossover failed too.
+     - high
+     - R_s in series with C_cap makes the band flat above its corner. The
+       FBPEC keeps 20 to 45 uS at 100 kHz, at most 45 uS from 100 kHz to
+       10 MHz, its corner at 70 kHz or lower and its first pole at 5 MHz
+       or higher.
+     - FBPEC bench, and the loop bench with EN 1
+     - built in the FBPEC cell. The fbpec bench at commit c34aca5 gives
+       30.9 to 32.8 uS at 100 kHz, at most 37.8 uS from 100 kHz to 10 MHz,
+       corners of 36 to 42 kHz and first poles of 7.9 to 16 MHz
+       (``case_fbpec_*``). The loop with EN 1 waits for the FBPEC in the
+       block.
+   * - DR24
+     - EN_FBPEC rising after a long off time, ss_cold. The off state draws
+       no bias, so node A and node B restart far from their DC points,
+       and a 30 us delay would close the switch while C_cap still carries
+       about 0.5 uA after the mirror, and VOUT would droop by about 0.2 V.
+     - medium
+     - The delay is at least five of the slower settling time constants,
+       or a fast-settle phase runs first.
+     - step bench
+     - not built yet. The cell's time constants are now 94 us for node A
+       (47 MOhm and 2 pF) and 0.22 to 2.3 ms for the servo (DR28).
+
+Review of the FBPEC cell
+------------------------
+
+The FBPEC was then designed as a cell of its own, and three things of the
+plan changed: the FVF became PMOS, the input coupling's corner moved from
+10 kHz to about 1.7 kHz, and the servo's time constant grew from 160 us to
+a few hundred microseconds and more. The changed paragraph went to one
+fresh reviewer with the requirements and nothing else. The reviewer built
+the FBPEC core from kit devices at the plan's sizes, with ideal sinks,
+linear resistors in place of the weak-inversion devices and an ideal
+replica, and reported six faults. It did not run the amplifier, the pass
+array or the bias cell, the sequencer, noise or extraction. Its decks are
+its own and are not kept in the repository.
+
+The reviewer found the PMOS FVF's headroom, the switch, the band (30.4 to
+33.4 uS at 100 kHz, 38.9 uS at most up to 10 MHz, 42.3 uS at 3 sigma over
+40 mismatch samples at ff_hot), the current (1.79 uA at tt) and DR21 sound.
+It also found that the ``ccap_open`` fault leaves 0.7 to 0.9 uS at
+100 kHz, so that fault will fail ``fbpec_gain_100k``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 27 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Cover
+     - Status
+   * - DR27
+     - Start-up with EN tied high. Over the startup bench's window for
+       ``startup_iq`` (190 to 210 us after the ramp) MN3's gate is still
+       charging, so the FBPEC draws 0.8 to 2.0 uA less than at its
+       operating point with a servo of 2.5 ms. A tolerance loose enough for
+       that also hides a dead bias core (1.0 to 1.3 uA).
+     - medium
+     - The sequencer precharges G3 and C_B's plate, or ``startup_iq`` is
+       read once the sequencer reports done.
+     - startup bench with the FBPEC in the block
+     - not built yet, listed as ``review_startup_iq_servo``
+   * - DR28
+     - The sizing script. With C_B on node B, node B's output resistance
+       (4.2 to 6.4 MOhm) puts p_B at 5 to 8 kHz, on the servo's resonance,
+       and the band's real edges are R_s with C_cap and the FVF's pole,
+       so a check of p_B within a factor of 1.5 of the .ac holds nothing.
+     - medium
+     - The script predicts and checks the band's corner, its flat value and
+       the first pole, and node B's pole with the servo frozen.
+     - the sizing script's tests
+     - not built yet (the sizing script's issue)
+   * - DR29
+     - EN_FBPEC rising with a delay of 0.8 ms. The plan's settling times
+       were 16 and 160 us, but node A now takes about 0.1 ms and the servo
+       up to 2.5 ms, and C_B's plate hold was not counted. Closing at
+       0.8 ms pulls 5.8 to 6.6 pC from the gate (the reviewer's
+       estimate: small beside the sink).
+     - medium
+     - The sequencer's delay is sized from the cell's measured time
+       constants, with a precharge of G3 and the plate, and the step bench
+       runs long enough for it.
+     - step bench
+     - not built yet (the sequencer's issue)
+   * - DR30
+     - Floorplan. C_cap grew from about 9 to 22 pF and C_h (5 pF) has no
+       place. The north row becomes about 425 um in a 340 um box, 0.112 mm2
+       against the stretch row's 0.1 mm2, though the content is about
+       0.063 mm2.
+     - medium
+     - The floorplan is redone before layout.
+     - the block's area figure
+     - not built yet (the block's layout)
+   * - DR31
+     - The servo's resonance with C_B at a short servo time constant. At
+       0.4 ms the transfer peaks 2 to 2.4 times at 6 to 9 kHz and 2.03 uS
+       reach the gate from VIN at ss_cold.
+     - low
+     - The servo's time constant stays near 1 ms or more.
+     - ``case_fbpec_vin_10k``
+     - holds on the cell. MRS gives 0.22 ms at ff_hot and 1.4 and 2.3 ms
+       at tt and ss_cold, and the bench reads at most 0.89 uS from VIN at
+       10 kHz. The spread of MRS over the corners (44 to 458 MOhm) is
+       wider than the reviewer's range.
+   * - DR32
+     - Quiescent current at ff_hot. The FBPEC draws 2.84 uA there against
+       its 2.6 uA budget line, and the block comes to about 10.7 uA, so the
+       margin to row 1 is about 1.3 uA.
+     - low
+     - None in the cell. The budget is restated with the as-built spread.
+     - ``iq_noload`` with the FBPEC in the block
+     - the fbpec bench reads 2.89 uA at ff_hot; the block's row waits
+
 Listed cases
 ------------
 
@@ -431,5 +588,6 @@ dropped once the startup bench and ``case_dead_bias`` existed and the
 ``startup_removed`` fault was caught. The ``miller_fifth`` fault of DR6
 and DR18 stands as a pending fault::
 
-   lubrailkit:miss:review_pm_fbpec_on                with EN 1 the loop budget gives 34 to 40 degrees at 10 uA, under phase_margin; the FBPEC is not built
+   lubrailkit:miss:review_pm_fbpec_on                with EN 1 the loop budget gives 34 to 40 degrees at 10 uA, under phase_margin; the FBPEC is not in the block yet
+   lubrailkit:miss:review_startup_iq_servo           DR27: startup_iq is read while the FBPEC's servo still charges MN3's gate; the FBPEC is not in the block yet
    ldo_fbpec:faults:miller_fifth                     C_m at a fifth leaves 56.3 deg at worst (ss_cold, 10 uA, EN 0) on the schematic, so phase_margin holds

@@ -203,6 +203,281 @@ its model Vdsat. It is in weak inversion there, where saturation sets in
 near 4 Vt, and PSRR at 1 kHz at that point is still the highest of all
 corners. The op bench prints this margin (``headroom_cs_mv``).
 
+FBPEC
+-----
+
+The FBPEC follows Fig. 2 of the FVF paper (section 2): a flipped voltage
+follower that copies VOUT's ripple onto a capacitor, a current mirror that
+scales the capacitor's current, and an output node B that drives the pass
+gate beside the error amplifier. It is a cell of its own,
+``cells/fbpec.spice``, with the pins below, and it is measured alone by
+``benches/fbpec.sp``. It is not in the block yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Pin
+     - Use
+   * - VIN, VSS
+     - supplies
+   * - SENSE
+     - VSENSE, the ripple to be cancelled
+   * - GATE
+     - the pass gate, through C_B
+   * - EN
+     - EN_FBPEC, a CMOS level in the VIN domain
+   * - IFVF, IREP
+     - the bias cell's two sinks, 2 units (0.25 uA at tt) each
+
+We turned the FVF over to PMOS. In an NMOS FVF the shunt device's gate
+voltage must cover both devices' saturation voltages. In the first NMOS
+sizings it was 0.19 V at ff_hot against about 0.28 V needed, and making
+the shunt device longer only moved it into moderate inversion, where its
+own Vdsat grew as fast. A PMOS threshold gives the shunt device about
+0.35 V at ff_hot. MP1 (the input, its n-well on its source) and MP2 (the
+shunt, gate on node D) carry the 0.25 uA that IFVF pulls out of node D.
+R_s and C_cap run in series from node C to VSS. Their current flows
+through MP2, and the mirror copies it five times into node B. Above the
+corner of R_s and C_cap (about 50 kHz) the transconductance into the gate
+is about 5 / R_s. The FVF's loop holds node C there, so MP2's own 1/gm
+(261 kOhm at tt) does not add to R_s. The band ends where that loop runs
+out of gain, at MP2's gm over node D's capacitance, which is why the
+mirror's units are the smallest the library draws at the right density
+(0.3/1.2 um).
+
+Node A is AC-coupled from VSENSE through C_in and takes its DC level from
+a replica of MP2 and MP1 at the same current density (DR4). With node A at
+the replica's gate, MP1 keeps its own Vsg of headroom and MP2 keeps the
+difference of the two devices' Vsg, which the 53:1 ratio of their W/L
+sets. The coupling's resistor is MRA, a PMOS held in weak inversion by MGA,
+a diode that carries the replica's current, so its resistance is about Vt
+over a fixed share of that current (47 MOhm at every corner). The replica
+is referred to VIN, so VIN's ripple reaches node A under the coupling's
+corner, and we put that corner at about 1.7 kHz rather than 10 kHz. At
+10 kHz the FBPEC then passes 0.84 to 0.89 uS from VIN into the gate,
+under the 2 uS of DR21. With a 10 kHz corner the same path gave 4.8 uS by
+hand.
+
+Node B is loaded by MN3, whose gate G3 is held by C_h to VSS and tied to
+node B through MRS, a second weak-inversion device biased like MRA. MN3 is
+a diode at DC, so node B has its own DC point (about 0.52 V) whatever the
+mirror's imbalance (DR14), and a current source in the band. The servo's
+time constant must be long. MN3's gm over that time constant looks like an
+inductor from node B, and it resonates with C_B. With the 1 kHz corner
+first planned (160 us) the resonance sat near 25 kHz with a Q of about 5,
+and in a first run with a 100 MOhm resistor the transconductance rose
+again under 20 kHz and the transadmittance from VIN reached 2.5 uS at
+10 kHz. MRS has 286 MOhm at tt, 458 MOhm at ss_cold and 44 MOhm at
+ff_hot, which with C_h of 5 pF gives 1.4, 2.3 and 0.22 ms.
+
+Node B reaches C_B's bottom plate through an NMOS switch, and the bottom
+plate is also tied to node B through MH, biased like MRS, so that it sits
+at node B's DC point when the switch closes. EN low opens both bias sinks,
+pulls node D and the replica's gate to VIN and opens the switch, so the
+cell draws no bias current and the gate sees C_B only through a floating
+plate. The order of these steps on EN's edges comes with the sequencer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 30 34
+
+   * - Device
+     - Part
+     - Size
+     - Role
+   * - MP2, MP4
+     - ``fb_mirror``, ratio 2 10, no diode
+     - 0.3/1.2 um a finger
+     - FVF shunt device and node B's driver, gate on node D
+   * - MP1
+     - ``fb_in``
+     - 2 fingers of 8/0.3 um
+     - FVF input, n-well on node C
+   * - R_s
+     - ``fb_rs``
+     - 10 rppd segments of 1/54.5 um (141 kOhm)
+     - in series with C_cap
+   * - C_cap
+     - ``fb_ccap``
+     - 3 MIM units of 70 um (22.1 pF)
+     - node C's ripple current
+   * - C_in
+     - ``fb_cin``
+     - 1 MIM unit of 36.46 um (2.0 pF), top plate on node A
+     - input coupling
+   * - MP2R, MP1R
+     - ``fb_rep_shunt``, ``fb_rep_in``
+     - as MP2 and MP1
+     - replica setting node A's DC level
+   * - MGA, MRA
+     - ``fb_ra_bias``, ``fb_ra``
+     - 40 fingers of 0.3/0.3 um, 2 fingers of 0.3/24 um
+     - node A's bias resistor and its gate bias
+   * - MN3
+     - ``fb_load``
+     - 2 fingers of 0.3/8 um
+     - node B's load
+   * - C_h
+     - ``fb_hold``
+     - 1 MIM unit of 57.68 um (5.0 pF)
+     - servo hold
+   * - MPS, MGS, MRS
+     - ``fb_servo_set``, ``fb_servo_bias``, ``fb_servo_r``
+     - 2 fingers of 0.3/60 um, 160 and 2 fingers of 0.3/2 um
+     - servo resistor and its gate bias (about 6 nA)
+   * - switch, MH
+     - ``fb_switch``, ``fb_plate_hold``
+     - 2 fingers of 0.5/0.13 um, 20 fingers of 0.3/2 um
+     - node B to C_B, and the bottom plate's hold
+   * - C_B
+     - ``fb_cb``
+     - 2 MIM units of 57.68 um (10.0 pF), bottom plate toward node B
+     - coupling to the pass gate
+   * - enable
+     - ``fb_en_fvf``, ``fb_en_rep``, ``fb_off_fvf``, ``fb_off_rep``
+     - 2 fingers of 0.5/0.13 um, 2 fingers of 0.3/0.13 um
+     - bias sinks' switches, pull-ups of node D and the replica's gate
+
+Its parts take about 33,900 um2 as drawn, C_cap 16,500 and C_B 7,700 of
+it, in the DRC, LVS and extraction run of all 22 parts on a scratch
+configuration at commit c34aca5.
+
+FBPEC bench
+~~~~~~~~~~~
+
+``benches/fbpec.sp`` runs the FBPEC with the bias cell on a supply of its
+own, so that the FBPEC's current is its VIN pin's. VSENSE sits at 0.9 V
+and the gate side is held by a source at the pass gate's DC voltage for
+the corner and load. The bench finds that voltage on a replica of the
+pass array with its drain at 0.9 V, by a DC sweep of the replica's gate to
+where it carries the load and the divider's 4 uA. The FBPEC's output is
+AC-coupled, so that voltage only biases C_B's top plate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ``gm_10k_us`` to ``gm_10meg_us``
+     - current into the gate side over VSENSE's ripple, at 10 kHz, 100 kHz,
+       1 MHz and 10 MHz
+   * - ``gm_100k_deg``
+     - its phase at 100 kHz, positive when a rise at VSENSE pushes current
+       into the gate
+   * - ``gm_peak_us``
+     - the largest of it from 100 kHz to 10 MHz
+   * - ``corner_khz``, ``pole_mhz``
+     - where it falls 3 dB under its 100 kHz value, below and above
+   * - ``vin_1k_us`` and so on
+     - current into the gate side over VIN's ripple
+   * - ``cgate_pf``
+     - the gate side's admittance at 1 MHz over 2 pi f, all of it counted as
+       capacitance
+   * - ``fbpec_ua``, ``gate_dc_na``
+     - the FBPEC's current from VIN, and its DC current into the gate side
+   * - ``headroom_fvf_in_mv``, ``headroom_fvf_shunt_mv``
+     - Vds minus Vdsat of MP1 and MP2
+   * - ``gm_diode_us``, ``coupling_100k``
+     - MP2's gm, and node A's share of VSENSE's ripple at 100 kHz
+   * - ``input_r_mohm``, ``servo_r_mohm``, ``load_gm_us``
+     - MRA's and MRS's resistance, and MN3's gm
+
+The sweep has 20 points a decade, with the four frequencies on grid
+points, and the edges are interpolated in log f. The unit tests
+(``tests/unit/fbpec_bench.tcl``) run the bench on a stand-in FBPEC
+(``tests/cases/fbpec_stub.spice``) whose band is a first-order high pass
+and low pass, with two tanks for humps. By hand its corner lies at 70.5
+and 69.5 kHz and its pole at 4.95 MHz, and the bench must read each within
+0.2 percent. Two humps of equal height and of 46 and 40 uS in both orders
+must give the largest grid value computed by hand. A stand-in whose output
+reaches no pin gets no edges, and one that shorts the gate side gets no
+band figures at all. On the cell at tt and no load, ``gm_100k_us`` is
+held within 10 percent of 5 over the impedance of R_s and C_cap at
+100 kHz (10 segments of 14072 Ohm and 22.08 pF) times ``coupling_100k``,
+and its phase within 10 degrees of that impedance's. That gave 32.28 uS
+and 28.6 degrees against 31.15 uS and 27.1 degrees by hand, with a
+coupling of 0.985. MP4 sits about 0.5 V deeper than MP2, so the mirror
+passes a little more than 5. Adding MP2's 1/gm (3.83 uS) to R_s would give
+12.2 uS, far from the bench.
+
+The bench's own rows are case rows of ``signoff/ldo_fbpec.toml``, named
+``case_fbpec_*``, at the four loads of the specification. They hold the
+architecture's limits for this cell: 20 to 45 uS at 100 kHz, at most
+45 uS at 1 and 10 MHz and anywhere between 100 kHz and 10 MHz, a corner
+at 70 kHz or lower and a first pole at 5 MHz or higher, at most 2.0 uA at
+tt, at most 10 nA into the gate at DC, at most 2 uS from VIN at 1, 10 and
+100 kHz, at most 0.3 pF on the gate at EN 0 and 1, and positive headroom
+of MP1 and MP2.
+
+FBPEC results
+~~~~~~~~~~~~~
+
+Figures from ``signoff sim signoff/ldo_fbpec.toml fbpec --schematic`` at
+commit c34aca5, EN 1, over the four loads (they differ by under 0.1
+percent, because the load only moves C_B's top plate).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - transconductance at 10 kHz, 100 kHz, 1 MHz, 10 MHz (uS)
+     - 7.8, 32.3, 36.2, 24.6
+     - 8.0, 30.9, 33.2, 18.8
+     - 8.7, 32.8, 37.8, 29.5
+   * - largest from 100 kHz to 10 MHz (uS)
+     - 36.2
+     - 33.4
+     - 37.8
+   * - phase at 100 kHz (deg)
+     - 28.6
+     - 23.7
+     - 33.8
+   * - corner (kHz), first pole (MHz)
+     - 40.8, 11.4
+     - 36.1, 7.9
+     - 41.6, 16.0
+   * - from VIN at 1, 10, 100 kHz (uS)
+     - 0.026, 0.89, 0.35
+     - 0.074, 0.84, 0.24
+     - 0.003, 0.84, 0.50
+   * - load on the gate, EN 1 and 0 (pF)
+     - 0.099, 0.009
+     - 0.089, 0.007
+     - 0.185, 0.150
+   * - FBPEC current, EN 1 and 0 (uA)
+     - 1.81, 0.00007
+     - 1.16, 0.000003
+     - 2.89, 0.004
+   * - DC current into the gate (nA)
+     - 0
+     - 0
+     - 0
+   * - headroom of MP1 and MP2 (mV)
+     - 147, 33
+     - 256, 21
+     - 21, 40
+   * - MRA, MRS (MOhm), MN3's gm (uS)
+     - 47, 286, 7.8
+     - 47, 458, 6.9
+     - 47, 44, 8.5
+   * - node A, node B (V)
+     - 0.760, 0.522
+     - 0.616, 0.513
+     - 0.933, 0.571
+
+Every case row is met. The FBPEC draws 1.81 uA at tt, under its 2.0 uA,
+and 2.89 uA at ff_hot, which the block's iq_noload row will have to carry
+(7.1 uA without it). The thinnest figures are MP2's headroom at ss_cold
+(21 mV) and MP1's at ff_hot (21 mV), and the first pole at ss_cold
+(7.9 MHz). The ideal schematic has no wiring on node B or node D, so the
+layout's parasitics will move the pole and the gate's load down and up.
+
 Benches
 -------
 

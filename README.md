@@ -58,8 +58,9 @@ directory unless it is set.
 
 `lub::pair` draws a matched pair, with the A and B fingers placed in the
 order given by `-pattern` on each row. `lub::mirror` draws a current mirror
-whose first branch is the diode-connected reference, with one common source
-or a source of its own for each branch. `lub::resarray` draws
+whose first branch is the diode-connected reference, or with `-diode 0` a
+set of branches on a common gate port, with one common source or a source
+of its own for each branch. `lub::resarray` draws
 equal rppd segments in series with taps brought out, `lub::passarray`
 draws many parallel fingers with straps sized for a design current, and
 `lub::caparray` draws square cap_cmim units in parallel over a grounded
@@ -77,6 +78,7 @@ shield.
 | `-rows` | passarray | 1 to 40, must divide `-fingers`, nearest to a square array by default |
 | `-ratio` | mirror | 2 to 8 positive integers, the unit fingers of each branch, 64 in all at most |
 | `-split` | mirror | 0 for one common source `S`, 1 for a source port of each branch, 0 by default |
+| `-diode` | mirror | 1 ties every gate to `D1`, 0 puts them on a port `G` of their own, 1 by default |
 | `-fingers` | passarray | 2 to 400 |
 | `-current` | passarray | design current of the source and drain paths in mA, over 0 and at most 10, 2 by default |
 | `-seg` | resarray | 2 to 64 segments |
@@ -106,6 +108,7 @@ of the netlist, because LVS drops shorted devices.
 | pair | `S` | common source |
 | pair | `B` | body |
 | mirror | `D1` to `Dn` | drain of each branch, in the order of `-ratio` |
+| mirror | `G` | common gate, with `-diode 0` |
 | mirror | `S` | common source, with `-split 0` |
 | mirror | `S1` to `Sn` | source of each branch, with `-split 1` |
 | mirror | `B` | body |
@@ -118,22 +121,25 @@ of the netlist, because LVS drops shorted devices.
 | caparray | `B` | bottom plates, on Metal4 below the array |
 | caparray | `SHIELD` | shield, dummy units and the substrate, on the ring |
 
-The mirror's gate is tied to `D1` inside the cell and has no separate port.
-A split mirror's ports run `D1` to `Dn`, `S1` to `Sn`, then `B`, in its
-layout and in its SPICE view alike.
+By default the mirror's gate is tied to `D1` inside the cell and has no
+port of its own. With `-diode 0` the ports run `D1` to `Dn`, `G`, then the
+sources and `B`. A split mirror's ports run `D1` to `Dn`, `S1` to `Sn`,
+then `B`, in its layout and in its SPICE view alike.
 
 ## Regulator
 
-`cells/ldo_fbpec.spice` is the regulator's hand-written schematic. Every
-primitive it instantiates is one call in its parameter table,
-`tcl/lubrailkit/ldo_fbpec.tcl`, and `make` builds those parts with the
-example cells. The benches are plain ngspice decks in `benches/`, which
+`cells/ldo_fbpec.spice` is the regulator's hand-written schematic, with
+its bias cell in `cells/ldo_bias.spice` and the FBPEC, not yet in the
+block, in `cells/fbpec.spice`. Every primitive they instantiate is one
+call in the parameter table, `tcl/lubrailkit/ldo_fbpec.tcl`, and `make`
+builds those parts with the example cells. The benches are plain ngspice decks in `benches/`, which
 `signoff` runs at its three corners:
 
 | Bench | Prints |
 | --- | --- |
 | `benches/op.sp` | VOUT at both ends of VIN, the VIN current, line regulation, the pass gate and node X, every branch's current, the amplifier's DC gain, the sink's output resistance, and the Vds minus Vdsat of the bias cell's devices and of the amplifier |
 | `benches/loop.sp` | phase margin, unity-gain frequency, gain margin and loop gain at 1 and 100 kHz, by a Tian probe between VOUT and VSENSE, at 0 and 20 pF of rail capacitance |
+| `benches/fbpec.sp` | the FBPEC alone with its bias cell: its transconductance into a held pass gate at 10 kHz, 100 kHz, 1 MHz and 10 MHz, its band's edges, its transadmittance from VIN, its load on the gate, its current, and the headroom of its FVF |
 | `benches/leak.sp` | the pass array's off-leakage with its gate on its source, at VIN less 0.9 V of Vsd |
 | `benches/psrr.sp` | PSRR at 1 kHz, 100 kHz and 1 MHz with EN_FBPEC low and high, by .ac |
 | `benches/psrr_tran.sp` | the same PSRR figures by a 10 mV sine on VIN in .tran, and their difference from .ac |
