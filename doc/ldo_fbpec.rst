@@ -231,11 +231,13 @@ gate beside the error amplifier. It is a cell of its own,
      - the bias cell's two sinks, 2 units (0.25 uA at tt) each
 
 We turned the FVF over to PMOS. In an NMOS FVF the shunt device's gate
-voltage must cover both devices' saturation voltages. In the first NMOS
-sizings it was 0.19 V at ff_hot against about 0.28 V needed, and making
-the shunt device longer only moved it into moderate inversion, where its
-own Vdsat grew as fast. A PMOS threshold gives the shunt device about
-0.35 V at ff_hot. MP1 (the input, its n-well on its source) and MP2 (the
+voltage must cover both devices' saturation voltages. In our first NMOS
+sizings, exploratory decks of kit devices with ideal resistors and
+capacitors, it was 0.19 V at ff_hot against about 0.28 V needed, and
+making the shunt device longer only moved it into moderate inversion,
+where its own Vdsat grew as fast. A PMOS threshold gives the shunt device
+about 0.36 V at ff_hot (the review's run, DR27 to DR32 of the design
+review). MP1 (the input, its n-well on its source) and MP2 (the
 shunt, gate on node D) carry the 0.25 uA that IFVF pulls out of node D.
 R_s and C_cap run in series from node C to VSS. Their current flows
 through MP2, and the mirror copies it five times into node B. Above the
@@ -249,7 +251,7 @@ mirror's units are the smallest the library draws at the right density
 Node A is AC-coupled from VSENSE through C_in and takes its DC level from
 a replica of MP2 and MP1 at the same current density (DR4). With node A at
 the replica's gate, MP1 keeps its own Vsg of headroom and MP2 keeps the
-difference of the two devices' Vsg, which the 53:1 ratio of their W/L
+difference of the two devices' Vsg, which the 107:1 ratio of their W/L
 sets. The coupling's resistor is MRA, a PMOS held in weak inversion by MGA,
 a diode that carries the replica's current, so its resistance is about Vt
 over a fixed share of that current (47 MOhm at every corner). The replica
@@ -265,10 +267,10 @@ a diode at DC, so node B has its own DC point (about 0.52 V) whatever the
 mirror's imbalance (DR14), and a current source in the band. The servo's
 time constant must be long. MN3's gm over that time constant looks like an
 inductor from node B, and it resonates with C_B. With the 1 kHz corner
-first planned (160 us) the resonance sat near 25 kHz with a Q of about 5,
-and in a first run with a 100 MOhm resistor the transconductance rose
-again under 20 kHz and the transadmittance from VIN reached 2.5 uS at
-10 kHz. MRS has 286 MOhm at tt, 458 MOhm at ss_cold and 44 MOhm at
+first planned (160 us) the resonance sat near 25 kHz with a Q of about 5
+by hand, and in an exploratory deck with an ideal 100 MOhm resistor and
+2 pF the transconductance rose again under 20 kHz and the transadmittance
+from VIN reached 2.5 uS at 10 kHz. MRS has 286 MOhm at tt, 458 MOhm at ss_cold and 44 MOhm at
 ff_hot, which with C_h of 5 pF gives 1.4, 2.3 and 0.22 ms.
 
 Node B reaches C_B's bottom plate through an NMOS switch, and the bottom
