@@ -5,7 +5,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 SIGNOFF = signoff run signoff/ldo_fbpec.toml
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all gds drc lvs pex rings bench mc test clean
+.PHONY: all gds drc lvs pex rings bench mc size test clean
 
 all:
 	$(MAGIC) scripts/build.tcl </dev/null
@@ -29,6 +29,13 @@ bench: all
 
 mc: all
 	signoff sim signoff/ldo_fbpec.toml op --schematic --corner tt --samples $(N)
+
+# FBPEC sizing: choose R_s and the capacitors from the cell's operating
+# point, rebuild them, then hold the predicted node B pole against .ac
+size: all
+	tclsh scripts/size_fbpec.tcl choose
+	$(MAGIC) scripts/build.tcl </dev/null
+	tclsh scripts/size_fbpec.tcl check
 
 # Tap ring continuity of every cell listed in the sign-off configuration
 rings:

@@ -26,13 +26,14 @@ namespace eval lub {
         {lub::caparray ldo_cout -unit cap_cmim -side 66.615 -n 3 -shield Metal2}
     }
 
-    # The FBPEC, a cell of its own in cells/fbpec.spice
-    variable fbpec_parts {
+    # The FBPEC, a cell of its own in cells/fbpec.spice. R_s, C_cap, C_in and
+    # C_B come from fbpec_sizes.tcl, which make size writes.
+    variable fbpec_parts [subst -nocommands -nobackslashes {
         {lub::mirror fb_mirror -dev sg13_lv_pmos -w 0.3 -l 1.2 -ratio {2 10} -diode 0 -dummies 1 -ring ntap}
         {lub::passarray fb_in -dev sg13_lv_pmos -w 8 -l 0.3 -fingers 2 -current 0.01 -ring ntap}
-        {lub::resarray fb_rs -dev rppd -seg 10 -taps {5} -dummies 1}
-        {lub::caparray fb_ccap -unit cap_cmim -side 70 -n 3 -shield Metal2}
-        {lub::caparray fb_cin -unit cap_cmim -side 36.46 -n 1 -shield Metal2}
+        {lub::resarray fb_rs -dev rppd -seg $fbpec_rs_segments -taps {5} -dummies 1}
+        {lub::caparray fb_ccap -unit cap_cmim -side $fbpec_ccap_side -n 3 -shield Metal2}
+        {lub::caparray fb_cin -unit cap_cmim -side $fbpec_cin_side -n 1 -shield Metal2}
         {lub::passarray fb_rep_shunt -dev sg13_lv_pmos -w 0.3 -l 1.2 -fingers 2 -current 0.01 -ring ntap}
         {lub::passarray fb_rep_in -dev sg13_lv_pmos -w 8 -l 0.3 -fingers 2 -current 0.01 -ring ntap}
         {lub::passarray fb_ra_bias -dev sg13_lv_pmos -w 0.3 -l 0.3 -fingers 40 -current 0.01 -ring ntap}
@@ -44,12 +45,12 @@ namespace eval lub {
         {lub::passarray fb_servo_r -dev sg13_lv_nmos -w 0.3 -l 2 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray fb_switch -dev sg13_lv_nmos -w 0.5 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray fb_plate_hold -dev sg13_lv_nmos -w 0.3 -l 2 -fingers 20 -current 0.01 -ring ptap}
-        {lub::caparray fb_cb -unit cap_cmim -side 57.68 -n 2 -shield Metal2}
+        {lub::caparray fb_cb -unit cap_cmim -side $fbpec_cb_side -n 2 -shield Metal2}
         {lub::passarray fb_en_fvf -dev sg13_lv_nmos -w 0.5 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray fb_en_rep -dev sg13_lv_nmos -w 0.5 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray fb_off_fvf -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
         {lub::passarray fb_off_rep -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
-    }
+    }]
 }
 
 proc lub::block_parts {block} {

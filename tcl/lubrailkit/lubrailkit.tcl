@@ -6,7 +6,7 @@ namespace eval lub {
     variable views {gds spice}
 }
 
-foreach part {common row ring pair mirror resarray passarray caparray ldo_fbpec} {
+foreach part {common row ring pair mirror resarray passarray caparray fbpec_sizes ldo_fbpec} {
     source [file join $lub::home $part.tcl]
 }
 

@@ -115,8 +115,8 @@ check_fails fbpec_missing_stub {bench_deck benches/fbpec.sp {} [fbpec_includes t
 
 # The cell at tt, no load. Well above the band's corner, the FVF holds node
 # C, so the transconductance is the mirror's 5 over R_s and C_cap in series
-# (10 rppd segments of 14072 Ohm, and 22.08 pF from the array's header),
-# times the share of VSENSE that the input coupling passes to node A.
+# (rppd segments of 14072 Ohm, and the total in the array's header), times
+# the share of VSENSE that the input coupling passes to node A.
 set includes [concat [block_includes ldo_fbpec {cells/ldo_bias.spice}] \
     [block_includes fbpec {cells/fbpec.spice}] build/spice/ldo_mp.spice]
 set corner [corner_lines tt 1.2 27 typ typ {iload 0 en 1}]
@@ -125,8 +125,11 @@ if {[catch {run_deck [file join $lub::outdir fbpec_cell] [bench_deck benches/fbp
     set output {}
 }
 set figures [bench_figures $output]
-set rs [expr {10 * 14072.0}]
-set xc [expr {1 / (2 * acos(-1) * 1e5 * 22.08e-12)}]
+set channel [open build/spice/fb_ccap.spice]
+regexp {total ([0-9.]+) fF} [read $channel] -> ccap_ff
+close $channel
+set rs [expr {$lub::fbpec_rs_segments * 14072.0}]
+set xc [expr {1 / (2 * acos(-1) * 1e5 * $ccap_ff * 1e-15)}]
 set coupling [single_figure $figures coupling_100k]
 if {$coupling eq {}} {
     set coupling 0
