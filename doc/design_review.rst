@@ -123,7 +123,12 @@ schematic at tt, ss_cold and ff_hot, unless they name another run.
        Tian \|T\| at 100 kHz, EN 1 over EN 0.
      - The tests of ``scripts/size_fbpec.tcl``. The ``fbpec_in_block`` check
        against the loop bench.
-     - not built yet
+     - sizing script built. Its check finds the gate's impedance from an
+       .ac of the block at each load and puts C_B in series with it. With
+       C_B between node B and the gate, C_load is 7.528 pF at every corner
+       and load, and the predicted p_B lies within 0.83 to 1.12 of the .ac
+       (``make size`` at commit 0ed77be). The ``fbpec_in_block`` check
+       waits for the FBPEC in the block.
    * - DR6
      - ``miller_fifth`` at 10 uA, ff_hot. With R_c unchanged, the zero
        moves up together with the unity-gain frequency. A loop with a wide
@@ -424,7 +429,7 @@ part fixed it, so this section records no new review.
        so no bias line crosses from one rail to the other's device. The
        replica that biases node A follows VIN, so the input coupling's
        corner was lowered to about 1.7 kHz. The fbpec bench at commit
-       c34aca5 gives at most 0.074, 0.89 and 0.50 uS from VIN at 1, 10
+       0ed77be gives at most 0.055, 0.92 and 0.50 uS from VIN at 1, 10
        and 100 kHz (``case_fbpec_vin_*``). The psrr rows wait for the
        FBPEC in the block.
    * - DR22
@@ -469,9 +474,10 @@ FBPEC cell. DR25 and DR26 concern the block's layout and wait for it.
        10 MHz, its corner at 70 kHz or lower and its first pole at 5 MHz
        or higher.
      - FBPEC bench, and the loop bench with EN 1
-     - built in the FBPEC cell. The fbpec bench at commit c34aca5 gives
-       30.9 to 32.8 uS at 100 kHz, at most 37.8 uS from 100 kHz to 10 MHz,
-       corners of 36 to 42 kHz and first poles of 7.9 to 16 MHz
+     - built in the FBPEC cell. The fbpec bench gives
+       30.9 to 32.9 uS at 100 kHz, at most 37.5 uS from 100 kHz to 10 MHz,
+       corners of 35 to 40 kHz and first poles of 7.9 to 16 MHz, at commit
+       0ed77be after the sizing script
        (``case_fbpec_*``). The loop with EN 1 waits for the FBPEC in the
        block.
    * - DR24
@@ -484,7 +490,7 @@ FBPEC cell. DR25 and DR26 concern the block's layout and wait for it.
        or a fast-settle phase runs first.
      - step bench
      - not built yet. The cell's time constants are now 94 us for node A
-       (47 MOhm and 2 pF) and 0.22 to 2.3 ms for the servo (DR28).
+       (47 MOhm and 2 pF) and 0.22 to 2.3 ms for the servo (DR31).
 
 Review of the FBPEC cell
 ------------------------
@@ -536,7 +542,12 @@ It also found that the ``ccap_open`` fault leaves 0.7 to 0.9 uS at
      - The script predicts and checks the band's corner, its flat value and
        the first pole, and node B's pole with the servo frozen.
      - the sizing script's tests
-     - not built yet (the sizing script's issue)
+     - built. The script predicts p_B with the servo frozen, at the
+       in-block load, and holds it against node B's impedance in .ac
+       (ratios 0.83 to 1.12, ``make size`` at commit 0ed77be). Beside it,
+       it prints the band's corner and flat value against R_s with C_cap
+       and 5 over R_s, and fails if the bench's band leaves the cell's
+       limits.
    * - DR29
      - EN_FBPEC rising with a delay of 0.8 ms. The plan's settling times
        were 16 and 160 us, but node A now takes about 0.1 ms and the servo
@@ -566,7 +577,7 @@ It also found that the ``ccap_open`` fault leaves 0.7 to 0.9 uS at
      - The servo's time constant stays near 1 ms or more.
      - ``case_fbpec_vin_10k``
      - holds on the cell. MRS gives 0.22 ms at ff_hot and 1.4 and 2.3 ms
-       at tt and ss_cold, and the bench reads at most 0.89 uS from VIN at
+       at tt and ss_cold, and the bench reads at most 0.92 uS from VIN at
        10 kHz. The spread of MRS over the corners (44 to 458 MOhm) is
        wider than the reviewer's range.
    * - DR32

@@ -302,11 +302,11 @@ plate. The order of these steps on EN's edges comes with the sequencer.
      - in series with C_cap
    * - C_cap
      - ``fb_ccap``
-     - 3 MIM units of 70 um (22.1 pF)
+     - 3 MIM units of 70.85 um (22.6 pF)
      - node C's ripple current
    * - C_in
      - ``fb_cin``
-     - 1 MIM unit of 36.46 um (2.0 pF), top plate on node A
+     - 1 MIM unit of 36.57 um (2.0 pF), top plate on node A
      - input coupling
    * - MP2R, MP1R
      - ``fb_rep_shunt``, ``fb_rep_in``
@@ -334,16 +334,18 @@ plate. The order of these steps on EN's edges comes with the sequencer.
      - node B to C_B, and the bottom plate's hold
    * - C_B
      - ``fb_cb``
-     - 2 MIM units of 57.68 um (10.0 pF), bottom plate toward node B
+     - 2 MIM units of 50.04 um (7.5 pF), bottom plate toward node B
      - coupling to the pass gate
    * - enable
      - ``fb_en_fvf``, ``fb_en_rep``, ``fb_off_fvf``, ``fb_off_rep``
      - 2 fingers of 0.5/0.13 um, 2 fingers of 0.3/0.13 um
      - bias sinks' switches, pull-ups of node D and the replica's gate
 
-Its parts take about 33,900 um2 as drawn, C_cap 16,500 and C_B 7,700 of
-it, in the DRC, LVS and extraction run of all 22 parts on a scratch
-configuration at commit c34aca5.
+R_s, C_cap, C_in and C_B are chosen by the sizing script (see FBPEC
+sizing). Before it, with C_cap of 22.1 pF and C_B of 10 pF, the parts took
+about 33,900 um2 as drawn, C_cap 16,500 and C_B 7,700 of it, in a DRC,
+LVS and extraction run of all 22 parts on a scratch configuration at
+commit c34aca5.
 
 FBPEC bench
 ~~~~~~~~~~~
@@ -397,12 +399,12 @@ must give the largest grid value computed by hand. A stand-in whose output
 reaches no pin gets no edges, and one that shorts the gate side gets no
 band figures at all. On the cell at tt and no load, ``gm_100k_us`` is
 held within 10 percent of 5 over the impedance of R_s and C_cap at
-100 kHz (10 segments of 14072 Ohm and 22.08 pF) times ``coupling_100k``,
-and its phase within 10 degrees of that impedance's. That gave 32.28 uS
-and 28.6 degrees against 31.15 uS and 27.1 degrees by hand, with a
-coupling of 0.985. MP4 sits about 0.5 V deeper than MP2, so the mirror
-passes a little more than 5. Adding MP2's 1/gm (3.83 uS) to R_s would give
-12.2 uS, far from the bench.
+100 kHz (segments of 14072 Ohm, and the total in C_cap's view) times
+``coupling_100k``, and its phase within 10 degrees of that impedance's.
+At commit 0ed77be that gave 32.24 uS and 28.7 degrees against 31.31 uS
+and 26.6 degrees by hand, with a coupling of 0.985. MP4 sits about 0.5 V
+deeper than MP2, so the mirror passes a little more than 5. Adding MP2's
+1/gm (3.83 uS) to R_s would give about 12 uS, far from the bench.
 
 The bench's own rows are case rows of ``signoff/ldo_fbpec.toml``, named
 ``case_fbpec_*``, at the four loads of the specification. They hold the
@@ -417,7 +419,7 @@ FBPEC results
 ~~~~~~~~~~~~~
 
 Figures from ``signoff sim signoff/ldo_fbpec.toml fbpec --schematic`` at
-commit c34aca5, EN 1, over the four loads (they differ by under 0.1
+commit 0ed77be, EN 1, over the four loads (they differ by under 0.1
 percent, because the load only moves C_B's top plate).
 
 .. list-table::
@@ -429,29 +431,29 @@ percent, because the load only moves C_B's top plate).
      - ss_cold
      - ff_hot
    * - transconductance at 10 kHz, 100 kHz, 1 MHz, 10 MHz (uS)
-     - 7.8, 32.3, 36.2, 24.6
-     - 8.0, 30.9, 33.2, 18.8
-     - 8.7, 32.8, 37.8, 29.5
+     - 8.0, 32.2, 36.1, 24.6
+     - 8.1, 30.9, 33.2, 18.7
+     - 5.5, 32.9, 37.5, 29.4
    * - largest from 100 kHz to 10 MHz (uS)
      - 36.2
-     - 33.4
-     - 37.8
+     - 33.3
+     - 37.5
    * - phase at 100 kHz (deg)
-     - 28.6
+     - 28.7
      - 23.7
-     - 33.8
+     - 34.1
    * - corner (kHz), first pole (MHz)
-     - 40.8, 11.4
-     - 36.1, 7.9
-     - 41.6, 16.0
+     - 40.0, 11.4
+     - 35.5, 7.9
+     - 39.2, 15.9
    * - from VIN at 1, 10, 100 kHz (uS)
-     - 0.026, 0.89, 0.35
-     - 0.074, 0.84, 0.24
-     - 0.003, 0.84, 0.50
+     - 0.020, 0.92, 0.35
+     - 0.055, 0.86, 0.24
+     - 0.002, 0.54, 0.50
    * - load on the gate, EN 1 and 0 (pF)
      - 0.099, 0.009
      - 0.089, 0.007
-     - 0.185, 0.150
+     - 0.184, 0.149
    * - FBPEC current, EN 1 and 0 (uA)
      - 1.81, 0.00007
      - 1.16, 0.000003
@@ -478,7 +480,102 @@ and 2.89 uA at ff_hot, which the block's iq_noload row will have to carry
 (7.1 uA without it). The thinnest figures are MP2's headroom at ss_cold
 (21 mV) and MP1's at ff_hot (21 mV), and the first pole at ss_cold
 (7.9 MHz). The ideal schematic has no wiring on node B or node D, so the
-layout's parasitics will move the pole and the gate's load down and up.
+layout's parasitics will move the pole down and the gate's load up.
+
+FBPEC sizing
+~~~~~~~~~~~~
+
+``scripts/size_fbpec.tcl`` follows section 3 of the FVF paper, where the
+common-source stage sets the FBPEC's dominant pole, p_B of about
+2 / (ro C_load) at node B, with p_E of about gm / C_p far above it. It
+runs in two steps, which ``make size`` calls with a rebuild between them.
+
+``choose`` runs an .op of the FBPEC with its bias cell at each corner and
+reads node B's output conductance (MP4 and MN3), MP2's gm, the gate
+capacitance on node D and node A, and MRA's resistance. It then chooses:
+
+* R_s as the whole number of rppd segments (14072 Ohm at tt) nearest to
+  the mirror's 5 over the target of 35 uS, which gives 10;
+* C_cap in three units so that R_s and C_cap put the band's corner at
+  50 kHz, which gives 22.6 pF;
+* C_in so that MRA and C_in put node A's corner at 1.7 kHz at the corner
+  with the least MRA, and node A keeps 98 percent of VSENSE against its own
+  gate capacitance, which gives 2.0 pF;
+* C_B in two units so that node B's own pole with C_B, with the servo
+  frozen, lies a decade under the band's corner at the corner with the
+  most output conductance, which gives 7.5 pF.
+
+It writes them to ``tcl/lubrailkit/fbpec_sizes.tcl``, a generated file
+that the parameter table reads.
+
+``check`` predicts p_B at each corner and load and holds it against .ac.
+In the block node B sees C_B in series with the pass gate, and the gate
+is held by the second stage through C_m and tied to VOUT through C_c, so
+its impedance changes with the load (DR5). The script finds it from an
+.ac of the block without the FBPEC, with a 1 A AC current into the pass
+gate of a copy of the block's netlist, at each load of the
+specification. C_load is the capacitance of C_B in series with that
+impedance, taken at the pole that C_B alone would give, and p_B is
+2 / (2 pi ro C_load) with ro taken as twice node B's resistance (the
+paper's two equal devices). p_E is MP2's gm over node D's gate
+capacitance, so the dominant pole is p_B. The simulated pole is where
+node B's impedance falls 3 dB under its low-frequency value, in an .ac of
+a copy of the FBPEC whose C_h is made 1 F (the servo frozen) and whose
+gate side is the block's gate impedance at that frequency, a resistor and
+a capacitor in series. The script also runs the FBPEC's bench at each
+corner, prints its corner and flat value beside the hand ones, and fails
+if the band leaves the cell's limits, if a ratio lies outside 1/1.5 to
+1.5, or if a run fails. The unit tests (``tests/unit/size_fbpec.tcl``)
+hold its procedures to ratios just inside and just past 1.5 both ways,
+dominant poles in both orders, a first-order pole at 4 kHz, the hand value
+of p_B from the printed ro and C_load at tt, and missing or garbled .op
+and .ac outputs, which must fail with the file's name.
+
+Figures from ``make size`` at commit 0ed77be (poles in kHz):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - ro (MOhm)
+     - C_load (pF)
+     - p_E
+     - p_B, predicted
+     - p_B, .ac
+     - ratio
+   * - tt
+     - 10.78
+     - 7.528
+     - 23,800
+     - 3.92
+     - 3.90
+     - 1.006
+   * - ss_cold
+     - 13.21
+     - 7.528
+     - 21,200
+     - 3.20
+     - 2.86
+     - 1.119
+   * - ff_hot
+     - 8.46
+     - 7.528
+     - 26,900
+     - 5.00
+     - 6.01
+     - 0.832
+
+The four loads give the same figures within 0.1 percent, because the
+gate's impedance in closed loop is small beside C_B's (5 MOhm at 4 kHz),
+so C_load is C_B. That is the answer to DR5 in this topology. The load
+would matter with node B tied straight to the gate, which C_B avoids
+(DR14). The band in the same run had its corner at 40.0, 35.5 and
+39.2 kHz against 50.0 kHz from R_s and C_cap alone (the corner is taken
+3 dB under the 100 kHz value, which still lies on the slope), and a flat
+value at 1 MHz of 36.1, 33.2 and 37.5 uS against 35.0 uS from 5 over R_s.
+Note that p_B is not the band's edge here: C_B makes node B a high pass,
+and the band's edges are R_s with C_cap and the FVF's loop (DR28).
 
 Benches
 -------

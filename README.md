@@ -26,6 +26,7 @@ ring check fails or when `signoff` exits non-zero. The whole run takes minutes.
 | `make rings` | checks the tap ring of every listed cell in `build/gds` |
 | `make bench CORNER=ss_cold` | builds, then runs every bench of the block at that corner (tt by default) |
 | `make mc N=500` | builds, then runs the op bench over N mismatch samples at tt (30 by default) |
+| `make size` | builds, chooses the FBPEC's R_s, C_cap, C_in and C_B into `tcl/lubrailkit/fbpec_sizes.tcl` (a generated file), rebuilds, and holds the predicted node B pole against .ac at every corner and load |
 | `make test` | builds, runs `tests/run.tcl`, the ring check tests and `make rings`, prints their combined count, runs sign-off and prints `signoff/pending` |
 | `make clean` | removes `build/` |
 
