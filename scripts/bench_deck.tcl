@@ -80,3 +80,32 @@ proc bench_figures {output} {
     }
     return $figures
 }
+
+# A copy of a netlist with every change {from to} made. A from that is not
+# in the netlist is an error, so a stale change cannot pass unseen.
+proc netlist_copy {source target changes} {
+    set channel [open $source]
+    set text [read $channel]
+    close $channel
+    foreach {from to} $changes {
+        if {[string first $from $text] < 0} {
+            error "netlist_copy: \"$from\" is not in $source"
+        }
+        set text [string map [list $from $to] $text]
+    }
+    file mkdir [file dirname $target]
+    set channel [open $target w]
+    puts -nonewline $channel $text
+    close $channel
+    return $target
+}
+
+# A deck's figures at tt on the given netlists, or {error message} when
+# ngspice fails
+proc tt_figures {folder deck params includes} {
+    set corner [corner_lines tt 1.2 27 typ typ $params]
+    if {[catch {run_deck $folder [bench_deck $deck $corner $includes]} output]} {
+        return [dict create error $output]
+    }
+    return [bench_figures $output]
+}

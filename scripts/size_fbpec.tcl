@@ -69,6 +69,11 @@ proc sizing_run {name corner params body includes} {
         append text "\n.include [file normalize $file]"
     }
     append text \n$body
+    return [sizing_execute $folder $text]
+}
+
+# Runs a deck in its folder and keeps its output there as run.log
+proc sizing_execute {folder text} {
     if {[catch {run_deck $folder $text} output]} {
         error "sizing: ngspice failed in $folder"
     }
@@ -126,24 +131,6 @@ proc fbpec_op {name corner} {
     return [sizing_figures [file join $folder run.log] $op_figures]
 }
 
-# Copies of a netlist with some lines changed, for the analyses only
-proc sizing_copy {source target changes} {
-    set channel [open $source]
-    set text [read $channel]
-    close $channel
-    foreach {from to} $changes {
-        if {[string first $from $text] < 0} {
-            error "sizing: \"$from\" is not in $source"
-        }
-        set text [string map [list $from $to] $text]
-    }
-    file mkdir [file dirname $target]
-    set channel [open $target w]
-    puts -nonewline $channel $text
-    close $channel
-    return $target
-}
-
 # Impedance of the pass gate in the block, which loads node B through C_B.
 # The block runs without the FBPEC, with a 1 A AC current into the gate.
 set gate_body {
@@ -191,10 +178,10 @@ proc sizing_check {} {
     global corners loads mirror rs_segments rppd_segment ccap_side ccap_units cb_side cb_units
     global cell_includes outdir gate_body node_b_body
 
-    set block_copy [sizing_copy cells/ldo_fbpec.spice [file join $outdir ldo_fbpec_probe.spice] \
+    set block_copy [netlist_copy cells/ldo_fbpec.spice [file join $outdir ldo_fbpec_probe.spice] \
         [list ".subckt ldo_fbpec VIN VSS VOUT VSENSE VREF EN_FBPEC\n" \
             ".subckt ldo_fbpec VIN VSS VOUT VSENSE VREF EN_FBPEC\nIGATEPROBE VSS gate dc 0 ac 1\n"]]
-    set frozen [sizing_copy cells/fbpec.spice [file join $outdir fbpec_frozen.spice] \
+    set frozen [netlist_copy cells/fbpec.spice [file join $outdir fbpec_frozen.spice] \
         [list "XCH g3 VSS VSS fb_hold\n" "CFROZEN g3 VSS 1\nIBPROBE VSS b dc 0 ac 1\n"]]
     set block_includes [concat [block_includes ldo_fbpec {cells/ldo_bias.spice}] $block_copy]
     set cb [sizing_mim $cb_side $cb_units]
@@ -237,16 +224,10 @@ proc sizing_check {} {
         }
 
         # the band from the cell's bench, against the cell's limits
-        set folder [file join $outdir band_$name]
         lassign $corner process vdd temp res cap
         set deck [bench_deck benches/fbpec.sp [corner_lines $process $vdd $temp $res $cap {iload 0 en 1}] \
             [concat $cell_includes cells/fbpec.spice]]
-        if {[catch {run_deck $folder $deck} output]} {
-            error "sizing: ngspice failed in $folder"
-        }
-        set channel [open [file join $folder run.log] w]
-        puts $channel $output
-        close $channel
+        set folder [sizing_execute [file join $outdir band_$name] $deck]
         set band [sizing_figures [file join $folder run.log] \
             {gm_100k_us gm_1meg_us gm_peak_us corner_khz pole_mhz coupling_100k}]
         set corner_hand [expr {1 / (2 * acos(-1) * $rs * $ccap) / 1e3}]

@@ -7,13 +7,7 @@ proc fbpec_includes {stub} {
 proc fbpec_stub_run {name params {stub tests/cases/fbpec_stub.spice}} {
     set params [dict merge {iload 0 en 1 stub_g 0 stub_fc 1 stub_fp 1e12 stub_f1 1meg stub_f2 1meg
         stub_q 1 stub_h1 0 stub_h2 0} $params]
-    set corner [corner_lines tt 1.2 27 typ typ $params]
-    if {[catch {
-        run_deck [file join $lub::outdir fbpec_$name] [bench_deck benches/fbpec.sp $corner [fbpec_includes $stub]]
-    } output]} {
-        return [dict create error $output]
-    }
-    return [bench_figures $output]
+    return [tt_figures [file join $lub::outdir fbpec_$name] benches/fbpec.sp $params [fbpec_includes $stub]]
 }
 
 proc fbpec_check {name figures figure want share} {
@@ -85,28 +79,16 @@ foreach {name h1 h2} {equal 40 40 first_higher 46 40 second_higher 40 46} {
 }
 
 # A stand-in with nothing on GATE has no band, so no edges are printed
-set open [file join $lub::outdir fbpec_stub_open.spice]
-set channel [open tests/cases/fbpec_stub.spice]
-set text [string map {{Gband VSS GATE lp VSS} {Rnowhere nowhere VSS 1k
-Gband VSS nowhere lp VSS}} [read $channel]]
-close $channel
-set channel [open $open w]
-puts $channel $text
-close $channel
+set open [netlist_copy tests/cases/fbpec_stub.spice [file join $lub::outdir fbpec_stub_open.spice] \
+    [list "Gband VSS GATE lp VSS" "Rnowhere nowhere VSS 1k\nGband VSS nowhere lp VSS"]]
 set figures [fbpec_stub_run open {stub_g 30 stub_fc 40000} $open]
 check_equal fbpec_open_ran [dict exists $figures error] 0
 check_missing fbpec_open_edges $figures {corner_khz pole_mhz}
 
 # A stand-in that shorts GATE to VSS breaks the analysis, so no band figure
 # comes out at all
-set short [file join $lub::outdir fbpec_stub_short.spice]
-set channel [open tests/cases/fbpec_stub.spice]
-set text [string map {{Ren EN VSS 1g} {Ren EN VSS 1g
-Vshort GATE VSS 0}} [read $channel]]
-close $channel
-set channel [open $short w]
-puts $channel $text
-close $channel
+set short [netlist_copy tests/cases/fbpec_stub.spice [file join $lub::outdir fbpec_stub_short.spice] \
+    [list "Ren EN VSS 1g" "Ren EN VSS 1g\nVshort GATE VSS 0"]]
 set figures [fbpec_stub_run short {stub_g 30 stub_fc 40000} $short]
 check_missing fbpec_short_figures $figures {gm_100k_us corner_khz pole_mhz gm_peak_us}
 

@@ -3,13 +3,7 @@
 
 proc loop_stub_run {name deck params {stub tests/cases/loop_stub.spice}} {
     set params [dict merge {iload 0 en 0 stub_f3 1e14 stub_rout 1} $params]
-    set corner [corner_lines tt 1.2 27 typ typ $params]
-    if {[catch {
-        run_deck [file join $lub::outdir loop_$name] [bench_deck benches/$deck.sp $corner [list $stub]]
-    } output]} {
-        return [dict create error $output]
-    }
-    return [bench_figures $output]
+    return [tt_figures [file join $lub::outdir loop_$name] benches/$deck.sp $params [list $stub]]
 }
 
 proc check_near {name figures figure want tolerance} {

@@ -2,21 +2,7 @@
 # its own change to a copy of the netlist
 
 proc op_block_run {name changes {params {}}} {
-    set channel [open cells/ldo_fbpec.spice]
-    set netlist [read $channel]
-    close $channel
-    foreach {from to} $changes {
-        if {[string first $from $netlist] < 0} {
-            error "op_block_run $name: \"$from\" is not in cells/ldo_fbpec.spice"
-        }
-        set netlist [string map [list $from $to] $netlist]
-    }
-    set copy [file join $lub::outdir op_$name.spice]
-    file mkdir $lub::outdir
-    set channel [open $copy w]
-    puts -nonewline $channel $netlist
-    close $channel
-
+    set copy [netlist_copy cells/ldo_fbpec.spice [file join $lub::outdir op_$name.spice] $changes]
     set includes [block_includes ldo_fbpec [list cells/ldo_bias.spice $copy]]
     set corner [corner_lines tt 1.2 27 typ typ [dict merge {iload 0 en 0} $params]]
     return [run_deck [file join $lub::outdir op_$name] [bench_deck benches/op.sp $corner $includes]]
