@@ -36,6 +36,9 @@ let k = length(pass_ua) - 1
 while (k gt 0) & (pass_ua[k] lt target_ua[k])
   let k = k - 1
 end
+if pass_ua[k] lt target_ua[k]
+  echo "error: the pass array replica does not reach the load's current"
+end
 let share = (pass_ua[k] - target_ua[k]) / (pass_ua[k] - pass_ua[k + 1])
 let gate_dc = v(pgate)[k] + share * (v(pgate)[k + 1] - v(pgate)[k])
 alter VPGATE dc = gate_dc

@@ -92,6 +92,15 @@ set short [netlist_copy tests/cases/fbpec_stub.spice [file join $lub::outdir fbp
 set figures [fbpec_stub_run short {stub_g 30 stub_fc 40000} $short]
 check_missing fbpec_short_figures $figures {gm_100k_us corner_khz pole_mhz gm_peak_us}
 
+# A load that the pass array cannot carry leaves the gate side without a
+# DC point, and the bench says so
+set corner [corner_lines tt 1.2 27 typ typ {iload 10 en 1 stub_g 30 stub_fc 40000 stub_fp 1e12
+    stub_f1 1meg stub_f2 1meg stub_q 1 stub_h1 0 stub_h2 0}]
+catch {run_deck [file join $lub::outdir fbpec_no_gate] \
+    [bench_deck benches/fbpec.sp $corner [fbpec_includes tests/cases/fbpec_stub.spice]]} output
+report fbpec_no_gate_point [expr {[string first "error: the pass array replica" $output] >= 0}] \
+    "no error line in the bench's output"
+
 check_fails fbpec_missing_stub {bench_deck benches/fbpec.sp {} [fbpec_includes tests/cases/fbpec_none.spice]} \
     {tests/cases/fbpec_none.spice}
 
