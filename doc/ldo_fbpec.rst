@@ -899,7 +899,13 @@ are missed, as they must be until the FBPEC is built.
      - 30.1
      - 2.8
 
-The VIN current at no load is 4.8 to 7.1 uA against row 1's 12 uA. The
+The VIN current at no load was 4.8 to 7.1 uA against row 1's 12 uA. Since
+the bias cell gained the FBPEC's two outputs of two units each, which sink
+their current from VIN until the FBPEC is in the block, it is 6.29, 5.18
+and 7.91 uA at tt, ss_cold and ff_hot (``signoff sim
+signoff/ldo_fbpec.toml op --schematic --samples 0 --at iload=0 --at en=0``
+at commit 58e5b8d). With the FBPEC in, its own 2.89 uA at ff_hot takes the
+place of the outputs' 0.69 uA there, which comes to about 10.1 uA. The
 FBPEC's budget of about 2.6 uA at ff_hot still fits. The figures at EN 1
 equal those at EN 0, because EN_FBPEC is not connected yet. The worst
 phase margin lies at 10 uA in every corner, where the output pole is
