@@ -83,15 +83,19 @@ proc sizing_execute {folder text} {
     return $folder
 }
 
-# Operating point of the FBPEC alone with its bias cell, as in its bench
-set op_body {
+# The FBPEC alone with its bias cell, as in its bench
+set fbpec_setup {
 VIN vin 0 dc {vdd}
 VBIAS vbias 0 dc {vdd}
 VEN en 0 dc {vdd}
 xbias vbias 0 vbias vbias ifvf irep ldo_bias
 xdut vin 0 sense gate en ifvf irep fbpec
 VSENSE sense 0 dc 0.9
-VGATE gate 0 dc 0.8
+}
+
+# Operating point
+set op_body $fbpec_setup
+append op_body {VGATE gate 0 dc 0.8
 .control
 set num_threads=1
 op
@@ -156,14 +160,8 @@ wrdata gate.txt v(xdut.gate)
 # Impedance of node B with the servo frozen (C_h made 1 F) and the gate
 # replaced by its impedance at the predicted pole, a resistor and a
 # capacitor in series
-set node_b_body {
-VIN vin 0 dc {vdd}
-VBIAS vbias 0 dc {vdd}
-VEN en 0 dc {vdd}
-xbias vbias 0 vbias vbias ifvf irep ldo_bias
-xdut vin 0 sense gate en ifvf irep fbpec
-VSENSE sense 0 dc 0.9
-RGATE gate gmid {gate_r}
+set node_b_body $fbpec_setup
+append node_b_body {RGATE gate gmid {gate_r}
 CGATE gmid 0 {gate_c}
 RGATEDC gate 0 1e12
 .control
