@@ -31,11 +31,13 @@ mc: all
 	signoff sim signoff/ldo_fbpec.toml op --schematic --corner tt --samples $(N)
 
 # FBPEC sizing: choose R_s and the capacitors from the cell's operating
-# point, rebuild them, then hold the predicted node B pole against .ac
+# point, rebuild them, hold the predicted node B pole against .ac, then the
+# predicted improvement at 100 kHz against the block's loop
 size: all
 	tclsh scripts/size_fbpec.tcl choose
 	$(MAGIC) scripts/build.tcl </dev/null
 	tclsh scripts/size_fbpec.tcl check
+	tclsh scripts/size_fbpec.tcl block
 
 # Tap ring continuity of every cell listed in the sign-off configuration
 rings:

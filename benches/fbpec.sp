@@ -24,6 +24,13 @@ VTARGET target 0 dc {iload + 4u}
 
 .control
 set num_threads=1
+* A DC point that Newton's method cannot find is an error here. ngspice
+* would otherwise take the end of a 10 us transient run from zero, which
+* the loop's microampere currents do not settle in, and it goes on to the
+* next analysis after a failed .op. So each .op is followed by a check
+* that its plot holds a node voltage, and the run ends with an error
+* without one.
+optran 1 1 1 0 0 0
 
 * Pass gate from a sweep of the replica's gate: the last point, from the
 * top, where the replica carries less than the target, then a linear step
@@ -45,6 +52,12 @@ alter VPGATE dc = gate_dc
 alter VGATE dc = gate_dc
 set gate_text = $&gate_dc
 op
+let dc_found = 0
+let dc_found = length(v(vin)) gt 0
+if dc_found = 0
+  echo "error: .op found no DC point"
+  quit 1
+end
 echo "gate_v = $gate_text"
 
 * DC figures

@@ -27,6 +27,22 @@ XLOAD vout load_ref 0 0 sg13_lv_nmos w=40u l=0.5u ng=4
 
 .control
 set num_threads=1
+* A DC point that Newton's method cannot find is an error here. ngspice
+* would otherwise take the end of a 10 us transient run from zero, which
+* the loop's microampere currents do not settle in, and it goes on to the
+* next analysis after a failed .op. So each .op is followed by a check
+* that its plot holds a node voltage, and the run ends with an error
+* without one.
+optran 1 1 1 0 0 0
+op
+let dc_found = 0
+let dc_found = length(v(vin)) gt 0
+if dc_found = 0
+  echo "error: .op found no DC point"
+  quit 1
+end
+* The loop's own vectors go to the const plot, which every later plot sees
+setplot const
 let pass = 0
 while pass lt 2
   if pass = 0
@@ -70,8 +86,9 @@ while pass lt 2
   * Crossings are interpolated linearly in log frequency, by hand rather
   * than by meas, because meas prints its own "name = value" lines.
 
-  * gain at 1 and 100 kHz
+  * gain and return difference 1 + T at 1 and 100 kHz
   if (pass = 0) & sense_ok
+    let rdb = db(1 + t)
     foreach point 1k 100k
       let target = ln($point)
       let k = 0
@@ -80,7 +97,42 @@ while pass lt 2
       end
       let share = (target - logf[k]) / (logf[k + 1] - logf[k])
       let gain = tdb[k] + share * (tdb[k + 1] - tdb[k])
+      let return = rdb[k] + share * (rdb[k + 1] - rdb[k])
       echo "t{$point}_db = $&gain"
+      echo "return_{$point}_db = $&return"
+    end
+  end
+
+  * The FBPEC's band in the closed loop, at 0 pF only. The current
+  * through C_B into the gate is read across the series resistor of each
+  * of its two cap_cmim units. Over the ripple at VSENSE in the voltage
+  * run it is fbpec_icb. That current also carries the gate's own ripple
+  * through C_B, so the two runs are solved together for
+  * I = Y_f v(sense) + Y_g v(gate), and Y_f is the FBPEC's
+  * transconductance with the gate held, as its cell bench measures it
+  * (fbpec_gm). At EN 0 both are the floating C_B's leakage, near 0.
+  if pass = 0
+    let r_unit1 = @r.xdut.xfbpec.xcb.xc1.r1[resistance]
+    let r_unit2 = @r.xdut.xfbpec.xcb.xc2.r1[resistance]
+    let cb_v = ({$voltage_run}.v(xdut.xfbpec.xcb.xc1.1) - {$voltage_run}.v(xdut.gate)) / r_unit1 + ({$voltage_run}.v(xdut.xfbpec.xcb.xc2.1) - {$voltage_run}.v(xdut.gate)) / r_unit2
+    let cb_i = (v(xdut.xfbpec.xcb.xc1.1) - v(xdut.gate)) / r_unit1 + (v(xdut.xfbpec.xcb.xc2.1) - v(xdut.gate)) / r_unit2
+    let sense_v = {$voltage_run}.v(sense)
+    let gate_v = {$voltage_run}.v(xdut.gate)
+    let sense_i = v(sense)
+    let gate_i = v(xdut.gate)
+    let icb_us = abs(cb_v / sense_v) * 1e6
+    let gm_us = abs((cb_v * gate_i - cb_i * gate_v) / (sense_v * gate_i - sense_i * gate_v)) * 1e6
+    foreach point 10k 100k 1meg 10meg
+      let target = ln($point)
+      let k = 0
+      while logf[k + 1] lt target
+        let k = k + 1
+      end
+      let share = (target - logf[k]) / (logf[k + 1] - logf[k])
+      let icb = icb_us[k] + share * (icb_us[k + 1] - icb_us[k])
+      let gm = gm_us[k] + share * (gm_us[k + 1] - gm_us[k])
+      echo "fbpec_icb_{$point}_us = $&icb"
+      echo "fbpec_gm_{$point}_us = $&gm"
     end
   end
 

@@ -36,7 +36,20 @@ VREPLICA replica 0 dc 0.1
 
 .control
 set num_threads=1
+* A DC point that Newton's method cannot find is an error here. ngspice
+* would otherwise take the end of a 10 us transient run from zero, which
+* the loop's microampere currents do not settle in, and it goes on to the
+* next analysis after a failed .op. So each .op is followed by a check
+* that its plot holds a node voltage, and the run ends with an error
+* without one.
+optran 1 1 1 0 0 0
 op
+let dc_found = 0
+let dc_found = length(v(vin)) gt 0
+if dc_found = 0
+  echo "error: .op found no DC point"
+  quit 1
+end
 
 * The regulator's figures are printed only while the pass gate lies
 * between 0.2 V and 50 mV under VIN. Outside that band the loop has lost
@@ -93,8 +106,8 @@ echo "startup_ua = $&startup_ua"
 echo "inject_ua = $&inject_ua"
 
 * The bias cell's own current from VIN: MP9, R_t (MP7 and MP6), MP10
-* and MB. The FBPEC output still sinks its current from VIN, and that is
-* left out.
+* and MB. Its two FBPEC outputs draw through the FBPEC, and are counted
+* there.
 let bias_cell_ua = bias_ua + (@n.xdut.xbias.xp.xm1_1.nsg13_lv_pmos[ids] + @n.xdut.xbias.xp.xm3_1.nsg13_lv_pmos[ids]) * 1e6 + startup_ua
 echo "bias_cell_ua = $&bias_cell_ua"
 
@@ -140,6 +153,23 @@ while finger le 4
 end
 echo "pass_ua = $&pass_ua"
 echo "cs_ua = $&cs_ua"
+
+* The FBPEC's current from VIN: the mirror (MP2 and its output), the
+* replica's shunt device and the servo's set device. With EN high the
+* FVF's and the replica's branches end in the bias cell's two sinks.
+let fbpec_ua = 0
+foreach device xmirror.xm1_1 xmirror.xm1_2 xmirror.xm2_1 xmirror.xm2_2 xmirror.xm2_3 xmirror.xm2_4 xmirror.xm2_5 xmirror.xm2_6 xmirror.xm2_7 xmirror.xm2_8 xmirror.xm2_9 xmirror.xm2_10 xmp2r.xm1 xmp2r.xm2 xmps.xm1 xmps.xm2
+  let fbpec_ua = fbpec_ua + @n.xdut.xfbpec.{$device}.nsg13_lv_pmos[ids] * 1e6
+end
+echo "fbpec_ua = $&fbpec_ua"
+
+* DC current into the pass gate from everything but the channels of the
+* second stage and the sink, by the sum of currents at the gate (DR14).
+* The FBPEC reaches the gate only through C_B, so this is C_B's leakage,
+* the pass array's gate current and the junction leakage of the two
+* drains on the gate. Positive flows into the gate.
+let gate_dc_na = (sink_ua - cs_ua) * 1e3
+echo "gate_dc_na = $&gate_dc_na"
 
 * Small-signal figures from the devices' own gm and gds, summed over the
 * fingers of each side, which share their nodes. The sink's output
@@ -191,12 +221,24 @@ end
 if regulating
   alter VIN dc = 1.1
   op
+  let dc_found = 0
+  let dc_found = length(v(vin)) gt 0
+  if dc_found = 0
+    echo "error: .op found no DC point"
+    quit 1
+  end
   set vout_low = $&v(vout)
   echo "vout_low_v = $vout_low"
   let in_band = gate_in_band(v(xdut.gate), v(vin))
   set low_in_band = $&in_band
   alter VIN dc = 1.32
   op
+  let dc_found = 0
+  let dc_found = length(v(vin)) gt 0
+  if dc_found = 0
+    echo "error: .op found no DC point"
+    quit 1
+  end
   echo "vout_high_v = $&v(vout)"
   let in_band = gate_in_band(v(xdut.gate), v(vin)) & $low_in_band
   if in_band

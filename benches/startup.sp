@@ -24,7 +24,20 @@ VREPLICA replica 0 dc 0.1
 
 .control
 set num_threads=1
+* A DC point that Newton's method cannot find is an error here. ngspice
+* would otherwise take the end of a 10 us transient run from zero, which
+* the loop's microampere currents do not settle in, and it goes on to the
+* next analysis after a failed .op. So each .op is followed by a check
+* that its plot holds a node voltage, and the run ends with an error
+* without one.
+optran 1 1 1 0 0 0
 op
+let dc_found = 0
+let dc_found = length(v(vin)) gt 0
+if dc_found = 0
+  echo "error: .op found no DC point"
+  quit 1
+end
 let r_t = -0.1 / i(VREPLICA)
 let bias_op_ua = (v(vin) - v(xdut.xbias.rt)) / r_t * 1e6
 set r_t = $&r_t

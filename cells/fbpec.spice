@@ -39,9 +39,19 @@ XSWB bp EN b VSS fb_switch
 XMH bp vgs b VSS fb_plate_hold
 XCB GATE bp VSS fb_cb
 
-* Enable: EN low cuts both bias sinks and pulls the PMOS gates to VIN
+* Enable: EN low cuts both bias sinks and pulls the PMOS gates to VIN.
+* It also pulls node A, MRA's gate, node C and the replica's node C to
+* VIN, since nothing else holds them once the currents stop: at ss_cold,
+* .op of the block found no DC point with them floating. MOFFA is long,
+* so that its leakage into node A with EN high stays in the picoamperes.
+* Node B, C_B's bottom plate and the servo's nodes sit near VSS through
+* leakage while EN is low; the sequencer is to hold them.
 XENF d EN IFVF VSS fb_en_fvf
 XENR vga EN IREP VSS fb_en_rep
 XOFFF d EN VIN VIN fb_off_fvf
 XOFFR ar EN VIN VIN fb_off_rep
+XOFFA a EN VIN VIN fb_off_in
+XOFFG vga EN VIN VIN fb_off_ra
+XOFFC c EN VIN VIN fb_off_shunt
+XOFFCR cr EN VIN VIN fb_off_rep_shunt
 .ends

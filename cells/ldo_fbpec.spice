@@ -3,9 +3,11 @@
 * (tcl/lubrailkit/ldo_fbpec.tcl), whose subcircuits make writes to build/spice.
 
 .subckt ldo_fbpec VIN VSS VOUT VSENSE VREF EN_FBPEC
-* The FBPEC's two bias outputs sink their current from VIN until the FBPEC
-* is in the netlist. EN_FBPEC is not connected yet.
-xbias VIN VSS tail gate VIN VIN ldo_bias
+* Bias cell: the tail, the gate's sink and the FBPEC's two bias sinks
+xbias VIN VSS tail gate ifvf irep ldo_bias
+
+* FBPEC: its FVF senses VSENSE, node B drives the pass gate through C_B
+xfbpec VIN VSS VSENSE gate EN_FBPEC ifvf irep fbpec
 
 * First stage: VREF on the load's diode side, the divider tap on the
 * output side, because the second stage inverts

@@ -337,9 +337,12 @@ plate. The order of these steps on EN's edges comes with the sequencer.
      - 2 MIM units of 50.04 um (7.5 pF), bottom plate toward node B
      - coupling to the pass gate
    * - enable
-     - ``fb_en_fvf``, ``fb_en_rep``, ``fb_off_fvf``, ``fb_off_rep``
-     - 2 fingers of 0.5/0.13 um, 2 fingers of 0.3/0.13 um
-     - bias sinks' switches, pull-ups of node D and the replica's gate
+     - ``fb_en_fvf``, ``fb_en_rep``, ``fb_off_fvf``, ``fb_off_rep``,
+       ``fb_off_in``, ``fb_off_ra``, ``fb_off_shunt``, ``fb_off_rep_shunt``
+     - 2 fingers of 0.5/0.13 um, 2 fingers of 0.3/0.13 um, 2 fingers of
+       0.3/1 um for node A
+     - bias sinks' switches, pull-ups of node D, the replica's gate,
+       node A, MRA's gate, node C and the replica's node C
 
 R_s, C_cap, C_in and C_B are chosen by the sizing script (see FBPEC
 sizing). Before it, with C_cap of 22.1 pF and C_B of 10 pF, the parts took

@@ -21,12 +21,15 @@ proc bench_deck {deck corner includes} {
     return [join [concat $text [lrange $lines 1 end]] \n]
 }
 
-# The SPICE views of a block's parts as make builds them, then the block's
-# netlists. Needs the lubrailkit package for the parameter table.
-proc block_includes {block netlists} {
+# The SPICE views of the parts of one or more blocks as make builds them,
+# then the netlists. Needs the lubrailkit package for the parameter
+# tables.
+proc block_includes {blocks netlists} {
     set includes {}
-    foreach command [lub::block_parts $block] {
-        lappend includes build/spice/[lindex $command 1].spice
+    foreach block $blocks {
+        foreach command [lub::block_parts $block] {
+            lappend includes build/spice/[lindex $command 1].spice
+        }
     }
     return [concat $includes $netlists]
 }

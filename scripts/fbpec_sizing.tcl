@@ -172,3 +172,27 @@ proc sizing_side {c units} {
     }
     return [format %.2f $side]
 }
+
+# The FBPEC's own return difference 1 - Y_f Z in dB, the factor by which
+# it raises the closed loop's 1 + T. Y_f is its transconductance into the
+# gate (uS and degrees, current into the gate per volt at VSENSE) and Z
+# the closed loop's transimpedance from a current into the gate to VOUT
+# with EN low (real and imaginary parts, Ohm).
+proc sizing_improvement {yf_us yf_deg z_re z_im} {
+    foreach value [list $yf_us $yf_deg $z_re $z_im] {
+        if {![string is double -strict $value]} {
+            error "sizing: \"$value\" is not a number"
+        }
+    }
+    set angle [expr {$yf_deg * acos(-1) / 180}]
+    set y_re [expr {$yf_us * 1e-6 * cos($angle)}]
+    set y_im [expr {$yf_us * 1e-6 * sin($angle)}]
+    set re [expr {1 - ($y_re * $z_re - $y_im * $z_im)}]
+    set im [expr {-($y_re * $z_im + $y_im * $z_re)}]
+    return [expr {20 * log10(hypot($re, $im))}]
+}
+
+# Whether a predicted figure lies within a tolerance of the measured one
+proc sizing_within {predicted measured tolerance} {
+    return [expr {abs($predicted - $measured) <= $tolerance}]
+}

@@ -3,6 +3,7 @@
 #
 #   tclsh scripts/size_fbpec.tcl choose   writes tcl/lubrailkit/fbpec_sizes.tcl
 #   tclsh scripts/size_fbpec.tcl check    predicted against simulated poles
+#   tclsh scripts/size_fbpec.tcl block    predicted against the block's gain
 #
 # Both run from the project's root after make, with PDK_ROOT set.
 
@@ -52,8 +53,7 @@ set cb_side [part_option fbpec fb_cb -side]
 set cin_side [part_option fbpec fb_cin -side]
 
 set corners [sizing_corners signoff/ldo_fbpec.limits.toml]
-set cell_includes [concat [block_includes ldo_fbpec {cells/ldo_bias.spice}] \
-    [block_includes fbpec {}] build/spice/ldo_mp.spice]
+set cell_includes [block_includes {ldo_fbpec fbpec} {cells/ldo_bias.spice}]
 
 # A deck run in its own folder, its output kept as run.log
 proc sizing_run {name corner params body includes} {
@@ -98,6 +98,8 @@ set op_body $fbpec_setup
 append op_body {VGATE gate 0 dc 0.8
 .control
 set num_threads=1
+* no DC point by transient run: a failed .op is an error, as in the benches
+optran 1 1 1 0 0 0
 op
 let out_gds = 0
 let load_gds = 0
@@ -136,7 +138,8 @@ proc fbpec_op {name corner} {
 }
 
 # Impedance of the pass gate in the block, which loads node B through C_B.
-# The block runs without the FBPEC, with a 1 A AC current into the gate.
+# The block runs with EN low, where the FBPEC's switch is open and C_B's
+# bottom plate floats, with a 1 A AC current into the gate.
 set gate_body {
 VIN vin 0 dc {vdd}
 VEN en 0 dc 0
@@ -151,8 +154,11 @@ XLOAD vout load_ref 0 0 sg13_lv_nmos w=40u l=0.5u ng=4
 + v(xdut.gate)=0.8 v(xdut.x)=0.84 v(vout)=0.9
 .control
 set num_threads=1
+* no DC point by transient run: a failed .op is an error, as in the benches
+optran 1 1 1 0 0 0
 ac dec 20 10 10meg
 wrdata gate.txt v(xdut.gate)
+wrdata vout.txt v(vout)
 .endc
 .end
 }
@@ -166,6 +172,8 @@ CGATE gmid 0 {gate_c}
 RGATEDC gate 0 1e12
 .control
 set num_threads=1
+* no DC point by transient run: a failed .op is an error, as in the benches
+optran 1 1 1 0 0 0
 ac dec 20 1 100meg
 wrdata nodeb.txt v(xdut.b)
 .endc
@@ -181,7 +189,7 @@ proc sizing_check {} {
             ".subckt ldo_fbpec VIN VSS VOUT VSENSE VREF EN_FBPEC\nIGATEPROBE VSS gate dc 0 ac 1\n"]]
     set frozen [netlist_copy cells/fbpec.spice [file join $outdir fbpec_frozen.spice] \
         [list "XCH g3 VSS VSS fb_hold\n" "CFROZEN g3 VSS 1\nIBPROBE VSS b dc 0 ac 1\n"]]
-    set block_includes [concat [block_includes ldo_fbpec {cells/ldo_bias.spice}] $block_copy]
+    set block_includes [concat $cell_includes cells/fbpec.spice $block_copy]
     set cb [sizing_mim $cb_side $cb_units]
     set rs [expr {$rs_segments * $rppd_segment}]
     set ccap [sizing_mim $ccap_side $ccap_units]
@@ -245,6 +253,60 @@ proc sizing_check {} {
     puts "every ratio within 1.5 and every band within the cell's limits"
 }
 
+# The FBPEC's improvement at 100 kHz from the cell's transconductance and
+# the block's transimpedance from the gate to VOUT with EN low, against the
+# rise of 1 + T in the block's loop bench from EN low to EN high. The rise
+# of |T| is printed beside it. It is the smaller one, because |T| is only
+# some 3 to 10 at 100 kHz.
+set block_tolerance 0.5
+
+proc sizing_block {} {
+    global corners cell_includes outdir gate_body block_tolerance
+    set block_copy [netlist_copy cells/ldo_fbpec.spice [file join $outdir ldo_fbpec_probe.spice] \
+        [list ".subckt ldo_fbpec VIN VSS VOUT VSENSE VREF EN_FBPEC\n" \
+            ".subckt ldo_fbpec VIN VSS VOUT VSENSE VREF EN_FBPEC\nIGATEPROBE VSS gate dc 0 ac 1\n"]]
+    set probe_includes [concat $cell_includes cells/fbpec.spice $block_copy]
+    set block_includes [concat $cell_includes cells/fbpec.spice cells/ldo_fbpec.spice]
+    set failed {}
+
+    puts [format "%-8s %-5s %9s %9s %9s %9s %9s %9s %7s" corner load Yf_uS Yf_deg Z_kOhm \
+        predicted return_dB T_dB ""]
+    dict for {name corner} $corners {
+        lassign $corner process vdd temp res cap
+        set deck [bench_deck benches/fbpec.sp [corner_lines $process $vdd $temp $res $cap {iload 0 en 1}] \
+            [concat $cell_includes cells/fbpec.spice]]
+        set folder [sizing_execute [file join $outdir block_cell_$name] $deck]
+        set cell [sizing_figures [file join $folder run.log] {gm_100k_us gm_100k_deg}]
+
+        foreach iload {0 1m} {
+            set folder [sizing_run block_gate_${name}_$iload $corner [list iload $iload] $gate_body $probe_includes]
+            lassign [sizing_at [sizing_ac_table [file join $folder vout.txt]] 100e3] frequency z_re z_im
+            set predicted [sizing_improvement [dict get $cell gm_100k_us] [dict get $cell gm_100k_deg] $z_re $z_im]
+
+            set loop {}
+            foreach en {0 1} {
+                set deck [bench_deck benches/loop.sp \
+                    [corner_lines $process $vdd $temp $res $cap [list iload $iload en $en]] $block_includes]
+                set folder [sizing_execute [file join $outdir block_loop_${name}_${iload}_$en] $deck]
+                dict set loop $en [sizing_figures [file join $folder run.log] {return_100k_db t100k_db}]
+            }
+            set measured [expr {[dict get $loop 1 return_100k_db] - [dict get $loop 0 return_100k_db]}]
+            set tian [expr {[dict get $loop 1 t100k_db] - [dict get $loop 0 t100k_db]}]
+            set ok [sizing_within $predicted $measured $block_tolerance]
+            if {!$ok} {
+                lappend failed "$name $iload: predicted $predicted dB, block $measured dB"
+            }
+            puts [format "%-8s %-5s %9.2f %9.1f %9.1f %9.2f %9.2f %9.2f %7s" $name $iload \
+                [dict get $cell gm_100k_us] [dict get $cell gm_100k_deg] [expr {hypot($z_re, $z_im) / 1e3}] \
+                $predicted $measured $tian [expr {$ok ? "" : "outside"}]]
+        }
+    }
+    if {$failed ne {}} {
+        error "[join $failed {; }]"
+    }
+    puts "every predicted improvement within $block_tolerance dB of the block's"
+}
+
 switch -- [lindex $argv 0] {
     choose {
         if {[catch {
@@ -294,7 +356,12 @@ switch -- [lindex $argv 0] {
             sizing_fail $message
         }
     }
+    block {
+        if {[catch {sizing_block} message]} {
+            sizing_fail $message
+        }
+    }
     default {
-        sizing_fail "size_fbpec.tcl: say \"choose\" or \"check\", not \"[lindex $argv 0]\""
+        sizing_fail "size_fbpec.tcl: say \"choose\", \"check\" or \"block\", not \"[lindex $argv 0]\""
     }
 }

@@ -50,6 +50,10 @@ namespace eval lub {
         {lub::passarray fb_en_rep -dev sg13_lv_nmos -w 0.5 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray fb_off_fvf -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
         {lub::passarray fb_off_rep -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_off_in -dev sg13_lv_pmos -w 0.3 -l 1 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_off_ra -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_off_shunt -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_off_rep_shunt -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
     }]
 }
 
@@ -61,11 +65,12 @@ proc lub::block_parts {block} {
     return [set ${block}_parts]
 }
 
-# Problems with a block's hand-written netlists against its parameter
-# table: every X line must name a subcircuit of the netlists or a part of
-# the table with as many nodes as the part's SPICE view has ports, and
-# every part must be used exactly once over all of them.
-proc lub::block_netlist_problems {block netlists views} {
+# Problems with hand-written netlists against the parameter tables of one
+# or more blocks (the regulator and the FBPEC that it holds): every X line
+# must name a subcircuit of the netlists or a part of a table with as many
+# nodes as the part's SPICE view has ports, and every part must be used
+# exactly once over all of them.
+proc lub::block_netlist_problems {blocks netlists views} {
     set text {}
     foreach netlist $netlists {
         set channel [open $netlist]
@@ -91,8 +96,14 @@ proc lub::block_netlist_problems {block netlists views} {
     }
 
     set parts {}
-    foreach command [lub::block_parts $block] {
-        dict set parts [lindex $command 1] 0
+    foreach block $blocks {
+        foreach command [lub::block_parts $block] {
+            set part [lindex $command 1]
+            if {[dict exists $parts $part]} {
+                error "lubrailkit: part \"$part\" is in more than one of the tables $blocks"
+            }
+            dict set parts $part 0
+        }
     }
 
     set problems {}

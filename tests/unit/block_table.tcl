@@ -1,9 +1,22 @@
 # The block's netlist against its parameter table
 
 set netlist cells/ldo_bias.spice
-set block {cells/ldo_bias.spice cells/ldo_fbpec.spice}
-check_equal block_netlist_matches_table [lub::block_netlist_problems ldo_fbpec $block build/spice] {}
+set block {cells/ldo_bias.spice cells/fbpec.spice cells/ldo_fbpec.spice}
+check_equal block_netlist_matches_table [lub::block_netlist_problems {ldo_fbpec fbpec} $block build/spice] {}
 check_equal fbpec_netlist_matches_table [lub::block_netlist_problems fbpec cells/fbpec.spice build/spice] {}
+
+# The regulator calls the FBPEC, so its netlist alone against its own
+# table names fbpec as unknown
+set problems [join [lub::block_netlist_problems ldo_fbpec {cells/ldo_bias.spice cells/ldo_fbpec.spice} build/spice] "; "]
+report block_netlist_needs_fbpec [expr {[string first "fbpec is neither" $problems] >= 0}] \
+    "problems \"$problems\""
+
+# A part that two tables both hold is refused
+namespace eval lub {
+    variable twice_parts {{lub::passarray fb_switch -dev sg13_lv_nmos -w 0.5 -l 0.13 -fingers 2 -current 0.01 -ring ptap}}
+}
+check_fails block_netlist_part_in_two_tables {lub::block_netlist_problems {fbpec twice} cells/fbpec.spice build/spice} {fb_switch}
+unset lub::twice_parts
 
 # Copies of the bias cell, each with one fault
 set channel [open $netlist]
@@ -26,7 +39,7 @@ foreach {name from to words} {
     set channel [open $path w]
     puts -nonewline $channel $changed
     close $channel
-    set problems [join [lub::block_netlist_problems ldo_fbpec [list $path cells/ldo_fbpec.spice] build/spice] "; "]
+    set problems [join [lub::block_netlist_problems {ldo_fbpec fbpec} [list $path cells/fbpec.spice cells/ldo_fbpec.spice] build/spice] "; "]
     set missing {}
     foreach word $words {
         if {[string first $word $problems] < 0} {

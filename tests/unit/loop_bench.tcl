@@ -2,7 +2,7 @@
 # probe against the LC break on the block's schematic
 
 proc loop_stub_run {name deck params {stub tests/cases/loop_stub.spice}} {
-    set params [dict merge {iload 0 en 0 stub_f3 1e14 stub_rout 1} $params]
+    set params [dict merge {iload 0 en 0 stub_f3 1e14 stub_rout 1 stub_fbgm 0 stub_rb 100k stub_cb 1f stub_gout 0} $params]
     return [tt_figures [file join $lub::outdir loop_$name] benches/$deck.sp $params [list $stub]]
 }
 
@@ -57,11 +57,41 @@ check_near loop_lc_amp1_gain $figures amp1_gain_db 60.000 0.01
 check_near loop_lc_amp2_gain $figures amp2_gain_db 0.000 0.01
 check_near loop_lc_amp_gain $figures amp_gain_db 60.000 0.01
 
+# The FBPEC's band on the two-pole stand-in with 30 uS into b, 100 kOhm
+# and 10 pF. With the gate held the current is 30 uS times
+# 100k / sqrt(100k^2 + X^2), X = 1 / (2 pi f 10p): 1.8812, 15.961, 29.627
+# and 29.996 uS at 10 kHz, 100 kHz, 1 MHz and 10 MHz. The gate's ripple
+# is up to 20 times VSENSE's below 100 kHz, and drives its own current
+# through the 188 kOhm or more of C_B and b, so fbpec_icb is off by up to
+# that share where fbpec_gm is not.
+set figures [loop_stub_run band loop {stub_gain 1000 stub_f1 100 stub_f2 100k stub_fbgm 30u stub_cb 10p stub_gout 0.1m}]
+foreach {point want} {10k 1.8812 100k 15.961 1meg 29.627 10meg 29.996} {
+    check_near loop_fbpec_gm_$point $figures fbpec_gm_${point}_us $want [expr {$want * 0.002}]
+}
+set plain [single_figure $figures fbpec_icb_10k_us]
+report loop_fbpec_icb_carries_gate [expr {$plain ne {} && abs($plain - 1.8812) > 0.1}] \
+    "fbpec_icb_10k_us \"$plain\" is within 0.1 uS of the held-gate 1.8812 uS"
+
+# Without C_B's units the band is not printed, and the margin still is
+set no_cb [netlist_copy tests/cases/loop_stub.spice [file join $lub::outdir loop_stub_no_cb.spice] \
+    [list "xfbpec VSENSE gate VSS loop_stub_fbpec\n" ""]]
+set figures [loop_stub_run no_cb loop {stub_gain 1000 stub_f1 100 stub_f2 100k} $no_cb]
+check_missing loop_fbpec_no_cb $figures {fbpec_gm_10k_us fbpec_icb_10k_us fbpec_gm_100k_us fbpec_icb_100k_us}
+check_near loop_pm_no_cb $figures pm_deg 51.900 0.05
+
 # |T| is at most 0.5, so there is no crossing and no margin, only the gain
 # at 1 kHz: 0.5 / sqrt(101.0001) = -26.064 dB
 set figures [loop_stub_run no_crossing loop {stub_gain 0.5 stub_f1 100 stub_f2 100k}]
 check_equal loop_no_crossing_ran [dict exists $figures error] 0
 check_near loop_no_crossing_gain $figures t1k_db -26.064 0.01
+
+# There 1 + T = 1 + 0.5 (0.9 - j 10.01) / 101.0101 at 1 kHz, 0.0492 dB,
+# and 1 + 0.5 (-999 - j 1001) / 2000002 at 100 kHz, -0.0022 dB
+foreach {point re im} {1k 0.9 -10.01 100k -999 -1001} {
+    set scale [expr {0.5 / ($re * $re + $im * $im)}]
+    set want [expr {10 * log10((1 + $scale * $re) ** 2 + ($scale * $im) ** 2)}]
+    check_near loop_return_$point $figures return_${point}_db $want 0.001
+}
 check_missing loop_no_crossing_margin $figures {pm_deg ugf_hz gm_db pm_20p_deg ugf_20p_hz}
 
 # Positive feedback, T = -1000 at DC, gets no figures at all
@@ -90,7 +120,7 @@ check_fails loop_missing_stub {bench_deck benches/loop.sp {} {tests/cases/loop_n
 # 0.51 MHz. That moves the crossing by at most that share and the phase by
 # at most atan(|z|), 4.0 deg. The margins must agree within 3 deg, the
 # limit of the check pm_second_method, which is tighter than that bound.
-set includes [block_includes ldo_fbpec {cells/ldo_bias.spice cells/ldo_fbpec.spice}]
+set includes [block_includes {ldo_fbpec fbpec} {cells/ldo_bias.spice cells/fbpec.spice cells/ldo_fbpec.spice}]
 set corner [corner_lines tt 1.2 27 typ typ {iload 10u en 0}]
 set margins {}
 set gains {}

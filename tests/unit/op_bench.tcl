@@ -3,7 +3,7 @@
 
 proc op_block_run {name changes {params {}}} {
     set copy [netlist_copy cells/ldo_fbpec.spice [file join $lub::outdir op_$name.spice] $changes]
-    set includes [block_includes ldo_fbpec [list cells/ldo_bias.spice $copy]]
+    set includes [block_includes {ldo_fbpec fbpec} [list cells/ldo_bias.spice cells/fbpec.spice $copy]]
     set corner [corner_lines tt 1.2 27 typ typ [dict merge {iload 0 en 0} $params]]
     return [run_deck [file join $lub::outdir op_$name] [bench_deck benches/op.sp $corner $includes]]
 }

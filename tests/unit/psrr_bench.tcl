@@ -91,3 +91,28 @@ check_fails psrr_missing_stub {bench_deck benches/psrr.sp {} {tests/cases/psrr_n
     {tests/cases/psrr_none.spice}
 check_fails psrr_tran_missing_stub {bench_deck benches/psrr_tran.sp {} {tests/cases/psrr_none.spice}} \
     {tests/cases/psrr_none.spice}
+
+# With no DC point the PSRR bench prints no figure: its optran line turns
+# off ngspice's transient run in place of .op, and the check after each
+# .op ends the run. Each of the two alone is not enough, so a copy of the
+# bench without either prints figures.
+set no_dc [dict merge $better {stub_cubic 0}]
+set figures [psrr_stub_run no_dc psrr tests/cases/psrr_no_dc.spice $no_dc]
+check_equal psrr_no_dc_printed [dict exists $figures psrr_1k_off_db] 0
+
+set guard {let dc_found = 0
+let dc_found = length(v(vin)) gt 0
+if dc_found = 0
+  echo "error: .op found no DC point"
+  quit 1
+end
+}
+set corner [corner_lines tt 1.2 27 typ typ [dict merge {iload 0} $no_dc]]
+foreach {case from} [list without_optran "optran 1 1 1 0 0 0\n" without_check $guard] {
+    set copy [netlist_copy benches/psrr.sp [file join $lub::outdir psrr_$case.sp] [list $from ""]]
+    if {[catch {run_deck [file join $lub::outdir psrr_$case] \
+            [bench_deck $copy $corner {tests/cases/psrr_no_dc.spice}]} output]} {
+        set output {}
+    }
+    check_equal psrr_no_dc_${case}_printed [dict exists [bench_figures $output] psrr_1k_off_db] 1
+}

@@ -71,3 +71,22 @@ check_fails sizing_side_too_big {sizing_side 30e-12 1} {75}
 # The script refuses an unknown step
 set status [catch {exec tclsh scripts/size_fbpec.tcl sizes 2>@1} output]
 report sizing_unknown_step [expr {$status != 0 && [string first {"sizes"} $output] >= 0}] $output
+
+# The FBPEC's return difference by hand. 30 uS at 90 degrees into
+# -100 + j100 kOhm gives Y Z = -3 - j3, so 1 - Y Z = 4 + j3, 13.979 dB.
+# The conjugate of Z would give 11.14 dB and 0 degrees 12.04 dB.
+set gain [sizing_improvement 30 90 -1e5 1e5]
+report sizing_improvement_hand [expr {abs($gain - 13.9794) < 0.001}] "$gain dB, by hand 13.979 dB"
+set gain [sizing_improvement 30 0 -1e5 0]
+report sizing_improvement_real [expr {abs($gain - 12.0412) < 0.001}] "$gain dB, by hand 12.041 dB"
+check_fails sizing_improvement_garbled {sizing_improvement 30 deg -1e5 0} {deg}
+
+# Tolerance just inside and just past, the prediction above and below
+foreach {name predicted measured want} {
+    above_inside 10.499 10 1
+    above_past 10.501 10 0
+    below_inside 10 10.499 1
+    below_past 10 10.501 0
+} {
+    check_equal sizing_within_$name [sizing_within $predicted $measured 0.5] $want
+}
