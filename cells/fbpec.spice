@@ -42,8 +42,9 @@ XCB GATE bp VSS fb_cb
 * Enable: EN low cuts both bias sinks and pulls the PMOS gates to VIN.
 * It also pulls node A, MRA's gate, node C and the replica's node C to
 * VIN, since nothing else holds them once the currents stop: at ss_cold,
-* .op of the block found no DC point with them floating. MOFFA is long,
-* so that its leakage into node A with EN high stays in the picoamperes.
+* .op of the block found no DC point with them floating. MOFFA is long
+* for less leakage into node A with EN high, which still lifts node A by
+* 7 mV at ff_hot.
 * Node B, C_B's bottom plate and the servo's nodes sit near VSS through
 * leakage while EN is low; the sequencer is to hold them.
 XENF d EN IFVF VSS fb_en_fvf

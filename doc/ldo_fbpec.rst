@@ -17,14 +17,13 @@ Each X line must name a part or a subcircuit of the netlists, with as many
 nodes as the part has ports and no parameters, and every part must be used
 exactly once.
 
-So far the netlist holds the bias cell, the two-stage error amplifier,
-the pass array, the feedback divider, the two Miller networks and C_out.
-The FBPEC is designed and measured on its own (see FBPEC below) but not
-yet in the block, so EN_FBPEC is not connected and the bias cell's two
-FBPEC outputs sink their current from VIN. Every bench of the block that
-runs with EN 1 therefore measures the regulator without its booster. The
-block, the bias cell and the FBPEC are listed with ``layout = ""``, so
-sign-off simulates their benches on these schematics.
+The netlist holds the bias cell, the two-stage error amplifier, the pass
+array, the feedback divider, the two Miller networks, C_out and the
+FBPEC, whose node B drives the pass gate through C_B. EN_FBPEC switches
+the FBPEC's bias directly, because the sequencer that is to order its
+edges is not built yet. The block, the bias cell and the FBPEC are listed
+with ``layout = ""``, so sign-off simulates their benches on these
+schematics.
 
 Bias cell
 ---------
@@ -211,7 +210,7 @@ follower that copies VOUT's ripple onto a capacitor, a current mirror that
 scales the capacitor's current, and an output node B that drives the pass
 gate beside the error amplifier. It is a cell of its own,
 ``cells/fbpec.spice``, with the pins below, and it is measured alone by
-``benches/fbpec.sp``. It is not in the block yet.
+``benches/fbpec.sp``.
 
 .. list-table::
    :header-rows: 1
@@ -832,10 +831,10 @@ to 1 at both ramps.
 Regulator results
 -----------------
 
-Figures from the ``signoff run`` of commit f195268, on the schematic,
-where EN 1 runs the regulator without its booster. Every binding row that
-does not need the FBPEC is met. ``psrr_100k_on`` and ``fbpec_gain_100k``
-are missed, as they must be until the FBPEC is built.
+Figures on the schematic with the FBPEC in the block, from ``signoff sim
+signoff/ldo_fbpec.toml B --schematic`` with B each of op, loop, psrr and
+startup at commit 8ed63c3, and psrr_tran at commit 520b2fa, whose block
+and benches are the same. Every binding row is met on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -845,82 +844,112 @@ are missed, as they must be until the FBPEC is built.
      - tt
      - ss_cold
      - ff_hot
-   * - VOUT, no load and 1 mA (V)
+   * - VOUT, EN 1, no load and 1 mA (V)
      - 0.89974, 0.89968
      - 0.89975, 0.89972
      - 0.89987, 0.89973
-   * - VIN current at no load (uA)
-     - 5.74
-     - 4.80
-     - 7.11
-   * - pass gate, no load and 1 mA (V)
-     - 0.917, 0.631
-     - 0.680, 0.427
-     - 1.184, 0.868
-   * - node X (V)
-     - 0.842
-     - 0.684
-     - 1.028
-   * - second stage Vds minus Vdsat, no load (mV)
-     - 168.8
-     - 325.6
-     - -3.9
-   * - phase margin, 10 uA, 0.5 mA, 1 mA (deg)
-     - 85.2, 95.2, 95.8
-     - 84.1, 92.1, 93.6
-     - 83.7, 97.6, 98.2
-   * - phase margin at no load (deg)
-     - 66.2
-     - 67.5
-     - 65.6
-   * - phase margin with 20 pF of rail, 10 uA (deg)
-     - 79.0
-     - 79.7
-     - 75.6
-   * - PSRR at 1 kHz, no load and 1 mA (dB)
-     - 69.3, 62.3
-     - 67.0, 55.3
-     - 73.9, 67.5
-   * - PSRR at 100 kHz, no load and 1 mA (dB)
-     - 15.2, 15.8
-     - 10.7, 10.9
-     - 19.9, 20.8
-   * - PSRR at 1 MHz, no load and 1 mA (dB)
-     - 5.2, 2.3
-     - 5.0, 1.5
-     - 4.7, 3.7
-   * - largest .ac minus .tran (dB)
-     - 0.031
-     - 0.041
-     - 0.028
-   * - line regulation, 1 mA (percent)
-     - 0.0087
-     - 0.0073
-     - 0.0069
+   * - VIN current at no load, EN 0 and EN 1 (uA)
+     - 5.62, 7.43
+     - 4.72, 5.88
+     - 6.92, 9.80
+   * - the FBPEC's VIN current, EN 1 (uA)
+     - 1.81
+     - 1.16
+     - 2.88
+   * - DC current into the gate other than the two stages', no load and
+       1 mA (nA)
+     - 0.016, 0.109
+     - 0.008, 0.046
+     - -0.038, 0.303
+   * - \|T\| at 100 kHz, EN 0 and EN 1, no load (dB)
+     - 12.3, 20.7
+     - 8.9, 20.3
+     - 16.1, 21.7
+   * - \|T\| at 100 kHz, EN 0 and EN 1, 1 mA (dB)
+     - 16.0, 24.2
+     - 10.8, 21.9
+     - 20.8, 26.0
+   * - PSRR at 1 kHz, EN 0 and EN 1, no load (dB)
+     - 68.8, 64.2
+     - 67.0, 59.8
+     - 69.0, 68.2
+   * - PSRR at 1 kHz, EN 0 and EN 1, 1 mA (dB)
+     - 62.1, 59.4
+     - 55.3, 52.5
+     - 64.9, 64.6
+   * - PSRR at 100 kHz, EN 0 and EN 1, no load (dB)
+     - 14.6, 26.8
+     - 10.3, 25.1
+     - 18.8, 29.6
+   * - PSRR at 100 kHz, EN 0 and EN 1, 1 mA (dB)
+     - 15.8, 26.1
+     - 10.9, 23.4
+     - 20.1, 29.5
+   * - improvement at 100 kHz, no load and 1 mA (dB)
+     - 12.1, 10.3
+     - 14.8, 12.5
+     - 10.8, 9.4
+   * - PSRR at 1 MHz, EN 1, no load and 1 mA (dB)
+     - 8.3, 10.9
+     - 7.4, 9.3
+     - 9.3, 12.0
+   * - phase margin, EN 1, no load, 10 uA, 0.5 mA, 1 mA (deg)
+     - 64.3, 83.8, 97.6, 101.2
+     - 66.8, 84.2, 100.4, 105.2
+     - 63.3, 81.3, 94.4, 98.2
+   * - the same with 20 pF of rail (deg)
+     - 60.3, 79.0, 90.7, 96.2
+     - 61.2, 81.0, 95.8, 102.2
+     - 60.1, 74.7, 85.9, 91.4
+   * - phase margin, EN 0, 10 uA, 0.5 mA, 1 mA (deg)
+     - 84.6, 95.2, 95.8
+     - 83.6, 92.1, 93.5
+     - 82.6, 97.5, 98.1
+   * - the same with 20 pF of rail (deg)
+     - 78.6, 94.4, 95.3
+     - 79.3, 91.7, 93.3
+     - 74.7, 96.2, 97.3
+   * - unity gain, EN 1, 10 uA and 1 mA (MHz)
+     - 3.25, 7.39
+     - 2.97, 5.00
+     - 3.40, 9.34
+   * - gain margin, EN 1, 10 uA, 0.5 mA, 1 mA (dB)
+     - 13.2, 8.3, 9.3
+     - 11.6, 9.1, 10.4
+     - 14.4, 7.6, 8.4
+   * - largest .ac minus .tran, EN 0 and EN 1 (dB)
+     - 0.015, 0.453
+     - 0.041, 0.206
+     - 0.179, 0.089
    * - start-up time after the 1 us ramp (us)
      - 7.6
-     - 30.1
-     - 2.8
+     - 62.0
+     - 13.5
 
-The VIN current at no load was 4.8 to 7.1 uA against row 1's 12 uA. Since
-the bias cell gained the FBPEC's two outputs of two units each, which sink
-their current from VIN until the FBPEC is in the block, it is 6.29, 5.18
-and 7.91 uA at tt, ss_cold and ff_hot (``signoff sim
-signoff/ldo_fbpec.toml op --schematic --samples 0 --at iload=0 --at en=0``
-at commit 58e5b8d). With the FBPEC in, its own 2.89 uA at ff_hot takes the
-place of the outputs' 0.69 uA there, which comes to about 10.1 uA. The
-FBPEC's budget of about 2.6 uA at ff_hot still fits. The figures at EN 1
-equal those at EN 0, because EN_FBPEC is not connected yet. The worst
-phase margin lies at 10 uA in every corner, where the output pole is
-lowest. With the FBPEC off, PSRR at 100 kHz is 10.7 to 20.8 dB from the
-loop alone, which is what the FBPEC has to lift by at least 6 dB and to
-20 dB. At 1 MHz the loop has run out of gain, and PSRR there rests on
-C_out against the pass array's gate and drain capacitance.
+The tightest cases of row 4 are at ss_cold with 1 mA, 52.5 dB with EN 1
+and 55.3 dB with EN 0, and at ff_hot with no load, 68.2 and 69.0 dB.
+With EN 1 PSRR at 1 kHz is 0.3 to 7.2 dB lower than with EN 0, most at
+ss_cold with no load. At 1 kHz the FBPEC's band has fallen to under
+1 uS, and what it adds there is VIN's own ripple through its bias (the
+cell bench reads 0.055 uS from VIN at 1 kHz at ss_cold), which the loop's
+58 dB then divides. The FBPEC's DC current into the gate is nil. The
+figure in the table is the same with EN 0 to within 0.03 pA, so it is the
+pass array's gate current and the drain junctions on the gate.
+
+The worst phase margin lies at 10 uA in every corner, and with EN 1 at
+ff_hot. The quiescent current with EN 1 is 9.80 uA at ff_hot, 2.2 uA
+under row 1. The start-up to within 3 percent took 30.1 us at ss_cold
+before the FBPEC was in the block and 62.0 us now. With EN tied to VIN the
+FBPEC starts together with the loop, and its nodes settle through their
+own slow paths. The EN_FBPEC sequencer, not built yet, is to order that. PSRR at 1 MHz rests on
+C_out against the pass array's capacitance and stays under the stretch
+row's 20 dB.
 
 The op bench's further figures come from ``signoff sim
 signoff/ldo_fbpec.toml op --schematic --samples 0 --at iload=0,1m --at
-en=0`` at commit f342e0b. Currents are in uA, at no load unless two
-figures are given (no load, then 1 mA).
+en=0`` at commit f342e0b, before the bias cell had its FBPEC outputs.
+Currents are in uA, at no load unless two figures are given (no load,
+then 1 mA).
 
 .. list-table::
    :header-rows: 1
@@ -1057,10 +1086,139 @@ for the divider's current. That device is in weak inversion, where the
 drain current saturates at about 4 Vt, and PSRR at 1 kHz at that point is
 73.9 dB.
 
+The FBPEC in the loop
+~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench reads the FBPEC's current into the gate across the 55 mOhm
+series resistor of each of C_B's two cap_cmim units. Over VSENSE's ripple
+that is ``fbpec_icb``. Part of it is the gate's own ripple driven back
+through C_B and node B, so the bench also solves the Tian probe's two runs
+for I = Y_f v(VSENSE) + Y_g v(gate). Y_f (``fbpec_gm``) is then the
+FBPEC's transconductance with the gate held, which the cell bench
+measures directly. Both methods are held against a stand-in of known band
+in the unit tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - FBPEC at 10 kHz, 100 kHz, 1 MHz, 10 MHz (uS)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - cell bench
+     - 8.0, 32.2, 36.1, 24.6
+     - 8.1, 30.9, 33.2, 18.7
+     - 5.5, 33.2, 37.9, 29.6
+   * - in the block, gate's share taken out, 1 mA
+     - 8.0, 32.2, 36.2, 24.8
+     - 8.1, 30.9, 33.2, 18.9
+     - 5.5, 33.2, 37.9, 29.8
+   * - current through C_B over VSENSE's ripple, 1 mA
+     - 9.8, 32.0, 36.0, 24.8
+     - 9.1, 30.6, 33.1, 18.8
+     - 11.7, 33.1, 37.6, 29.8
+
+The cell bench figures are from ``signoff sim signoff/ldo_fbpec.toml
+fbpec --schematic`` at commit 8ed63c3, and the block's from the loop run
+of Regulator results. The block's Y_f agrees with the cell within 1
+percent at every point and does not move with the load, so the FBPEC in
+the block is the cell that was measured. The plain current ratio differs
+at 10 kHz, by up to a factor of 2 at ff_hot, where the gate's ripple is
+large against VSENSE's and the FBPEC's own band is low. From 100 kHz up
+the two agree within 1 percent. The band stays at or under 37.9 uS from
+100 kHz to 10 MHz, and its first pole lies at 7.9 to 15.8 MHz in the
+cell bench, inside the limits that the model set (at most 45 uS above
+100 kHz, first pole at 5 MHz or higher).
+
+The sizing script's block step (``tclsh scripts/size_fbpec.tcl block``,
+the last step of ``make size``) predicts the FBPEC's improvement at
+100 kHz as its own return difference, 1 - Y_f Z, from the cell's Y_f and
+the block's transimpedance Z from a current into the gate to VOUT with
+EN 0. It holds that against the rise of 1 + T in the loop bench from EN 0
+to EN 1, within 0.5 dB. It ran at commit 520b2fa:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 18 18 18
+
+   * - Corner
+     - Load
+     - \|Z\| (kOhm)
+     - predicted (dB)
+     - 1 + T rise (dB)
+     - \|T\| rise (dB)
+   * - tt
+     - 0
+     - 71.8
+     - 9.50
+     - 9.70
+     - 8.47
+   * - tt
+     - 1 mA
+     - 65.4
+     - 8.75
+     - 8.70
+     - 8.18
+   * - ss_cold
+     - 0
+     - 114.5
+     - 12.74
+     - 12.90
+     - 11.40
+   * - ss_cold
+     - 1 mA
+     - 98.8
+     - 11.63
+     - 11.56
+     - 11.15
+   * - ff_hot
+     - 0
+     - 44.2
+     - 6.17
+     - 6.45
+     - 5.58
+   * - ff_hot
+     - 1 mA
+     - 40.8
+     - 5.57
+     - 5.59
+     - 5.19
+
+The prediction came within 0.28 dB of the block's 1 + T. The rise of |T|
+itself is 0.4 to 1.3 dB smaller, because |T| at 100 kHz is only 3 to 11
+with EN 0, so 1 + T and T differ there. PSRR at 100 kHz rose by 2 to
+3 dB more than 1 + T did (9.4 to 14.8 dB). We have not traced that
+share. The FBPEC's own path from VIN (0.25 to 0.43 uS at 100 kHz in the
+cell bench) is one candidate, since it adds a term that 1 + T does not
+hold.
+
+Against the model of the architecture, the FBPEC moves the loop in two
+ways. Its band, flat to 10 MHz and beyond, carries the unity-gain
+frequency from 0.3 to 1 MHz with EN 0 up to 3.0 to 3.4 MHz at 10 uA and
+5.0 to 9.3 MHz at 1 mA with EN 1. The margins at 10 uA match the model
+(81.3 against 84 degrees at worst), and at 0.5 and 1 mA they are 94 to 98
+degrees against its 111 and 116, with a gain margin of 7.6 to 10.4 dB
+there. Every row holds with 18 degrees or more to spare, so we change
+neither the Miller networks nor the FBPEC. The gain margin at 0.5 mA,
+ff_hot, is the figure to watch after extraction, when the gate and
+node B gain their wiring.
+
+With EN 0 the FBPEC's bias is cut, and four pull-ups to VIN hold node A,
+MRA's gate, node C and the replica's node C, beside the two of the
+earlier cell. Without them those nodes floated, and at ss_cold the op and
+psrr benches found no DC point with EN 0 (VOUT 0.48 V at the end of
+ngspice's fallback transient run, which the benches now refuse). In the
+cell bench (``signoff sim signoff/ldo_fbpec.toml fbpec --schematic`` at
+commits 644badb and 520b2fa) the pull-ups left every figure within 0.1
+percent at tt and ss_cold. At ff_hot their leakage with EN high raised
+node A by 7 mV and moved the FVF's headroom from 21 to 28 mV for MP1 and
+from 40 to 33 mV for MP2, and the band by under 1 percent.
+
 Planted faults
 --------------
 
-Three faults of ``signoff/ldo_fbpec.toml`` touch the block. Each is a
+Four faults of ``signoff/ldo_fbpec.toml`` touch the block. Each is a
 patch under ``tests/faults/`` that ``signoff run`` applies to a copy of
 the repository.
 
@@ -1086,50 +1244,63 @@ the repository.
        table
      - ``phase_margin``
      - not caught, pending
+   * - ``pass_miller_fifth``
+     - C_c cut to a fifth of its area (3.0 to 0.6 pF, side 44.67 to
+       19.95 um) in the parameter table
+     - ``phase_margin``
+     - caught with EN 1
 
-With C_m at a fifth the loop keeps 56.3 degrees at worst from 10 uA to
-1 mA (ss_cold, 10 uA), so ``phase_margin`` holds. The fault shows at no
-load, where the margin falls to 32.0 to 33.4 degrees, but that is the
-stretch row ``phase_margin_noload``. We keep the loop's margin and list
-the fault as pending, as DR6 of the design review asks.
-
-The margins at 10 uA with each Miller capacitor at a fifth came from
-``signoff sim signoff/ldo_fbpec.toml loop --schematic --at iload=10u`` on
-two copies of commit 1eaa517: one with the ``miller_fifth`` patch (C_m
-1.6 pF), one with C_c's side cut from 44.67 to 19.95 um (0.60 pF). The
-nominal figures are from the same command on the commit itself. EN 0
-and EN 1 give the same figures while the FBPEC is not built.
+The margins below came from the loop bench on two copies of commit
+520b2fa, one with each patch, built with ``make`` and run at every corner
+and load of row 3 with EN 0 and EN 1. The nominal figures are from
+``signoff sim signoff/ldo_fbpec.toml loop --schematic`` at commit
+8ed63c3, whose block is that of 520b2fa.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Margin at 10 uA, 0 and 20 pF of rail (deg)
+   * - Margin at 10 uA, EN 0 and EN 1 (deg)
      - tt
      - ss_cold
      - ff_hot
    * - nominal
-     - 85.2, 79.0
-     - 84.1, 79.7
-     - 83.7, 75.6
+     - 84.6, 83.8
+     - 83.6, 84.2
+     - 82.6, 81.3
    * - C_m at a fifth
-     - 60.0, 51.5
-     - 56.3, 50.4
-     - 61.8, 50.4
+     - 59.1, 83.0
+     - 55.6, 83.4
+     - 60.1, 80.1
    * - C_c at a fifth
-     - 60.3, 61.3
-     - 68.4, 67.1
-     - 51.0, 55.9
+     - 61.0, 28.6
+     - 68.5, 27.1
+     - 53.0, 28.4
 
-The model of the architecture left 41.3 degrees at ff_hot with C_m at a
-fifth. The block keeps 61.8 there for the same reason that it keeps more
-margin when whole (see Against the loop model): the bias cell gives 0.85
-and 0.79 uA of tail and sink at ff_hot, not 0.5 uA. The C_m copy at
-ff_hot with both replaced by ideal 0.5 uA sources and the divider by
-ideal resistors (the script run outside CI named there) gave 43.0
-degrees at 10 uA, which would fail the row. C_c at a fifth leaves 51.0
-degrees at worst with the FBPEC off, which the model expected. Its fault
-is judged with the FBPEC on (DR18).
+With C_c at a fifth and EN 1 the loop keeps only 27.1 to 28.6 degrees at
+10 uA, and 54.6 to 61.4 degrees at 0.5 and 1 mA, so ``phase_margin``
+fails and the fault is caught. The model of the architecture gave 41.8 to
+43.7 degrees for this cut. The block loses more, because its FBPEC keeps
+19 to 30 uS up to 10 MHz and carries the crossover to about 3 MHz at
+10 uA (see The FBPEC in the loop), where 0.6 pF of C_c no longer splits
+the gate pole from the output pole.
+
+With C_m at a fifth the loop keeps 55.6 degrees at worst from 10 uA to
+1 mA (ss_cold, 10 uA, EN 0), so ``phase_margin`` holds. The fault shows
+at no load, where the margin fell to 32.0 to 33.4 degrees before the
+FBPEC was in the block, but that is the stretch row
+``phase_margin_noload``. With EN 1 the FBPEC carries the loop past the
+amplifier's cut, and the margin stays at 80 degrees or more. We keep the
+loop's margin and list the fault as pending, as DR6 of the design review
+asks.
+
+The model left 41.3 degrees at ff_hot with C_m at a fifth. The block
+keeps more for the same reason that it keeps more margin when whole (see
+Against the loop model): the bias cell gives 0.85 and 0.79 uA of tail and
+sink at ff_hot, not 0.5 uA. A copy at ff_hot with both replaced by ideal
+0.5 uA sources and the divider by ideal resistors (the script run outside
+CI named there) gave 43.0 degrees at 10 uA before the FBPEC was in the
+block, which would fail the row.
 
 Crossings
 ---------
