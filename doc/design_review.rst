@@ -62,9 +62,10 @@ schematic at tt, ss_cold and ff_hot, unless they name another run.
      - op bench (pass gate voltage and Vds margin of the output device)
        at ss_cold, 1m. ``psrr_1k_on`` and ``psrr_1k_off`` at iload 1m.
        Crossing run at ss 85 C and ff 85 C, 1.1 V.
-     - covered on the schematic with EN 0. The gate sits at 0.427 V at
-       ss_cold with 1 mA, and at 0.481 V at ss, 85 C, 1.1 V in the
-       crossing run. PSRR at 1 kHz is 55.3 dB at worst (ss_cold, 1 mA).
+     - covered on the schematic. The gate sits at 0.427 V at ss_cold
+       with 1 mA, and at 0.481 V at ss, 85 C, 1.1 V in the crossing run.
+       PSRR at 1 kHz is 55.3 dB at worst with EN 0 and 52.5 dB with EN 1
+       (ss_cold, 1 mA, psrr run at commit 8ed63c3).
    * - DR2
      - iload 0 at tt and ff_hot, EN 0 and 1. A 1.6 MOhm divider draws
        0.56 uA, which puts the no-load output pole at 41 to 50 kHz and
@@ -78,10 +79,11 @@ schematic at tt, ss_cold and ff_hot, unless they name another run.
      - loop bench at iload 0 (stretch row ``phase_margin_noload``).
        psrr_tran at 100 kHz, iload 0 (``xcheck_100k_on``,
        ``xcheck_100k_off``). ``iq_noload``.
-     - covered on the schematic without the FBPEC. At no load the margin
-       is 65.6 degrees at worst (ff_hot), the .tran cross-check at 100 kHz
-       differs from .ac by 0.041 dB at most, and the no-load current is
-       7.11 uA at ff_hot.
+     - covered on the schematic. At no load the margin is 63.3 degrees
+       at worst (ff_hot, EN 1), the .tran cross-check at 100 kHz differs
+       from .ac by 0.063 dB at most, and the no-load current is 9.80 uA
+       at ff_hot with EN 1 (loop, op and psrr_tran runs at commits
+       8ed63c3 and 520b2fa).
    * - DR3
      - iload 0 and 1m, EN 1, tt and ss_cold. Above about 1 kHz C_c holds
        the pass gate to VOUT, so PSRR at 100 kHz is close to the magnitude
@@ -96,7 +98,13 @@ schematic at tt, ss_cold and ff_hot, unless they name another run.
        budget conflicts with ``phase_margin``.
      - ``psrr_100k_on`` and ``fbpec_gain_100k`` at iload 0 and 1m, three
        corners. loop bench figure at 100 kHz.
-     - not built yet
+     - covered on the schematic. With EN 0 the loop alone gives 10.3 to
+       20.1 dB at 100 kHz, and with EN 1 23.4 to 29.6 dB, an improvement
+       of 9.4 to 14.8 dB. \|T\| at 100 kHz rises from 8.9 to 20.8 dB
+       with EN 0 to 20.3 to 26.0 dB with EN 1. The FBPEC gives 30.9 to
+       33.2 uS into the gate at 100 kHz, not the 70 to 80 uS of this
+       budget, because the two-stage amplifier leaves more of \|T\| to
+       start from (psrr and loop runs at commit 8ed63c3).
    * - DR4
      - EN 1 at ss_cold and ff_hot, any load. With the FVF input on divider
        tap 6 (0.3375 V DC), node C lies between 0.085 V (ss_cold) and
@@ -111,7 +119,9 @@ schematic at tt, ss_cold and ff_hot, unless they name another run.
        The fbpec bench at commit c34aca5 gives MP1 147, 256 and 21 mV
        over its Vdsat and MP2 33, 21 and 40 mV at tt, ss_cold and ff_hot
        (rows ``case_fbpec_headroom_in`` and ``case_fbpec_headroom_shunt``).
-       The psrr rows wait for the FBPEC in the block.
+       In the block the psrr rows with EN 1 hold at both corners (52.5 dB
+       at 1 kHz and 23.4 dB at 100 kHz at worst, ss_cold with 1 mA, psrr
+       run at commit 8ed63c3).
    * - DR5
      - Sizing script, any iload. In the block, node B sees C_c times the
        gain from the gate to VOUT, about 20 pF (ss_cold, 1 mA) to 116 pF
@@ -123,12 +133,15 @@ schematic at tt, ss_cold and ff_hot, unless they name another run.
        Tian \|T\| at 100 kHz, EN 1 over EN 0.
      - The tests of ``scripts/size_fbpec.tcl``. The ``fbpec_in_block`` check
        against the loop bench.
-     - sizing script built. Its check finds the gate's impedance from an
-       .ac of the block at each load and puts C_B in series with it. With
-       C_B between node B and the gate, C_load is 7.528 pF at every corner
+     - covered. Its check finds the gate's impedance from an .ac of the
+       block at each load and puts C_B in series with it. With C_B
+       between node B and the gate, C_load is 7.528 pF at every corner
        and load, and the predicted p_B lies within 0.83 to 1.12 of the .ac
-       (``make size`` at commit 0ed77be). The ``fbpec_in_block`` check
-       waits for the FBPEC in the block.
+       (``make size`` at commit 0ed77be). Its block step predicts the
+       FBPEC's improvement at 100 kHz within 0.28 dB of the rise of the
+       block's 1 + T from EN 0 to EN 1, and the rise of \|T\| is 0.4 to
+       1.3 dB smaller (``tclsh scripts/size_fbpec.tcl block`` at commit
+       520b2fa, in ldo_fbpec.rst).
    * - DR6
      - ``miller_fifth`` at 10 uA, ff_hot. With R_c unchanged, the zero
        moves up together with the unity-gain frequency. A loop with a wide
@@ -143,13 +156,15 @@ schematic at tt, ss_cold and ff_hot, unless they name another run.
        not weakened for it.
      - ``miller_fifth`` fault in CI. loop bench at ff_hot and tt, 10 uA,
        EN 0 and 1, with and without the patch.
-     - fault planted and not caught, listed. The loop bench at 10 uA, EN 0
-       and 1, gave 85.2, 84.1 and 83.7 degrees at tt, ss_cold and ff_hot,
-       and 60.0, 56.3 and 61.8 with C_m at a fifth (``signoff sim`` on
-       copies of commit 1eaa517, in ldo_fbpec.rst, Planted faults). With
-       ideal 0.5 uA tail and sink currents, as in the model, the cut left
-       43.0 degrees at ff_hot. The bias cell's larger currents there are
-       what keep the row. The loop is not weakened for the fault.
+     - fault planted and not caught, listed. With the FBPEC in the block
+       the loop bench at 10 uA gives 84.6, 83.6 and 82.6 degrees with EN 0
+       at tt, ss_cold and ff_hot, and 59.1, 55.6 and 60.1 with C_m at a
+       fifth. With EN 1 the cut leaves 80.1 degrees or more (loop runs on
+       a copy of commit 520b2fa with the patch, in ldo_fbpec.rst, Planted
+       faults). With ideal 0.5 uA tail and sink currents, as in the
+       model, the cut left 43.0 degrees at ff_hot before the FBPEC was in
+       the block. The bias cell's larger currents there are what keep the
+       row. The loop is not weakened for the fault.
    * - DR7
      - EN_FBPEC rising at 0, 10 uA and 1 mA. If one EN signal releases the
        bias and closes the node B switch at once, node B is at a rail when
@@ -241,8 +256,12 @@ Review of the loop change
        at 10 uA with EN 1 and 20 pF of rail. The two-stage plan keeps
        C_out at 20 pF and moves C_c to 3 pF.
      - loop bench with EN 1 at three corners
-     - the loop bench runs, but EN 1 has no FBPEC to switch yet. Still
-       listed as ``review_pm_fbpec_on``.
+     - covered on the schematic. With the FBPEC in the block the margin
+       at 10 uA with EN 1 is 83.8, 84.2 and 81.3 degrees at tt, ss_cold
+       and ff_hot, and 79.0, 81.0 and 74.7 with 20 pF of rail. The
+       crossover moves to 3.0 to 3.4 MHz, above the model's, and the
+       margins hold (loop run at commit 8ed63c3). The listed case
+       ``review_pm_fbpec_on`` is dropped.
    * - DR12
      - Rail capacitance at VOUT. With 100 pF of rail beside 50 pF of C_out,
        the 10 uA pole falls to 0.21 MHz and the margin with EN 1 is about
@@ -254,9 +273,10 @@ Review of the loop change
        the binding rows hold up to 60 pF and the no-load stretch row up to
        20 pF.
      - loop bench at 0 and 20 pF of rail, row ``case_rail_20p``
-     - covered on the schematic without the FBPEC. At 20 pF the margin is
-       75.6 degrees at worst from 10 uA to 1 mA (ff_hot, 10 uA) and 58.9
-       degrees at no load (tt).
+     - covered on the schematic. At 20 pF the margin is 74.7 degrees at
+       worst from 10 uA to 1 mA (ff_hot, 10 uA, EN 0 and EN 1) and 58.3
+       degrees at no load (ff_hot, EN 0), in the loop run at commit
+       8ed63c3.
    * - DR13
      - The ``startup_removed`` fault. Without its start-up the bias cell
        can sit at zero current both in .op and after the ramp, so
@@ -289,11 +309,13 @@ Review of the loop change
        DC current into the gate.
      - op bench at three corners, iload 0 and 1m, EN 1, and the ``vout``
        row with EN 1
-     - built in the FBPEC cell, with an NMOS load MN3 on node B that a slow
-       servo makes a diode at DC. The fbpec bench at commit c34aca5 puts
-       node B at 0.51 to 0.57 V and 0 nA into the held gate at every
-       corner and load (``case_fbpec_gate_dc``). The op bench's figure
-       waits for the FBPEC in the block.
+     - covered on the schematic, with an NMOS load MN3 on node B that a
+       slow servo makes a diode at DC. The fbpec bench puts node B at 0.51
+       to 0.57 V and 0 nA into the held gate at every corner and load
+       (``case_fbpec_gate_dc``). In the block the op bench's
+       ``gate_dc_na`` is -0.038 to 0.303 nA, the same with EN 0 and EN 1
+       to within 0.03 pA, and VOUT with EN 1 lies within 0.1 mV of EN 0
+       (op run at commit 8ed63c3).
    * - DR15
      - EN 1 at 1 kHz and 1 mA, every corner. The single-stage amplifier of
        that plan reached a gain of only 14 to 29, so PSRR at 1 kHz was
@@ -306,8 +328,9 @@ Review of the loop change
        reachable with one stage (DR17), so the amplifier now has two.
      - ``psrr_1k_on`` and ``psrr_1k_off`` at ss_cold, 1 mA. op bench
        printing the amplifier's output headroom at ff_hot, iload 0
-     - EN 0 part covered on the schematic (see DR17). The FBPEC's side is
-       not built yet.
+     - covered on the schematic. With EN 1 PSRR at 1 kHz is 52.5 dB at
+       ss_cold with 1 mA, 2.8 dB under EN 0, and 59.8 dB at ss_cold with
+       no load, 7.2 dB under EN 0 (psrr run at commit 8ed63c3).
    * - DR16
      - EN_FBPEC rising at tt and ff_hot. A hold device that carries the
        imbalance of DR14 sits 35 to 155 mV away from the gate, so a
@@ -392,11 +415,12 @@ part fixed it, so this section records no new review.
        ``pass_miller_fifth`` (C_c), each failing ``spec:phase_margin``,
        which is judged at EN 0 and EN 1.
      - the two faults. loop bench with and without each patch.
-     - ``miller_fifth`` planted and not caught (56.3 degrees at worst).
-       ``pass_miller_fifth`` waits for the FBPEC. Without it, C_c at a
-       fifth (0.60 pF) leaves 60.3, 68.4 and 51.0 degrees at tt, ss_cold
-       and ff_hot with 10 uA, in ``signoff sim`` loop runs on a copy of
-       commit 1eaa517 with that change.
+     - ``pass_miller_fifth`` planted and caught. C_c at a fifth leaves
+       28.6, 27.1 and 28.4 degrees at 10 uA with EN 1 at tt, ss_cold and
+       ff_hot, and 61.0, 68.5 and 53.0 with EN 0. ``miller_fifth`` is
+       planted and not caught (55.6 degrees at worst, ss_cold, 10 uA,
+       EN 0). Both from loop runs on copies of commit 520b2fa with each
+       patch, in ldo_fbpec.rst, Planted faults.
    * - DR19
      - 0 to 1 mA in 1 us from no load, EN 0. The first stage slews X at
        about 62.5 mV/us, and VOUT falls to 0.12 V at tt in the model.
@@ -430,8 +454,9 @@ part fixed it, so this section records no new review.
        replica that biases node A follows VIN, so the input coupling's
        corner was lowered to about 1.7 kHz. The fbpec bench at commit
        0ed77be gives at most 0.055, 0.92 and 0.50 uS from VIN at 1, 10
-       and 100 kHz (``case_fbpec_vin_*``). The psrr rows wait for the
-       FBPEC in the block.
+       and 100 kHz (``case_fbpec_vin_*``). In the block at ff_hot with no
+       load PSRR with EN 1 is 68.2 dB at 1 kHz and 29.6 dB at 100 kHz
+       (psrr run at commit 8ed63c3).
    * - DR22
      - ss_cold with 1 mA. With an ideal 1 mA source as the load, .op found
        VOUT at -8.4 V with the pass array off.
@@ -478,8 +503,11 @@ FBPEC cell. DR25 and DR26 concern the block's layout and wait for it.
        30.9 to 32.9 uS at 100 kHz, at most 37.5 uS from 100 kHz to 10 MHz,
        corners of 35 to 40 kHz and first poles of 7.9 to 16 MHz, at commit
        0ed77be after the sizing script
-       (``case_fbpec_*``). The loop with EN 1 waits for the FBPEC in the
-       block.
+       (``case_fbpec_*``). In the block the loop bench reads the same
+       band within 1 percent (30.9 to 33.2 uS at 100 kHz, 18.9 to 29.8 uS
+       at 10 MHz), and the margin with EN 1 is 81.3 degrees at worst from
+       10 uA to 1 mA (loop run at commit 8ed63c3, in ldo_fbpec.rst, The
+       FBPEC in the loop).
    * - DR24
      - EN_FBPEC rising after a long off time, ss_cold. The off state draws
        no bias, so node A and node B restart far from their DC points,
@@ -532,7 +560,13 @@ It also found that the ``ccap_open`` fault leaves 0.7 to 0.9 uS at
      - The sequencer precharges G3 and C_B's plate, or ``startup_iq`` is
        read once the sequencer reports done.
      - startup bench with the FBPEC in the block
-     - not built yet, listed as ``review_startup_iq_servo``
+     - does not occur in the block. With EN tied to VIN the VIN current
+       over the row's window is 7.44, 5.90 and 9.83 uA after the 1 us
+       ramp and 7.45, 5.91 and 9.78 uA after the 1 ms ramp at tt, ss_cold
+       and ff_hot, within 0.03 uA of the op bench (startup run at commit
+       8ed63c3). The FBPEC's current is set by the bias cell's two sinks
+       and the mirror, not by MN3. The listed case
+       ``review_startup_iq_servo`` is dropped.
    * - DR28
      - The sizing script. With C_B on node B, node B's output resistance
        (4.2 to 6.4 MOhm) puts p_B at 5 to 8 kHz, on the servo's resonance,
@@ -587,18 +621,18 @@ It also found that the ``ccap_open`` fault leaves 0.7 to 0.9 uS at
      - low
      - None in the cell. The budget is restated with the as-built spread.
      - ``iq_noload`` with the FBPEC in the block
-     - the fbpec bench reads 2.89 uA at ff_hot; the block's row waits
+     - covered on the schematic. The block draws 9.80 uA at ff_hot with
+       EN 1, of which the FBPEC takes 2.88 uA, so the margin to row 1 is
+       2.2 uA (op run at commit 8ed63c3).
 
 Listed cases
 ------------
 
-DR11 stays on the pending list under its own key until the loop bench has
-been run with the FBPEC. DR12 was dropped from the list once the loop bench
-ran at 20 pF of rail and the row ``case_rail_20p`` held it. DR13 was
-dropped once the startup bench and ``case_dead_bias`` existed and the
-``startup_removed`` fault was caught. The ``miller_fifth`` fault of DR6
-and DR18 stands as a pending fault::
+DR11 was dropped from the pending list once the loop bench ran with the
+FBPEC in the block, and DR27 once the startup bench did. DR12 was dropped
+once the loop bench ran at 20 pF of rail and the row ``case_rail_20p``
+held it. DR13 was dropped once the startup bench and ``case_dead_bias``
+existed and the ``startup_removed`` fault was caught. The
+``miller_fifth`` fault of DR6 and DR18 stands as a pending fault::
 
-   lubrailkit:miss:review_pm_fbpec_on                with EN 1 the loop budget gives 34 to 40 degrees at 10 uA, under phase_margin; the FBPEC is not in the block yet
-   lubrailkit:miss:review_startup_iq_servo           DR27: startup_iq is read while the FBPEC's servo still charges MN3's gate; the FBPEC is not in the block yet
-   ldo_fbpec:faults:miller_fifth                     C_m at a fifth leaves 56.3 deg at worst (ss_cold, 10 uA, EN 0) on the schematic, so phase_margin holds
+   ldo_fbpec:faults:miller_fifth                     C_m at a fifth leaves 55.6 deg at worst (ss_cold, 10 uA, EN 0) on the schematic with the FBPEC in, so phase_margin holds

@@ -4,9 +4,9 @@ lubrailkit is a Magic Tcl package of matched layout primitives for the
 1.2 V devices of the IHP SG13G2 PDK. Every primitive draws its layout and
 writes its SPICE netlist from the same parameter dict, so LVS compares what
 we meant with what was drawn. The regulator `ldo_fbpec` is built from these
-primitives. So far its schematic holds the bias cell, the two-stage error
-amplifier, the pass array, the divider and the compensation, but not the
-FBPEC, and it is not laid out yet. `doc/primitives.rst` describes how the cells are drawn,
+primitives. Its schematic holds the bias cell, the two-stage error
+amplifier, the pass array, the divider, the compensation and the FBPEC,
+and it is not laid out yet. `doc/primitives.rst` describes how the cells are drawn,
 `doc/ldo_fbpec.rst` describes the regulator and its benches, and
 `doc/design_review.rst` holds the reviews of the regulator's plan.
 
@@ -26,7 +26,7 @@ ring check fails or when `signoff` exits non-zero. The whole run takes minutes.
 | `make rings` | checks the tap ring of every listed cell in `build/gds` |
 | `make bench CORNER=ss_cold` | builds, then runs every bench of the block at that corner (tt by default) |
 | `make mc N=500` | builds, then runs the op bench over N mismatch samples at tt (30 by default) |
-| `make size` | builds, chooses the FBPEC's R_s, C_cap, C_in and C_B into `tcl/lubrailkit/fbpec_sizes.tcl` (a generated file), rebuilds, and holds the predicted node B pole against .ac at every corner and load |
+| `make size` | builds, chooses the FBPEC's R_s, C_cap, C_in and C_B into `tcl/lubrailkit/fbpec_sizes.tcl` (a generated file), rebuilds, holds the predicted node B pole against .ac at every corner and load, and holds the predicted improvement at 100 kHz against the block's loop |
 | `make test` | builds, runs `tests/run.tcl`, the ring check tests and `make rings`, prints their combined count, runs sign-off and prints `signoff/pending` |
 | `make clean` | removes `build/` |
 
@@ -130,16 +130,16 @@ then `B`, in its layout and in its SPICE view alike.
 ## Regulator
 
 `cells/ldo_fbpec.spice` is the regulator's hand-written schematic, with
-its bias cell in `cells/ldo_bias.spice` and the FBPEC, not yet in the
-block, in `cells/fbpec.spice`. Every primitive they instantiate is one
+its bias cell in `cells/ldo_bias.spice` and the FBPEC in
+`cells/fbpec.spice`. Every primitive they instantiate is one
 call in the parameter table, `tcl/lubrailkit/ldo_fbpec.tcl`, and `make`
 builds those parts with the example cells. The benches are plain ngspice decks in `benches/`, which
 `signoff` runs at its three corners:
 
 | Bench | Prints |
 | --- | --- |
-| `benches/op.sp` | VOUT at both ends of VIN, the VIN current, line regulation, the pass gate and node X, every branch's current, the amplifier's DC gain, the sink's output resistance, and the Vds minus Vdsat of the bias cell's devices and of the amplifier |
-| `benches/loop.sp` | phase margin, unity-gain frequency, gain margin and loop gain at 1 and 100 kHz, by a Tian probe between VOUT and VSENSE, at 0 and 20 pF of rail capacitance |
+| `benches/op.sp` | VOUT at both ends of VIN, the VIN current, line regulation, the pass gate and node X, every branch's current, the FBPEC's current and the gate's DC current, the amplifier's DC gain, the sink's output resistance, and the Vds minus Vdsat of the bias cell's devices and of the amplifier |
+| `benches/loop.sp` | phase margin, unity-gain frequency, gain margin, loop gain and 1 + T at 1 and 100 kHz, by a Tian probe between VOUT and VSENSE, at 0 and 20 pF of rail capacitance, and the FBPEC's transconductance into the gate in the closed loop at 10 kHz, 100 kHz, 1 MHz and 10 MHz |
 | `benches/fbpec.sp` | the FBPEC alone with its bias cell: its transconductance into a held pass gate at 10 kHz, 100 kHz, 1 MHz and 10 MHz, its band's edges, its transadmittance from VIN, its load on the gate, its current, and the headroom of its FVF |
 | `benches/leak.sp` | the pass array's off-leakage with its gate on its source, at VIN less 0.9 V of Vsd |
 | `benches/psrr.sp` | PSRR at 1 kHz, 100 kHz and 1 MHz with EN_FBPEC low and high, by .ac |
@@ -147,7 +147,9 @@ builds those parts with the example cells. The benches are plain ngspice decks i
 | `benches/startup.sp` | VOUT, the VIN current and the current in R_t after VIN rises from 0 in 1 us or 1 ms, the current in R_t over its value at a live operating point (`bias_ratio`), and the start-up time |
 
 The op bench prints no regulator figure when the pass gate lies outside
-0.2 V to 50 mV under VIN, because the loop has then lost control.
+0.2 V to 50 mV under VIN, because the loop has then lost control. Every
+bench ends with an error when .op finds no DC point, instead of taking
+the end of ngspice's fallback transient run.
 `benches/loop_lc.sp` breaks the loop with a large inductor and capacitor
 instead, and also prints the amplifier's gain with the loop open at
 10 mHz. The unit tests hold its phase margin against the Tian probe's,
