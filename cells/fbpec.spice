@@ -44,9 +44,11 @@ XCB GATE bp VSS fb_cb
 * VIN, since nothing else holds them once the currents stop: at ss_cold,
 * .op of the block found no DC point with them floating. MOFFA is long
 * for less leakage into node A with EN high, which still lifts node A by
-* 7 mV at ff_hot.
-* Node B, C_B's bottom plate and the servo's nodes sit near VSS through
-* leakage while EN is low; the sequencer is to hold them.
+* 7 mV at ff_hot. For the same reason EN's complement pulls node B to
+* VSS and ties C_h and the servo's gate line to node B. Tied to VSS, those
+* two leaked enough at ff_hot with EN high to move node B by 84 mV through
+* the servo's 44 MOhm. C_B's bottom plate is left floating, because held
+* it would hang C_B on the gate with EN low.
 XENF d EN IFVF VSS fb_en_fvf
 XENR vga EN IREP VSS fb_en_rep
 XOFFF d EN VIN VIN fb_off_fvf
@@ -55,4 +57,9 @@ XOFFA a EN VIN VIN fb_off_in
 XOFFG vga EN VIN VIN fb_off_ra
 XOFFC c EN VIN VIN fb_off_shunt
 XOFFCR cr EN VIN VIN fb_off_rep_shunt
+XENBP enb EN VIN VIN fb_enb_p
+XENBN enb EN VSS VSS fb_enb_n
+XOFFB b enb VSS VSS fb_off_node_b
+XOFFH g3 enb b VSS fb_off_hold
+XOFFS vgs enb b VSS fb_off_servo
 .ends

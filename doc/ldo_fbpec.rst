@@ -342,6 +342,12 @@ plate. The order of these steps on EN's edges comes with the sequencer.
        0.3/1 um for node A
      - bias sinks' switches, pull-ups of node D, the replica's gate,
        node A, MRA's gate, node C and the replica's node C
+   * - EN low
+     - ``fb_enb_p``, ``fb_enb_n``, ``fb_off_node_b``, ``fb_off_hold``,
+       ``fb_off_servo``
+     - 2 fingers of 0.3/0.13 um each, 0.3/1 um for the last two
+     - EN's complement, node B's pull-down, and the ties of C_h and the
+       servo's gate line to node B
 
 R_s, C_cap, C_in and C_B are chosen by the sizing script (see FBPEC
 sizing). Before it, with C_cap of 22.1 pF and C_B of 10 pF, the parts took
@@ -514,7 +520,7 @@ that the parameter table reads.
 In the block node B sees C_B in series with the pass gate, and the gate
 is held by the second stage through C_m and tied to VOUT through C_c, so
 its impedance changes with the load (DR5). The script finds it from an
-.ac of the block without the FBPEC, with a 1 A AC current into the pass
+.ac of the block with EN 0, with a 1 A AC current into the pass
 gate of a copy of the block's netlist, at each load of the
 specification. C_load is the capacitance of C_B in series with that
 impedance, taken at the pole that C_B alone would give, and p_B is
@@ -941,9 +947,9 @@ ff_hot. The quiescent current with EN 1 is 9.80 uA at ff_hot, 2.2 uA
 under row 1. The start-up to within 3 percent took 30.1 us at ss_cold
 before the FBPEC was in the block and 62.0 us now. With EN tied to VIN the
 FBPEC starts together with the loop, and its nodes settle through their
-own slow paths. The EN_FBPEC sequencer, not built yet, is to order that. PSRR at 1 MHz rests on
-C_out against the pass array's capacitance and stays under the stretch
-row's 20 dB.
+own slow paths. The EN_FBPEC sequencer, not built yet, is to order that.
+PSRR at 1 MHz rests on C_out against the pass array's capacitance and
+stays under the stretch row's 20 dB.
 
 The op bench's further figures come from ``signoff sim
 signoff/ldo_fbpec.toml op --schematic --samples 0 --at iload=0,1m --at
@@ -1034,9 +1040,10 @@ ideal divider. With the FBPEC off its worst margins over the three
 corners were 59, 71, 84 and 84 degrees at the 4 uA floor, 10 uA, 0.5 mA
 and 1 mA, and 49, 64, 82 and 83 degrees with 20 pF of rail. The loop
 bench (``signoff sim signoff/ldo_fbpec.toml loop --schematic`` at commit
-1eaa517, whose loop is the one measured here) gave 65.6, 83.7, 92.1 and
+1eaa517, before the FBPEC was in the block) gave 65.6, 83.7, 92.1 and
 93.6 degrees, and 58.9, 75.6, 91.7 and 93.3 degrees with 20 pF. The
-block has 6 to 13 degrees more.
+block has 6 to 13 degrees more. With the FBPEC in the block and EN 0 the
+same figures moved by 1.3 degrees or less (loop run at commit 8ed63c3).
 
 The difference is the bias cell's currents. At ff_hot, where the model
 had every FBPEC-off worst case, the cell gives 0.85 uA of tail and
@@ -1064,8 +1071,8 @@ at 1 kHz was 54.8 to 59.1 dB in the model and is 55.3 to 73.9 dB in the
 block, and PSRR at 100 kHz from the loop alone was 9.4 to 16.9 dB in the
 model and is 10.7 to 20.8 dB in the block.
 
-After the 1 us ramp at ss_cold, VOUT takes 30 us to enter its band for
-good, which misses the stretch row ``startup_time`` (20 us). A copy of the
+Before the FBPEC was in the block, VOUT took 30 us after the 1 us ramp at
+ss_cold to enter its band for good, which misses the stretch row ``startup_time`` (20 us). A copy of the
 startup bench with probes on X and the gate (ss_cold, 1 us ramp, commit
 f195268) showed VOUT at 0.51 V at the end of the ramp and between 0.49
 and 0.57 V until 15 us, while X rose from 0.65 V to 1.08 V and the gate
@@ -1206,9 +1213,16 @@ node B gain their wiring.
 
 With EN 0 the FBPEC's bias is cut, and four pull-ups to VIN hold node A,
 MRA's gate, node C and the replica's node C, beside the two of the
-earlier cell. Without them those nodes floated, and at ss_cold the op and
-psrr benches found no DC point with EN 0 (VOUT 0.48 V at the end of
-ngspice's fallback transient run, which the benches now refuse). In the
+earlier cell. An inverter gives EN's complement, which pulls node B to
+VSS and ties C_h and the servo's gate line to node B. Without them those
+nodes floated, and at ss_cold the op and psrr benches found no DC point
+with EN 0 (VOUT 0.48 V at the end of ngspice's fallback transient run,
+which the benches now refuse). Tied to VSS instead of node B, the two on
+C_h and the servo's line leaked enough at ff_hot with EN 1 to lift node B
+by 84 mV and cut the FBPEC at 10 kHz from 5.5 to 0.5 uS. C_B's bottom
+plate stays floating with EN 0, because a pull-down there would hang C_B
+on the gate (PSRR at 1 MHz with EN 0 fell from 1.5 to -8.4 dB at
+ss_cold with 1 mA when we tried it). In the
 cell bench (``signoff sim signoff/ldo_fbpec.toml fbpec --schematic`` at
 commits 644badb and 520b2fa) the pull-ups left every figure within 0.1
 percent at tt and ss_cold. At ff_hot their leakage with EN high raised

@@ -54,6 +54,11 @@ namespace eval lub {
         {lub::passarray fb_off_ra -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
         {lub::passarray fb_off_shunt -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
         {lub::passarray fb_off_rep_shunt -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_enb_p -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_enb_n -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_off_node_b -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_off_hold -dev sg13_lv_nmos -w 0.3 -l 1 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_off_servo -dev sg13_lv_nmos -w 0.3 -l 1 -fingers 2 -current 0.01 -ring ptap}
     }]
 }
 
