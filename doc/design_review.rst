@@ -65,7 +65,7 @@ schematic at tt, ss_cold and ff_hot, unless they name another run.
      - covered on the schematic. The gate sits at 0.427 V at ss_cold
        with 1 mA, and at 0.481 V at ss, 85 C, 1.1 V in the crossing run.
        PSRR at 1 kHz is 55.3 dB at worst with EN 0 and 52.5 dB with EN 1
-       (ss_cold, 1 mA, psrr run at commit 8ed63c3).
+       (ss_cold, 1 mA, psrr run at commit 754d872).
    * - DR2
      - iload 0 at tt and ff_hot, EN 0 and 1. A 1.6 MOhm divider draws
        0.56 uA, which puts the no-load output pole at 41 to 50 kHz and
@@ -82,8 +82,8 @@ schematic at tt, ss_cold and ff_hot, unless they name another run.
      - covered on the schematic. At no load the margin is 63.3 degrees
        at worst (ff_hot, EN 1), the .tran cross-check at 100 kHz differs
        from .ac by 0.063 dB at most, and the no-load current is 9.80 uA
-       at ff_hot with EN 1 (loop, op and psrr_tran runs at commits
-       8ed63c3 and 520b2fa).
+       at ff_hot with EN 1 (loop, op and psrr_tran runs at commit
+       754d872).
    * - DR3
      - iload 0 and 1m, EN 1, tt and ss_cold. Above about 1 kHz C_c holds
        the pass gate to VOUT, so PSRR at 100 kHz is close to the magnitude
@@ -99,12 +99,12 @@ schematic at tt, ss_cold and ff_hot, unless they name another run.
      - ``psrr_100k_on`` and ``fbpec_gain_100k`` at iload 0 and 1m, three
        corners. loop bench figure at 100 kHz.
      - covered on the schematic. With EN 0 the loop alone gives 10.3 to
-       20.1 dB at 100 kHz, and with EN 1 23.4 to 29.6 dB, an improvement
-       of 9.4 to 14.8 dB. \|T\| at 100 kHz rises from 8.9 to 20.8 dB
+       17.1 dB at 100 kHz, and with EN 1 23.4 to 29.6 dB, an improvement
+       of 10.3 to 14.8 dB. \|T\| at 100 kHz rises from 8.9 to 20.5 dB
        with EN 0 to 20.3 to 26.0 dB with EN 1. The FBPEC gives 30.9 to
        33.2 uS into the gate at 100 kHz, not the 70 to 80 uS of this
        budget, because the two-stage amplifier leaves more of \|T\| to
-       start from (psrr and loop runs at commit 8ed63c3).
+       start from (psrr and loop runs at commit 754d872).
    * - DR4
      - EN 1 at ss_cold and ff_hot, any load. With the FVF input on divider
        tap 6 (0.3375 V DC), node C lies between 0.085 V (ss_cold) and
@@ -121,7 +121,7 @@ schematic at tt, ss_cold and ff_hot, unless they name another run.
        (rows ``case_fbpec_headroom_in`` and ``case_fbpec_headroom_shunt``).
        In the block the psrr rows with EN 1 hold at both corners (52.5 dB
        at 1 kHz and 23.4 dB at 100 kHz at worst, ss_cold with 1 mA, psrr
-       run at commit 8ed63c3).
+       run at commit 754d872).
    * - DR5
      - Sizing script, any iload. In the block, node B sees C_c times the
        gain from the gate to VOUT, about 20 pF (ss_cold, 1 mA) to 116 pF
@@ -138,10 +138,13 @@ schematic at tt, ss_cold and ff_hot, unless they name another run.
        between node B and the gate, C_load is 7.528 pF at every corner
        and load, and the predicted p_B lies within 0.83 to 1.12 of the .ac
        (``make size`` at commit 0ed77be). Its block step predicts the
-       FBPEC's improvement at 100 kHz within 0.28 dB of the rise of the
-       block's 1 + T from EN 0 to EN 1, and the rise of \|T\| is 0.4 to
-       1.3 dB smaller (``tclsh scripts/size_fbpec.tcl block`` at commit
-       520b2fa, in ldo_fbpec.rst).
+       FBPEC's improvement at 100 kHz within 0.29 dB of the rise of the
+       block's 1 + T from EN 0 to EN 1 at five points, and 0.70 dB under
+       it at ff_hot with no load, where EN 0 now loads the gate through
+       C_B. That point fails the step's 0.5 dB and is listed as
+       ``fbpec_in_block_ff_hot``. The rise of \|T\| is 0.4 to 1.5 dB
+       smaller (``tclsh scripts/size_fbpec.tcl block`` at commit 754d872,
+       in ldo_fbpec.rst).
    * - DR6
      - ``miller_fifth`` at 10 uA, ff_hot. With R_c unchanged, the zero
        moves up together with the unity-gain frequency. A loop with a wide
@@ -157,10 +160,10 @@ schematic at tt, ss_cold and ff_hot, unless they name another run.
      - ``miller_fifth`` fault in CI. loop bench at ff_hot and tt, 10 uA,
        EN 0 and 1, with and without the patch.
      - fault planted and not caught, listed. With the FBPEC in the block
-       the loop bench at 10 uA gives 84.6, 83.6 and 82.6 degrees with EN 0
-       at tt, ss_cold and ff_hot, and 59.1, 55.6 and 60.1 with C_m at a
+       the loop bench at 10 uA gives 84.6, 83.6 and 83.0 degrees with EN 0
+       at tt, ss_cold and ff_hot, and 59.1, 55.6 and 60.4 with C_m at a
        fifth. With EN 1 the cut leaves 80.1 degrees or more (loop runs on
-       a copy of commit 520b2fa with the patch, in ldo_fbpec.rst, Planted
+       a copy of commit 754d872 with the patch, in ldo_fbpec.rst, Planted
        faults). With ideal 0.5 uA tail and sink currents, as in the
        model, the cut left 43.0 degrees at ff_hot before the FBPEC was in
        the block. The bias cell's larger currents there are what keep the
@@ -257,10 +260,10 @@ Review of the loop change
        C_out at 20 pF and moves C_c to 3 pF.
      - loop bench with EN 1 at three corners
      - covered on the schematic. With the FBPEC in the block the margin
-       at 10 uA with EN 1 is 83.8, 84.2 and 81.3 degrees at tt, ss_cold
-       and ff_hot, and 79.0, 81.0 and 74.7 with 20 pF of rail. The
+       at 10 uA with EN 1 is 83.8, 84.0 and 81.2 degrees at tt, ss_cold
+       and ff_hot, and 78.9, 80.9 and 74.7 with 20 pF of rail. The
        crossover moves to 3.0 to 3.4 MHz, above the model's, and the
-       margins hold (loop run at commit 8ed63c3). The listed case
+       margins hold (loop run at commit 754d872). The listed case
        ``review_pm_fbpec_on`` is dropped.
    * - DR12
      - Rail capacitance at VOUT. With 100 pF of rail beside 50 pF of C_out,
@@ -274,9 +277,8 @@ Review of the loop change
        20 pF.
      - loop bench at 0 and 20 pF of rail, row ``case_rail_20p``
      - covered on the schematic. At 20 pF the margin is 74.7 degrees at
-       worst from 10 uA to 1 mA (ff_hot, 10 uA, EN 0 and EN 1) and 58.3
-       degrees at no load (ff_hot, EN 0), in the loop run at commit
-       8ed63c3.
+       worst from 10 uA to 1 mA (ff_hot, 10 uA, EN 1) and 58.5 degrees at
+       no load (tt, EN 0), in the loop run at commit 754d872.
    * - DR13
      - The ``startup_removed`` fault. Without its start-up the bias cell
        can sit at zero current both in .op and after the ramp, so
@@ -315,7 +317,7 @@ Review of the loop change
        (``case_fbpec_gate_dc``). In the block the op bench's
        ``gate_dc_na`` is -0.038 to 0.303 nA, the same with EN 0 and EN 1
        to within 0.03 pA, and VOUT with EN 1 lies within 0.1 mV of EN 0
-       (op run at commit 8ed63c3).
+       (op run at commit 754d872).
    * - DR15
      - EN 1 at 1 kHz and 1 mA, every corner. The single-stage amplifier of
        that plan reached a gain of only 14 to 29, so PSRR at 1 kHz was
@@ -330,7 +332,7 @@ Review of the loop change
        printing the amplifier's output headroom at ff_hot, iload 0
      - covered on the schematic. With EN 1 PSRR at 1 kHz is 52.5 dB at
        ss_cold with 1 mA, 2.8 dB under EN 0, and 59.8 dB at ss_cold with
-       no load, 7.2 dB under EN 0 (psrr run at commit 8ed63c3).
+       no load, 7.2 dB under EN 0 (psrr run at commit 754d872).
    * - DR16
      - EN_FBPEC rising at tt and ff_hot. A hold device that carries the
        imbalance of DR14 sits 35 to 155 mV away from the gate, so a
@@ -416,10 +418,10 @@ part fixed it, so this section records no new review.
        which is judged at EN 0 and EN 1.
      - the two faults. loop bench with and without each patch.
      - ``pass_miller_fifth`` planted and caught. C_c at a fifth leaves
-       28.6, 27.1 and 28.4 degrees at 10 uA with EN 1 at tt, ss_cold and
-       ff_hot, and 61.0, 68.5 and 53.0 with EN 0. ``miller_fifth`` is
+       28.6, 26.9 and 28.4 degrees at 10 uA with EN 1 at tt, ss_cold and
+       ff_hot, and 61.0, 68.5 and 54.5 with EN 0. ``miller_fifth`` is
        planted and not caught (55.6 degrees at worst, ss_cold, 10 uA,
-       EN 0). Both from loop runs on copies of commit 520b2fa with each
+       EN 0). Both from loop runs on copies of commit 754d872 with each
        patch, in ldo_fbpec.rst, Planted faults.
    * - DR19
      - 0 to 1 mA in 1 us from no load, EN 0. The first stage slews X at
@@ -456,7 +458,7 @@ part fixed it, so this section records no new review.
        0ed77be gives at most 0.055, 0.92 and 0.50 uS from VIN at 1, 10
        and 100 kHz (``case_fbpec_vin_*``). In the block at ff_hot with no
        load PSRR with EN 1 is 68.2 dB at 1 kHz and 29.6 dB at 100 kHz
-       (psrr run at commit 8ed63c3).
+       (psrr run at commit 754d872).
    * - DR22
      - ss_cold with 1 mA. With an ideal 1 mA source as the load, .op found
        VOUT at -8.4 V with the pass array off.
@@ -505,8 +507,8 @@ FBPEC cell. DR25 and DR26 concern the block's layout and wait for it.
        0ed77be after the sizing script
        (``case_fbpec_*``). In the block the loop bench reads the same
        band within 1 percent (30.9 to 33.2 uS at 100 kHz, 18.9 to 29.8 uS
-       at 10 MHz), and the margin with EN 1 is 81.3 degrees at worst from
-       10 uA to 1 mA (loop run at commit 8ed63c3, in ldo_fbpec.rst, The
+       at 10 MHz), and the margin with EN 1 is 81.2 degrees at worst from
+       10 uA to 1 mA (loop run at commit 754d872, in ldo_fbpec.rst, The
        FBPEC in the loop).
    * - DR24
      - EN_FBPEC rising after a long off time, ss_cold. The off state draws
@@ -564,7 +566,7 @@ It also found that the ``ccap_open`` fault leaves 0.7 to 0.9 uS at
        over the row's window is 7.44, 5.90 and 9.83 uA after the 1 us
        ramp and 7.45, 5.91 and 9.78 uA after the 1 ms ramp at tt, ss_cold
        and ff_hot, within 0.03 uA of the op bench (startup run at commit
-       8ed63c3). The FBPEC's current is set by the bias cell's two sinks
+       754d872). The FBPEC's current is set by the bias cell's two sinks
        and the mirror, not by MN3. The listed case
        ``review_startup_iq_servo`` is dropped.
    * - DR28
@@ -623,7 +625,7 @@ It also found that the ``ccap_open`` fault leaves 0.7 to 0.9 uS at
      - ``iq_noload`` with the FBPEC in the block
      - covered on the schematic. The block draws 9.80 uA at ff_hot with
        EN 1, of which the FBPEC takes 2.88 uA, so the margin to row 1 is
-       2.2 uA (op run at commit 8ed63c3).
+       2.2 uA (op run at commit 754d872).
 
 Listed cases
 ------------

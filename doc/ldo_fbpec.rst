@@ -838,9 +838,9 @@ Regulator results
 -----------------
 
 Figures on the schematic with the FBPEC in the block, from ``signoff sim
-signoff/ldo_fbpec.toml B --schematic`` with B each of op, loop, psrr and
-startup at commit 8ed63c3, and psrr_tran at commit 520b2fa, whose block
-and benches are the same. Every binding row is met on the schematic.
+signoff/ldo_fbpec.toml B --schematic`` with B each of op, loop, psrr,
+psrr_tran and startup at commit 754d872. Every binding row is met on the
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -857,7 +857,7 @@ and benches are the same. Every binding row is met on the schematic.
    * - VIN current at no load, EN 0 and EN 1 (uA)
      - 5.62, 7.43
      - 4.72, 5.88
-     - 6.92, 9.80
+     - 6.93, 9.80
    * - the FBPEC's VIN current, EN 1 (uA)
      - 1.81
      - 1.16
@@ -870,51 +870,51 @@ and benches are the same. Every binding row is met on the schematic.
    * - \|T\| at 100 kHz, EN 0 and EN 1, no load (dB)
      - 12.3, 20.7
      - 8.9, 20.3
-     - 16.1, 21.7
+     - 15.6, 21.7
    * - \|T\| at 100 kHz, EN 0 and EN 1, 1 mA (dB)
      - 16.0, 24.2
      - 10.8, 21.9
-     - 20.8, 26.0
+     - 20.5, 26.0
    * - PSRR at 1 kHz, EN 0 and EN 1, no load (dB)
-     - 68.8, 64.2
+     - 66.3, 64.2
      - 67.0, 59.8
-     - 69.0, 68.2
+     - 68.5, 68.2
    * - PSRR at 1 kHz, EN 0 and EN 1, 1 mA (dB)
-     - 62.1, 59.4
+     - 60.8, 59.4
      - 55.3, 52.5
-     - 64.9, 64.6
+     - 64.8, 64.6
    * - PSRR at 100 kHz, EN 0 and EN 1, no load (dB)
-     - 14.6, 26.8
+     - 14.7, 26.8
      - 10.3, 25.1
-     - 18.8, 29.6
+     - 16.3, 29.6
    * - PSRR at 100 kHz, EN 0 and EN 1, 1 mA (dB)
      - 15.8, 26.1
      - 10.9, 23.4
-     - 20.1, 29.5
+     - 17.1, 29.5
    * - improvement at 100 kHz, no load and 1 mA (dB)
      - 12.1, 10.3
      - 14.8, 12.5
-     - 10.8, 9.4
+     - 13.3, 12.5
    * - PSRR at 1 MHz, EN 1, no load and 1 mA (dB)
-     - 8.3, 10.9
+     - 8.3, 10.8
      - 7.4, 9.3
      - 9.3, 12.0
    * - phase margin, EN 1, no load, 10 uA, 0.5 mA, 1 mA (deg)
      - 64.3, 83.8, 97.6, 101.2
-     - 66.8, 84.2, 100.4, 105.2
-     - 63.3, 81.3, 94.4, 98.2
+     - 66.7, 84.0, 100.2, 105.1
+     - 63.3, 81.2, 94.4, 98.2
    * - the same with 20 pF of rail (deg)
-     - 60.3, 79.0, 90.7, 96.2
-     - 61.2, 81.0, 95.8, 102.2
-     - 60.1, 74.7, 85.9, 91.4
+     - 60.3, 78.9, 90.7, 96.1
+     - 61.2, 80.9, 95.7, 102.0
+     - 60.1, 74.7, 85.8, 91.3
    * - phase margin, EN 0, 10 uA, 0.5 mA, 1 mA (deg)
      - 84.6, 95.2, 95.8
      - 83.6, 92.1, 93.5
-     - 82.6, 97.5, 98.1
+     - 83.0, 97.7, 98.4
    * - the same with 20 pF of rail (deg)
      - 78.6, 94.4, 95.3
      - 79.3, 91.7, 93.3
-     - 74.7, 96.2, 97.3
+     - 75.4, 96.4, 97.5
    * - unity gain, EN 1, 10 uA and 1 mA (MHz)
      - 3.25, 7.39
      - 2.97, 5.00
@@ -924,17 +924,17 @@ and benches are the same. Every binding row is met on the schematic.
      - 11.6, 9.1, 10.4
      - 14.4, 7.6, 8.4
    * - largest .ac minus .tran, EN 0 and EN 1 (dB)
-     - 0.015, 0.453
+     - 0.257, 0.453
      - 0.041, 0.206
-     - 0.179, 0.089
+     - 0.030, 0.089
    * - start-up time after the 1 us ramp (us)
      - 7.6
-     - 62.0
+     - 61.8
      - 13.5
 
 The tightest cases of row 4 are at ss_cold with 1 mA, 52.5 dB with EN 1
-and 55.3 dB with EN 0, and at ff_hot with no load, 68.2 and 69.0 dB.
-With EN 1 PSRR at 1 kHz is 0.3 to 7.2 dB lower than with EN 0, most at
+and 55.3 dB with EN 0, and at ff_hot with no load, 68.2 and 68.5 dB.
+With EN 1 PSRR at 1 kHz is 0.2 to 7.2 dB lower than with EN 0, most at
 ss_cold with no load. At 1 kHz the FBPEC's band has fallen to under
 1 uS, and what it adds there is VIN's own ripple through its bias (the
 cell bench reads 0.055 uS from VIN at 1 kHz at ss_cold), which the loop's
@@ -945,7 +945,7 @@ pass array's gate current and the drain junctions on the gate.
 The worst phase margin lies at 10 uA in every corner, and with EN 1 at
 ff_hot. The quiescent current with EN 1 is 9.80 uA at ff_hot, 2.2 uA
 under row 1. The start-up to within 3 percent took 30.1 us at ss_cold
-before the FBPEC was in the block and 62.0 us now. With EN tied to VIN the
+before the FBPEC was in the block and 61.8 us now. With EN tied to VIN the
 FBPEC starts together with the loop, and its nodes settle through their
 own slow paths. The EN_FBPEC sequencer, not built yet, is to order that.
 PSRR at 1 MHz rests on C_out against the pass array's capacitance and
@@ -1043,7 +1043,7 @@ bench (``signoff sim signoff/ldo_fbpec.toml loop --schematic`` at commit
 1eaa517, before the FBPEC was in the block) gave 65.6, 83.7, 92.1 and
 93.6 degrees, and 58.9, 75.6, 91.7 and 93.3 degrees with 20 pF. The
 block has 6 to 13 degrees more. With the FBPEC in the block and EN 0 the
-same figures moved by 1.3 degrees or less (loop run at commit 8ed63c3).
+same figures moved by 0.7 degrees or less (loop run at commit 754d872).
 
 The difference is the bias cell's currents. At ff_hot, where the model
 had every FBPEC-off worst case, the cell gives 0.85 uA of tail and
@@ -1127,7 +1127,7 @@ in the unit tests.
      - 11.7, 33.1, 37.6, 29.8
 
 The cell bench figures are from ``signoff sim signoff/ldo_fbpec.toml
-fbpec --schematic`` at commit 8ed63c3, and the block's from the loop run
+fbpec --schematic`` at commit 754d872, and the block's from the loop run
 of Regulator results. The block's Y_f agrees with the cell within 1
 percent at every point and does not move with the load, so the FBPEC in
 the block is the cell that was measured. The plain current ratio differs
@@ -1143,7 +1143,7 @@ the last step of ``make size``) predicts the FBPEC's improvement at
 100 kHz as its own return difference, 1 - Y_f Z, from the cell's Y_f and
 the block's transimpedance Z from a current into the gate to VOUT with
 EN 0. It holds that against the rise of 1 + T in the loop bench from EN 0
-to EN 1, within 0.5 dB. It ran at commit 520b2fa:
+to EN 1, within 0.5 dB. It ran at commit 754d872:
 
 .. list-table::
    :header-rows: 1
@@ -1170,7 +1170,7 @@ to EN 1, within 0.5 dB. It ran at commit 520b2fa:
    * - ss_cold
      - 0
      - 114.5
-     - 12.74
+     - 12.73
      - 12.90
      - 11.40
    * - ss_cold
@@ -1181,30 +1181,38 @@ to EN 1, within 0.5 dB. It ran at commit 520b2fa:
      - 11.15
    * - ff_hot
      - 0
-     - 44.2
-     - 6.17
-     - 6.45
-     - 5.58
+     - 44.3
+     - 6.21
+     - 6.91
+     - 6.01
    * - ff_hot
      - 1 mA
-     - 40.8
+     - 40.7
      - 5.57
-     - 5.59
-     - 5.19
+     - 5.86
+     - 5.48
 
-The prediction came within 0.28 dB of the block's 1 + T. The rise of |T|
-itself is 0.4 to 1.3 dB smaller, because |T| at 100 kHz is only 3 to 11
-with EN 0, so 1 + T and T differ there. PSRR at 100 kHz rose by 2 to
-3 dB more than 1 + T did (9.4 to 14.8 dB). We have not traced that
+The prediction came within 0.29 dB of the block's 1 + T at five of the
+six points, and 0.70 dB under it at ff_hot with no load, which fails the
+step and stands as the listed miss ``fbpec_in_block_ff_hot``. At commit
+520b2fa, with node B floating while EN was low, the same point gave 6.17
+against 6.45 dB and every point held. The prediction takes Z with EN 0
+and lets EN 1 add only Y_f. Since node B is held with EN 0, C_B draws
+some of the gate's ripple through the open switch's leakage, most at
+ff_hot, and that load goes away with EN 1, so the block's rise holds a
+share that the prediction leaves out. The rise of |T| itself is 0.4 to
+1.5 dB smaller than that of 1 + T, because |T| at 100 kHz is only 3 to
+11 with EN 0, so 1 + T and T differ there. PSRR at 100 kHz rose by 0.9
+to 6.6 dB more than 1 + T did (10.3 to 14.8 dB), most at ff_hot. We have not traced that
 share. The FBPEC's own path from VIN (0.25 to 0.43 uS at 100 kHz in the
 cell bench) is one candidate, since it adds a term that 1 + T does not
-hold.
+hold, and the EN 0 load on the gate above is another.
 
 Against the model of the architecture, the FBPEC moves the loop in two
 ways. Its band, flat to 10 MHz and beyond, carries the unity-gain
 frequency from 0.3 to 1 MHz with EN 0 up to 3.0 to 3.4 MHz at 10 uA and
 5.0 to 9.3 MHz at 1 mA with EN 1. The margins at 10 uA match the model
-(81.3 against 84 degrees at worst), and at 0.5 and 1 mA they are 94 to 98
+(81.2 against 84 degrees at worst), and at 0.5 and 1 mA they are 94 to 98
 degrees against its 111 and 116, with a gain margin of 7.6 to 10.4 dB
 there. Every row holds with 18 degrees or more to spare, so we change
 neither the Miller networks nor the FBPEC. The gain margin at 0.5 mA,
@@ -1222,9 +1230,16 @@ C_h and the servo's line leaked enough at ff_hot with EN 1 to lift node B
 by 84 mV and cut the FBPEC at 10 kHz from 5.5 to 0.5 uS. C_B's bottom
 plate stays floating with EN 0, because a pull-down there would hang C_B
 on the gate (PSRR at 1 MHz with EN 0 fell from 1.5 to -8.4 dB at
-ss_cold with 1 mA when we tried it). In the
-cell bench (``signoff sim signoff/ldo_fbpec.toml fbpec --schematic`` at
-commits 644badb and 520b2fa) the pull-ups left every figure within 0.1
+ss_cold with 1 mA when we tried it). Even so, the open switch's leakage
+now holds the plate to a quiet node B, so C_B draws a little of the
+gate's ripple with EN 0. Against commit 8ed63c3, which left node B
+floating, PSRR with EN 0 fell from 68.8 to 66.3 dB at 1 kHz (tt, no
+load) and from 18.8 and 20.1 to 16.3 and 17.1 dB at 100 kHz (ff_hot),
+and the improvement at ff_hot rose by the same amount. The rows with
+EN 0 keep 15 dB or more.
+
+In the cell bench (``signoff sim signoff/ldo_fbpec.toml fbpec --schematic`` at
+commits 644badb and 754d872) the pull-ups left every figure within 0.1
 percent at tt and ss_cold. At ff_hot their leakage with EN high raised
 node A by 7 mV and moved the FVF's headroom from 21 to 28 mV for MP1 and
 from 40 to 33 mV for MP2, and the band by under 1 percent.
@@ -1265,10 +1280,9 @@ the repository.
      - caught with EN 1
 
 The margins below came from the loop bench on two copies of commit
-520b2fa, one with each patch, built with ``make`` and run at every corner
+754d872, one with each patch, built with ``make`` and run at every corner
 and load of row 3 with EN 0 and EN 1. The nominal figures are from
-``signoff sim signoff/ldo_fbpec.toml loop --schematic`` at commit
-8ed63c3, whose block is that of 520b2fa.
+``signoff sim signoff/ldo_fbpec.toml loop --schematic`` at that commit.
 
 .. list-table::
    :header-rows: 1
@@ -1280,19 +1294,19 @@ and load of row 3 with EN 0 and EN 1. The nominal figures are from
      - ff_hot
    * - nominal
      - 84.6, 83.8
-     - 83.6, 84.2
-     - 82.6, 81.3
+     - 83.6, 84.0
+     - 83.0, 81.2
    * - C_m at a fifth
      - 59.1, 83.0
-     - 55.6, 83.4
-     - 60.1, 80.1
+     - 55.6, 83.3
+     - 60.4, 80.1
    * - C_c at a fifth
      - 61.0, 28.6
-     - 68.5, 27.1
-     - 53.0, 28.4
+     - 68.5, 26.9
+     - 54.5, 28.4
 
-With C_c at a fifth and EN 1 the loop keeps only 27.1 to 28.6 degrees at
-10 uA, and 54.6 to 61.4 degrees at 0.5 and 1 mA, so ``phase_margin``
+With C_c at a fifth and EN 1 the loop keeps only 26.9 to 28.6 degrees at
+10 uA, and 54.5 to 61.3 degrees at 0.5 and 1 mA, so ``phase_margin``
 fails and the fault is caught. The model of the architecture gave 41.8 to
 43.7 degrees for this cut. The block loses more, because its FBPEC keeps
 19 to 30 uS up to 10 MHz and carries the crossover to about 3 MHz at
