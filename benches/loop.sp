@@ -110,7 +110,8 @@ while pass lt 2
   * through C_B, so the two runs are solved together for
   * I = Y_f v(sense) + Y_g v(gate), and Y_f is the FBPEC's
   * transconductance with the gate held, as its cell bench measures it
-  * (fbpec_gm). At EN 0 both are the floating C_B's leakage, near 0.
+  * (fbpec_gm). At EN 0 they read the little that C_B draws with its
+  * switch open.
   if pass = 0
     let r_unit1 = @r.xdut.xfbpec.xcb.xc1.r1[resistance]
     let r_unit2 = @r.xdut.xfbpec.xcb.xc2.r1[resistance]
