@@ -1200,8 +1200,8 @@ against 6.45 dB and every point held. The prediction takes Z with EN 0
 and lets EN 1 add only Y_f. Since node B is held with EN 0, C_B draws
 some of the gate's ripple through the open switch's leakage, most at
 ff_hot, and that load goes away with EN 1, so the block's rise holds a
-share that the prediction leaves out. The rise of |T| itself is 0.4 to
-1.5 dB smaller than that of 1 + T, because |T| at 100 kHz is only 3 to
+share that the prediction leaves out. The rise of \|T\| itself is 0.4 to
+1.5 dB smaller than that of 1 + T, because \|T\| at 100 kHz is only 3 to
 11 with EN 0, so 1 + T and T differ there. PSRR at 100 kHz rose by 0.9
 to 6.6 dB more than 1 + T did (10.3 to 14.8 dB), most at ff_hot. We have not traced that
 share. The FBPEC's own path from VIN (0.25 to 0.43 uS at 100 kHz in the
