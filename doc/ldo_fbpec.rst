@@ -936,9 +936,10 @@ The tightest cases of row 4 are at ss_cold with 1 mA, 52.5 dB with EN 1
 and 55.3 dB with EN 0, and at ff_hot with no load, 68.2 and 68.5 dB.
 With EN 1 PSRR at 1 kHz is 0.2 to 7.2 dB lower than with EN 0, most at
 ss_cold with no load. At 1 kHz the FBPEC's band has fallen to under
-1 uS, and what it adds there is VIN's own ripple through its bias (the
-cell bench reads 0.055 uS from VIN at 1 kHz at ss_cold), which the loop's
-58 dB then divides. The FBPEC's DC current into the gate is nil. The
+1 uS. We have not traced the loss. Two candidates are VIN's own ripple
+through the FBPEC's bias (the cell bench reads 0.055 uS from VIN at
+1 kHz at ss_cold) and the load that node B and C_B put on the gate. The
+FBPEC's DC current into the gate is nil. The
 figure in the table is the same with EN 0 to within 0.03 pA, so it is the
 pass array's gate current and the drain junctions on the gate.
 
