@@ -180,16 +180,32 @@ wrdata nodeb.txt v(xdut.b)
 .end
 }
 
+# The block's netlist with a 1 A AC current into the pass gate, for the
+# gate deck, after the cells' includes
+proc gate_probe_includes {} {
+    global cell_includes outdir
+    set copy [netlist_copy cells/ldo_fbpec.spice [file join $outdir ldo_fbpec_probe.spice] \
+        [list ".subckt ldo_fbpec VIN VSS VOUT VSENSE VREF EN_FBPEC\n" \
+            ".subckt ldo_fbpec VIN VSS VOUT VSENSE VREF EN_FBPEC\nIGATEPROBE VSS gate dc 0 ac 1\n"]]
+    return [concat $cell_includes cells/fbpec.spice $copy]
+}
+
+# The FBPEC bench at one corner, no load and EN high, in its own folder
+proc cell_bench_run {name corner} {
+    global cell_includes outdir
+    lassign $corner process vdd temp res cap
+    set deck [bench_deck benches/fbpec.sp [corner_lines $process $vdd $temp $res $cap {iload 0 en 1}] \
+        [concat $cell_includes cells/fbpec.spice]]
+    return [sizing_execute [file join $outdir $name] $deck]
+}
+
 proc sizing_check {} {
     global corners loads mirror rs_segments rppd_segment ccap_side ccap_units cb_side cb_units
     global cell_includes outdir gate_body node_b_body
 
-    set block_copy [netlist_copy cells/ldo_fbpec.spice [file join $outdir ldo_fbpec_probe.spice] \
-        [list ".subckt ldo_fbpec VIN VSS VOUT VSENSE VREF EN_FBPEC\n" \
-            ".subckt ldo_fbpec VIN VSS VOUT VSENSE VREF EN_FBPEC\nIGATEPROBE VSS gate dc 0 ac 1\n"]]
     set frozen [netlist_copy cells/fbpec.spice [file join $outdir fbpec_frozen.spice] \
         [list "XCH g3 VSS VSS fb_hold\n" "CFROZEN g3 VSS 1\nIBPROBE VSS b dc 0 ac 1\n"]]
-    set block_includes [concat $cell_includes cells/fbpec.spice $block_copy]
+    set block_includes [gate_probe_includes]
     set cb [sizing_mim $cb_side $cb_units]
     set rs [expr {$rs_segments * $rppd_segment}]
     set ccap [sizing_mim $ccap_side $ccap_units]
@@ -230,10 +246,7 @@ proc sizing_check {} {
         }
 
         # the band from the cell's bench, against the cell's limits
-        lassign $corner process vdd temp res cap
-        set deck [bench_deck benches/fbpec.sp [corner_lines $process $vdd $temp $res $cap {iload 0 en 1}] \
-            [concat $cell_includes cells/fbpec.spice]]
-        set folder [sizing_execute [file join $outdir band_$name] $deck]
+        set folder [cell_bench_run band_$name $corner]
         set band [sizing_figures [file join $folder run.log] \
             {gm_100k_us gm_1meg_us gm_peak_us corner_khz pole_mhz coupling_100k}]
         set corner_hand [expr {1 / (2 * acos(-1) * $rs * $ccap) / 1e3}]
@@ -262,10 +275,7 @@ set block_tolerance 0.5
 
 proc sizing_block {} {
     global corners cell_includes outdir gate_body block_tolerance
-    set block_copy [netlist_copy cells/ldo_fbpec.spice [file join $outdir ldo_fbpec_probe.spice] \
-        [list ".subckt ldo_fbpec VIN VSS VOUT VSENSE VREF EN_FBPEC\n" \
-            ".subckt ldo_fbpec VIN VSS VOUT VSENSE VREF EN_FBPEC\nIGATEPROBE VSS gate dc 0 ac 1\n"]]
-    set probe_includes [concat $cell_includes cells/fbpec.spice $block_copy]
+    set probe_includes [gate_probe_includes]
     set block_includes [concat $cell_includes cells/fbpec.spice cells/ldo_fbpec.spice]
     set failed {}
 
@@ -273,9 +283,7 @@ proc sizing_block {} {
         predicted return_dB T_dB ""]
     dict for {name corner} $corners {
         lassign $corner process vdd temp res cap
-        set deck [bench_deck benches/fbpec.sp [corner_lines $process $vdd $temp $res $cap {iload 0 en 1}] \
-            [concat $cell_includes cells/fbpec.spice]]
-        set folder [sizing_execute [file join $outdir block_cell_$name] $deck]
+        set folder [cell_bench_run block_cell_$name $corner]
         set cell [sizing_figures [file join $folder run.log] {gm_100k_us gm_100k_deg}]
 
         foreach iload {0 1m} {

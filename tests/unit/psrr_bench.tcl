@@ -95,9 +95,13 @@ check_fails psrr_tran_missing_stub {bench_deck benches/psrr_tran.sp {} {tests/ca
 # With no DC point the PSRR bench prints no figure: its optran line turns
 # off ngspice's transient run in place of .op, and the check after each
 # .op ends the run. Each of the two alone is not enough, so a copy of the
-# bench without either prints figures.
-set no_dc [dict merge $better {stub_cubic 0}]
-set figures [psrr_stub_run no_dc psrr tests/cases/psrr_no_dc.spice $no_dc]
+# bench without either prints figures. The stand-in gains a node that a
+# 1 nA source charges into a capacitor and nothing else holds, which a
+# transient run from zero would leave at some 10 mV.
+set no_dc [netlist_copy $stub [file join $lub::outdir psrr_no_dc.spice] \
+    [list "Rx x VSS 1meg\n.ends" "Rx x VSS 1meg\nISTUCK VSS stuck dc 1n\nCSTUCK stuck VSS 1p\n.ends"]]
+set params [dict merge {iload 0} $better]
+set figures [tt_figures [file join $lub::outdir psrr_no_dc] benches/psrr.sp $params [list $no_dc]]
 check_equal psrr_no_dc_printed [dict exists $figures psrr_1k_off_db] 0
 
 set guard {let dc_found = 0
@@ -107,12 +111,8 @@ if dc_found = 0
   quit 1
 end
 }
-set corner [corner_lines tt 1.2 27 typ typ [dict merge {iload 0} $no_dc]]
 foreach {case from} [list without_optran "optran 1 1 1 0 0 0\n" without_check $guard] {
     set copy [netlist_copy benches/psrr.sp [file join $lub::outdir psrr_$case.sp] [list $from ""]]
-    if {[catch {run_deck [file join $lub::outdir psrr_$case] \
-            [bench_deck $copy $corner {tests/cases/psrr_no_dc.spice}]} output]} {
-        set output {}
-    }
-    check_equal psrr_no_dc_${case}_printed [dict exists [bench_figures $output] psrr_1k_off_db] 1
+    set figures [tt_figures [file join $lub::outdir psrr_$case] $copy $params [list $no_dc]]
+    check_equal psrr_no_dc_${case}_printed [dict exists $figures psrr_1k_off_db] 1
 }
