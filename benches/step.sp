@@ -30,8 +30,13 @@ XLOAD vout load_ref 0 0 sg13_lv_nmos w=40u l=0.5u ng=4
 + v(xdut.xbias.nc)=0.44 v(xdut.xbias.su)=0.02 v(xdut.xbias.rt)=1.14
 + v(xdut.gate)=0.8 v(xdut.x)=0.84 v(vout)=0.9
 
-* The integration method is set for each part below
-.options reltol=1e-4 gmin=1e-13 trtol=1
+* The integration method is set for each part below. With ngspice's
+* default tolerances and its SPARSE solver the runs stopped with a time
+* step too small at every corner. Less added conductance (gmin), a
+* stricter truncation error (trtol) and the KLU solver carry ff_hot
+* through; at tt and ss_cold ngspice still stops at the switch's edge in
+* some toggles.
+.options reltol=1e-4 gmin=1e-13 trtol=1 klu
 
 .csparam en_param={en}
 
