@@ -1322,6 +1322,98 @@ percent at tt and ss_cold. At ff_hot their leakage with EN high raised
 node A by 7 mV and moved the FVF's headroom from 21 to 28 mV for MP1 and
 from 40 to 33 mV for MP2, and the band by under 1 percent.
 
+Load step and EN_FBPEC
+----------------------
+
+The step bench (``benches/step.sp``) takes a 0 to 1 mA load step in 1 us
+and back, 200 us apart, first at the run's ``en`` and then at EN 0. It
+then holds each of 1 mA, 10 uA and no load and toggles EN_FBPEC with
+10 ns edges: low for 100 us from 10 us, high for the 400 us time-out
+window, low for 1 ms so that node A and node B discharge (DR24), and high
+for the window again. It prints the glitch of each edge (VOUT's largest
+move either way from its value at the edge's start, up to the next
+edge), the delay from EN's rising edge to the switch gate's crossing of
+VIN/2, the time-out, and the settling of nodes A and B after the 1 ms
+off time: the last instant at which each is more than 1 mV from its value
+1 us before the switch's edge. A delay that does not come inside the
+window prints an error and no delay, so ``case_en_delay`` fails instead
+of waiting. The unit tests hold these measurements on a stand-in
+(``tests/cases/step_stub.spice``) with a known dip, glitches of 12 and
+21 mV, a switch 60 us late and nodes that step 20 and 40 us late, in both
+orders and both directions, just inside and outside the band, past the
+time-out and without the switch gate or node A.
+
+The figures below are those that the step bench's decks printed, as
+``signoff sim signoff/ldo_fbpec.toml step --schematic`` wrote them at
+commit 1d995c1, run with the KLU solver option of the next commit. At
+ff_hot the run finished. At tt ngspice stopped at the switch's edge in
+the toggle at 1 mA after 1 ms low, and at ss_cold at the switch's edge in
+the toggles at 1 mA and 10 uA, each with a time step too small, so those
+runs are void in sign-off and their rows stand pending. A dash is a
+figure that the stop left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - undershoot, EN 1 and EN 0 (mV)
+     - 279, 639
+     - 383, 746
+     - 220, 615
+   * - time outside 0.873 to 0.927 V, EN 1 and EN 0 (us)
+     - 38.4, 23.4
+     - 56.9, 41.4
+     - 22.4, 13.8
+   * - overshoot on unload, EN 1 and EN 0 (mV)
+     - 139, 288
+     - 188, 198
+     - 113, 292
+   * - glitch at 1 mA: fall, rise after 100 us, rise after 1 ms (mV)
+     - 3.0, 4.7, 4.1
+     - -, 2.8, -
+     - 3.5, 9.0, 23.8
+   * - glitch at 10 uA: fall, rise after 100 us, rise after 1 ms (mV)
+     - 0.7, 4.6, 4.8
+     - -, 2.5, -
+     - 1.4, 9.2, 13.7
+   * - glitch at no load: fall, rise after 100 us, rise after 1 ms (mV)
+     - 6.1, 5.0, 5.0
+     - 6.5, 2.2, 2.4
+     - 4.2, 9.2, 9.6
+   * - delay, EN rising to the switch (us)
+     - 109 to 111
+     - 184 to 186
+     - 67 to 71
+   * - time-out (us)
+     - 400
+     - 400
+     - 400
+   * - settling of node A and node B after 1 ms low (us)
+     - -
+     - -
+     - 31.3, 36.5
+
+At tt the settling figures come from an earlier run of the same deck with
+ngspice's SPARSE solver and the timer's reset device at 0.3/1 um (since
+put back to 0.3/0.13 um, whose leakage at ff_hot slowed the timer less),
+which finished the 1 mA toggle: 57.3 and 61.3 us, with the switch
+closing at 110.5 us. The delay is thus about twice the slower
+settling time at tt and ff_hot. The sequencer's current with EN steady is
+the timer's source against its reset device's leakage and the logic's
+leakage, 1.3 nA at tt with EN high (op bench, unit test run); with EN low
+the bias is off and the timer's and the plate's sources carry nothing.
+
+The undershoot misses the stretch row's 100 mV at every corner, as the
+plan's loop model foresaw (DR19): with EN 1 VOUT falls to 0.62 V at tt,
+and node B rails while the loop recovers. With EN 0 it falls by 615 to
+746 mV. The toggle glitch at 1 mA meets the row's 27 mV where it was
+measured; the worst is the rise after 1 ms low at ff_hot, where C_B's
+plate has leaked furthest from node B's point.
+
 Planted faults
 --------------
 
