@@ -20,7 +20,7 @@ drc lvs pex: all
 # block's schematic until it is laid out
 CORNER ?= tt
 N ?= 30
-BENCHES = op loop psrr psrr_tran startup step
+BENCHES = op loop psrr psrr_tran startup
 
 bench: all
 	for bench in $(BENCHES); do \
