@@ -20,7 +20,7 @@ drc lvs pex: all
 # block's schematic until it is laid out
 CORNER ?= tt
 N ?= 30
-BENCHES = op loop psrr psrr_tran startup
+BENCHES = op loop psrr psrr_tran startup step
 
 bench: all
 	for bench in $(BENCHES); do \

@@ -163,6 +163,17 @@ foreach device xmirror.xm1_1 xmirror.xm1_2 xmirror.xm2_1 xmirror.xm2_2 xmirror.x
 end
 echo "fbpec_ua = $&fbpec_ua"
 
+* The sequencer's current from VIN: every device of the timer, the plate's
+* copy and the logic whose drain or source is VIN, two fingers each.
+* With EN steady this is the logic's leakage and, until the timer's
+* capacitor and the plate's leg have charged, their sources' currents.
+let sequencer_na = 0
+foreach device xts xplc xstp1 xenip xswp1 xenbp1 xbiasp xfsp1 xfsp2 xfsbp xtlp xhdp1
+  let sequencer_na = sequencer_na + (abs(@n.xdut.xfbpec.{$device}.xm1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xfbpec.{$device}.xm2.nsg13_lv_pmos[ids])) * 1e9
+end
+let sequencer_na = sequencer_na + (abs(@n.xdut.xfbpec.xstn3.xm1.nsg13_lv_nmos[ids]) + abs(@n.xdut.xfbpec.xstn3.xm2.nsg13_lv_nmos[ids])) * 1e9
+echo "sequencer_na = $&sequencer_na"
+
 * DC current into the pass gate from everything but the channels of the
 * second stage and the sink, by the sum of currents at the gate (DR14).
 * The FBPEC reaches the gate only through C_B, so this is C_B's leakage,

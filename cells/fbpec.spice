@@ -34,31 +34,90 @@ XMPS vgs ar VIN VIN fb_servo_set
 XMGS vgs vgs b VSS fb_servo_bias
 XMRS g3 vgs b VSS fb_servo_r
 
-* Switch to C_B, and the hold of C_B's bottom plate while it is open
-XSWB bp EN b VSS fb_switch
-XMH bp vgs b VSS fb_plate_hold
+* Switch to C_B
+XSWB bp sw b VSS fb_switch
 XCB GATE bp VSS fb_cb
 
-* Enable: EN low cuts both bias sinks and pulls the PMOS gates to VIN.
-* It also pulls node A, MRA's gate, node C and the replica's node C to
-* VIN, since nothing else holds them once the currents stop: at ss_cold,
-* .op of the block found no DC point with them floating. MOFFA is long
-* for less leakage into node A with EN high, which still lifts node A by
-* 7 mV at ff_hot. For the same reason EN's complement pulls node B to
-* VSS and ties C_h and the servo's gate line to node B. Tied to VSS, those
-* two leaked enough at ff_hot with EN high to move node B by 84 mV through
-* the servo's 44 MOhm. C_B's bottom plate is left floating, because held
-* it would hang C_B on the gate with EN low.
-XENF d EN IFVF VSS fb_en_fvf
-XENR vga EN IREP VSS fb_en_rep
-XOFFF d EN VIN VIN fb_off_fvf
-XOFFR ar EN VIN VIN fb_off_rep
-XOFFA a EN VIN VIN fb_off_in
-XOFFG vga EN VIN VIN fb_off_ra
-XOFFC c EN VIN VIN fb_off_shunt
-XOFFCR cr EN VIN VIN fb_off_rep_shunt
-XENBP enb EN VIN VIN fb_enb_p
-XENBN enb EN VSS VSS fb_enb_n
+* Fast settling. Until the timer runs out, MRA and MRS are bypassed, and
+* a copy of the replica's current sets a diode that copies MN3, so that
+* node ref stands at node B's DC point. C_B's plate joins ref only once
+* the timer's ramp has passed a low threshold (hold), so that ref has
+* settled by then. The plate floats while EN is low and leaks towards
+* VSS, by 0.13 V in 1 ms at ff_hot, so it joins ref through MPLM, a long
+* device that spreads the plate's move over some microseconds. The
+* switch at the plate is small, so that its gate's edge moves little
+* charge onto the plate, which the pass gate would see.
+XFSA a fs_n ar VIN fb_fast_in
+XFSS g3 fs b VSS fb_fast_servo
+XPLC leg ar VIN VIN fb_plate_src
+XPLL leg fs ref VSS fb_plate_leg
+XPLR ref ref VSS VSS fb_plate_ref
+XPLS bp hold mid VSS fb_plate_set
+XPLM mid VIN ref VSS fb_plate_r
+
+* Timer: a copy of the replica's current charges C_t, and a Schmitt
+* trigger ends the fast settling at its upper threshold
+XTS t ar VIN VIN fb_timer_src
+XTR t enb VSS VSS fb_timer_reset
+XTC t VSS VSS fb_timer_cap
+XSTP1 stp t VIN VIN fb_st_p1
+XSTP2 st t stp VIN fb_st_p2
+XSTP3 VSS st stp VIN fb_st_p3
+XSTN1 stn t VSS VSS fb_st_n1
+XSTN2 st t stn VSS fb_st_n2
+XSTN3 VIN st stn VSS fb_st_n3
+
+* Sequencer logic. The switch closes on EN and the timer (sw), and the
+* bias stays on while EN or the switch is on (en_bias), so on EN's
+* falling edge the switch opens before the bias is gated. Fast settling
+* runs while the bias is on and the timer has not run out (fs).
+XENIP en_n EN VIN VIN fb_en_inv_p
+XENIN en_n EN VSS VSS fb_en_inv_n
+XSWP1 swp en_n VIN VIN fb_sw_p1
+XSWP2 sw st swp VIN fb_sw_p2
+XSWN1 sw en_n VSS VSS fb_sw_n1
+XSWN2 sw st VSS VSS fb_sw_n2
+XENBP1 enbp EN VIN VIN fb_enb_p1
+XENBP2 enb sw enbp VIN fb_enb_p2
+XENBN1 enb EN VSS VSS fb_enb_n1
+XENBN2 enb sw VSS VSS fb_enb_n2
+XBIASP en_bias enb VIN VIN fb_bias_p
+XBIASN en_bias enb VSS VSS fb_bias_n
+XFSP1 fs_n en_bias VIN VIN fb_fs_p1
+XFSP2 fs_n st VIN VIN fb_fs_p2
+XFSN1 fs_n en_bias fsm VSS fb_fs_n1
+XFSN2 fsm st VSS VSS fb_fs_n2
+XFSBP fs fs_n VIN VIN fb_fsb_p
+XFSBN fs fs_n VSS VSS fb_fsb_n
+* hold = NOR(fs_n, tl), where tl = inv(t) is an inverter skewed to a low
+* threshold
+XTLP tl t VIN VIN fb_tl_p
+XTLN tl t VSS VSS fb_tl_n
+XHDP1 hdp fs_n VIN VIN fb_hold_p1
+XHDP2 hold tl hdp VIN fb_hold_p2
+XHDN1 hold fs_n VSS VSS fb_hold_n1
+XHDN2 hold tl VSS VSS fb_hold_n2
+
+* Bias off: en_bias low cuts both bias sinks and pulls the PMOS gates to
+* VIN. It also pulls node A, MRA's gate, node C and the replica's node C
+* to VIN, since nothing else holds them once the currents stop: at
+* ss_cold, .op of the block found no DC point with them floating. MOFFA
+* is long for less leakage into node A with EN high, and weak so that
+* node A rises over some microseconds when EN falls: node A reaches VOUT
+* through C_in, and a fast pull lifted VOUT by 25 to 31 mV at no load.
+* For the same reason as MOFFA's length, enb pulls node B to VSS
+* and ties C_h and the servo's gate line to node B. Tied to VSS, those
+* two leaked enough at ff_hot with EN high to move node B by 84 mV
+* through the servo's 44 MOhm. C_B's plate is left floating, because
+* held it would hang C_B on the gate with EN low.
+XENF d en_bias IFVF VSS fb_en_fvf
+XENR vga en_bias IREP VSS fb_en_rep
+XOFFF d en_bias VIN VIN fb_off_fvf
+XOFFR ar en_bias VIN VIN fb_off_rep
+XOFFA a en_bias VIN VIN fb_off_in
+XOFFG vga en_bias VIN VIN fb_off_ra
+XOFFC c en_bias VIN VIN fb_off_shunt
+XOFFCR cr en_bias VIN VIN fb_off_rep_shunt
 XOFFB b enb VSS VSS fb_off_node_b
 XOFFH g3 enb b VSS fb_off_hold
 XOFFS vgs enb b VSS fb_off_servo

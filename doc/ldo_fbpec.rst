@@ -19,9 +19,10 @@ exactly once.
 
 The netlist holds the bias cell, the two-stage error amplifier, the pass
 array, the feedback divider, the two Miller networks, C_out and the
-FBPEC, whose node B drives the pass gate through C_B. EN_FBPEC switches
-the FBPEC's bias directly, because the sequencer that is to order its
-edges is not built yet. The block, the bias cell and the FBPEC are listed
+FBPEC, whose node B drives the pass gate through C_B. EN_FBPEC reaches
+the FBPEC through its sequencer (see Sequencer), which orders the bias,
+the switch to C_B and a fast-settle phase on each edge. The block, the
+bias cell and the FBPEC are listed
 with ``layout = ""``, so sign-off simulates their benches on these
 schematics.
 
@@ -272,12 +273,12 @@ by hand, and in an exploratory deck with an ideal 100 MOhm resistor and
 from VIN reached 2.5 uS at 10 kHz. MRS has 286 MOhm at tt, 458 MOhm at ss_cold and 44 MOhm at
 ff_hot, which with C_h of 5 pF gives 1.4, 2.3 and 0.22 ms.
 
-Node B reaches C_B's bottom plate through an NMOS switch, and the bottom
-plate is also tied to node B through MH, biased like MRS, so that it sits
-at node B's DC point when the switch closes. EN low opens both bias sinks,
-pulls node D and the replica's gate to VIN and opens the switch, so the
-cell draws no bias current and the gate sees C_B only through a floating
-plate. The order of these steps on EN's edges comes with the sequencer.
+Node B reaches C_B's bottom plate through an NMOS switch. While the
+switch is open the plate is held at a copy of node B's DC point (see
+Sequencer), so closing it moves little charge (DR16). EN low opens the
+switch first, then opens both bias sinks and pulls node D and the
+replica's gate to VIN, so the cell draws no bias current and the gate
+sees C_B only through a floating plate.
 
 .. list-table::
    :header-rows: 1
@@ -327,10 +328,10 @@ plate. The order of these steps on EN's edges comes with the sequencer.
      - ``fb_servo_set``, ``fb_servo_bias``, ``fb_servo_r``
      - 2 fingers of 0.3/60 um, 160 and 2 fingers of 0.3/2 um
      - servo resistor and its gate bias (about 6 nA)
-   * - switch, MH
-     - ``fb_switch``, ``fb_plate_hold``
-     - 2 fingers of 0.5/0.13 um, 20 fingers of 0.3/2 um
-     - node B to C_B, and the bottom plate's hold
+   * - switch
+     - ``fb_switch``
+     - 2 fingers of 0.5/0.13 um
+     - node B to C_B
    * - C_B
      - ``fb_cb``
      - 2 MIM units of 50.04 um (7.5 pF), bottom plate toward node B
@@ -339,21 +340,96 @@ plate. The order of these steps on EN's edges comes with the sequencer.
      - ``fb_en_fvf``, ``fb_en_rep``, ``fb_off_fvf``, ``fb_off_rep``,
        ``fb_off_in``, ``fb_off_ra``, ``fb_off_shunt``, ``fb_off_rep_shunt``
      - 2 fingers of 0.5/0.13 um, 2 fingers of 0.3/0.13 um, 2 fingers of
-       0.3/1 um for node A
+       0.3/16 um for node A
      - bias sinks' switches, pull-ups of node D, the replica's gate,
        node A, MRA's gate, node C and the replica's node C
    * - EN low
-     - ``fb_enb_p``, ``fb_enb_n``, ``fb_off_node_b``, ``fb_off_hold``,
-       ``fb_off_servo``
-     - 2 fingers of 0.3/0.13 um each, 0.3/1 um for the last two
-     - EN's complement, node B's pull-down, and the ties of C_h and the
-       servo's gate line to node B
+     - ``fb_off_node_b``, ``fb_off_hold``, ``fb_off_servo``
+     - 2 fingers of 0.3/0.13 um, 0.3/1 um for the last two
+     - node B's pull-down, and the ties of C_h and the servo's gate line
+       to node B
+   * - fast settling
+     - ``fb_fast_in``, ``fb_fast_servo``
+     - 2 fingers of 0.3/12 um, 2 fingers of 0.3/0.13 um
+     - node A to the replica's gate, C_h to node B
+   * - plate hold
+     - ``fb_plate_src``, ``fb_plate_leg``, ``fb_plate_ref``,
+       ``fb_plate_set``, ``fb_plate_r``
+     - 2 fingers each of 0.3/2, 0.3/0.13, 0.3/56, 0.3/0.13 and 0.3/40 um
+     - copy of the replica's current, its switch, the diode that copies
+       MN3, the plate's switch and its series device
+   * - timer
+     - ``fb_timer_src``, ``fb_timer_reset``, ``fb_timer_cap``
+     - 2 fingers of 0.3/60 um, 2 fingers of 0.3/0.13 um, 1 MIM unit of
+       25.8 um (1.0 pF)
+     - C_t's charging source, its reset, C_t
+   * - Schmitt trigger
+     - ``fb_st_p1`` to ``fb_st_p3``, ``fb_st_n1`` to ``fb_st_n3``
+     - 2 fingers of 0.3/1 um, 0.3/0.5 um for the feedback pair
+     - ends the fast-settle phase at C_t's upper threshold
+   * - logic
+     - ``fb_en_inv_*``, ``fb_sw_*``, ``fb_enb_*``, ``fb_bias_*``,
+       ``fb_fs_*``, ``fb_fsb_*``, ``fb_tl_*``, ``fb_hold_*``
+     - 2 fingers of 0.3/0.13 um, the low-threshold inverter 0.3/4 um
+       (PMOS) and 0.3/0.5 um (NMOS)
+     - EN's inverter, the NOR gates of sw, enb and hold, the inverter of
+       en_bias, the NAND and inverter of fs, and C_t's low threshold
 
 R_s, C_cap, C_in and C_B are chosen by the sizing script (see FBPEC
 sizing). Before it, with C_cap of 22.1 pF and C_B of 10 pF, the parts took
 about 33,900 um2 as drawn, C_cap 16,500 and C_B 7,700 of it, in a DRC,
 LVS and extraction run of all 22 parts on a scratch configuration at
 commit c34aca5.
+
+Sequencer
+~~~~~~~~~
+
+EN_FBPEC is a CMOS input in the VIN domain. The sequencer is built from
+the library's primitives (table above), with no kit standard cell, and
+its logic is
+
+- sw = NOR(NOT EN, st): the switch closes on EN and the timer;
+- enb = NOR(EN, sw), en_bias = NOT enb: the bias stays on while EN or
+  the switch is on, so on EN's falling edge the switch opens before the
+  bias is gated, and enb resets the timer;
+- fs = en_bias AND st: the fast-settle phase runs from the bias's release
+  until the timer runs out;
+- hold = fs AND NOT tl: the plate joins its reference once C_t has passed
+  a low threshold.
+
+On EN's rising edge the bias is released and fs rises. MFSA (0.3/12 um)
+ties node A to the replica's gate, so node A settles through the
+replica rather than through MRA's 47 MOhm and C_in (94 us), slowly enough
+that C_in moves VOUT little. MFSS ties C_h to node B, so MN3 is a diode
+and node B settles at once rather than through the servo (0.22 to
+2.3 ms). A copy of the replica's current runs a diode that copies MN3
+(node ref), which reaches node B's DC point within a few microseconds. C_t
+(1.0 pF) charges from a copy of the replica's current, and once it has
+passed the low-threshold inverter the plate joins ref through a small
+switch and MPLM, a 0.3/40 um device in triode. The plate floats while EN
+is low and leaks towards VSS (by about 0.13 V in 1 ms at ff_hot in an
+exploratory run), so MPLM spreads its move over some microseconds, which
+the loop follows. At C_t's upper threshold the Schmitt trigger ends fs
+and closes the switch. The timer cannot hang: it does not compare two
+voltages, and the step bench gives its delay against a 400 us time-out
+(``case_en_delay``).
+
+Three earlier versions failed in the step bench or in exploratory decks
+and were changed. A plate held by a hard switch from the start kicked the
+gate through the charge that ref took, and VOUT rose by 190 mV for 20 ns
+at tt. A diode on the plate with a switched source did the same through
+its gate's capacitance (VOUT to 1.03 V), and a long switch at the plate
+kicked it through its gate's edge (VOUT to 0.72 V at ff_hot). MOFFA,
+first 0.3/1 um, lifted VOUT by 25 to 31 mV at no load on EN's falling
+edge through C_in, and is now 0.3/16 um.
+
+The step bench's integration is set for each part. The trapezoidal rule
+rings on node B while MFSS ties it to C_h, and then stops at the timer's
+edge, so the EN toggles use Gear. Gear stopped at tt where node B rails
+after the load step, so the load steps use the trapezoidal rule. Both use
+trtol = 1 and gmin = 1e-13, a stricter truncation error and less added
+conductance than ngspice's defaults, with which ngspice stopped at some
+corners with a time step too small.
 
 FBPEC bench
 ~~~~~~~~~~~
@@ -948,7 +1024,8 @@ ff_hot. The quiescent current with EN 1 is 9.80 uA at ff_hot, 2.2 uA
 under row 1. The start-up to within 3 percent took 30.1 us at ss_cold
 before the FBPEC was in the block and 61.8 us now. With EN tied to VIN the
 FBPEC starts together with the loop, and its nodes settle through their
-own slow paths. The EN_FBPEC sequencer, not built yet, is to order that.
+own slow paths, since EN is already high when the sequencer's bias comes
+up.
 PSRR at 1 MHz rests on C_out against the pass array's capacitance and
 stays under the stretch row's 20 dB.
 
@@ -1244,6 +1321,98 @@ commits 644badb and 754d872) the pull-ups left every figure within 0.1
 percent at tt and ss_cold. At ff_hot their leakage with EN high raised
 node A by 7 mV and moved the FVF's headroom from 21 to 28 mV for MP1 and
 from 40 to 33 mV for MP2, and the band by under 1 percent.
+
+Load step and EN_FBPEC
+----------------------
+
+The step bench (``benches/step.sp``) takes a 0 to 1 mA load step in 1 us
+and back, 200 us apart, first at the run's ``en`` and then at EN 0. It
+then holds each of 1 mA, 10 uA and no load and toggles EN_FBPEC with
+10 ns edges: low for 100 us from 10 us, high for the 400 us time-out
+window, low for 1 ms so that node A and node B discharge (DR24), and high
+for the window again. It prints the glitch of each edge (VOUT's largest
+move either way from its value at the edge's start, up to the next
+edge), the delay from EN's rising edge to the switch gate's crossing of
+VIN/2, the time-out, and the settling of nodes A and B after the 1 ms
+off time: the last instant at which each is more than 1 mV from its value
+1 us before the switch's edge. A delay that does not come inside the
+window prints an error and no delay, so ``case_en_delay`` fails instead
+of waiting. The unit tests hold these measurements on a stand-in
+(``tests/cases/step_stub.spice``) with a known dip, glitches of 12 and
+21 mV, a switch 60 us late and nodes that step 20 and 40 us late, in both
+orders and both directions, just inside and outside the band, past the
+time-out and without the switch gate or node A.
+
+The figures below are those that the step bench's decks printed, as
+``signoff sim signoff/ldo_fbpec.toml step --schematic`` wrote them at
+commit 1d995c1, run with the KLU solver option of the next commit. At
+ff_hot the run finished. At tt ngspice stopped at the switch's edge in
+the toggle at 1 mA after 1 ms low, and at ss_cold at the switch's edge in
+the toggles at 1 mA and 10 uA, each with a time step too small, so those
+runs are void in sign-off and their rows stand pending. A dash is a
+figure that the stop left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - undershoot, EN 1 and EN 0 (mV)
+     - 279, 639
+     - 383, 746
+     - 220, 615
+   * - time outside 0.873 to 0.927 V, EN 1 and EN 0 (us)
+     - 38.4, 23.4
+     - 56.9, 41.4
+     - 22.4, 13.8
+   * - overshoot on unload, EN 1 and EN 0 (mV)
+     - 139, 288
+     - 188, 198
+     - 113, 292
+   * - glitch at 1 mA: fall, rise after 100 us, rise after 1 ms (mV)
+     - 3.0, 4.7, 4.1
+     - -, 2.8, -
+     - 3.5, 9.0, 23.8
+   * - glitch at 10 uA: fall, rise after 100 us, rise after 1 ms (mV)
+     - 0.7, 4.6, 4.8
+     - -, 2.5, -
+     - 1.4, 9.2, 13.7
+   * - glitch at no load: fall, rise after 100 us, rise after 1 ms (mV)
+     - 6.1, 5.0, 5.0
+     - 6.5, 2.2, 2.4
+     - 4.2, 9.2, 9.6
+   * - delay, EN rising to the switch (us)
+     - 109 to 111
+     - 184 to 186
+     - 67 to 71
+   * - time-out (us)
+     - 400
+     - 400
+     - 400
+   * - settling of node A and node B after 1 ms low (us)
+     - -
+     - -
+     - 31.3, 36.5
+
+At tt the settling figures come from an earlier run of the same deck with
+ngspice's SPARSE solver and the timer's reset device at 0.3/1 um (since
+put back to 0.3/0.13 um, whose leakage at ff_hot slowed the timer less),
+which finished the 1 mA toggle: 57.3 and 61.3 us, with the switch
+closing at 110.5 us. The delay is thus about twice the slower
+settling time at tt and ff_hot. The sequencer's current with EN steady is
+the timer's source against its reset device's leakage and the logic's
+leakage, 1.3 nA at tt with EN high (op bench, unit test run); with EN low
+the bias is off and the timer's and the plate's sources carry nothing.
+
+The undershoot misses the stretch row's 100 mV at every corner, as the
+plan's loop model foresaw (DR19): with EN 1 VOUT falls to 0.62 V at tt,
+and node B rails while the loop recovers. With EN 0 it falls by 615 to
+746 mV. The toggle glitch at 1 mA meets the row's 27 mV where it was
+measured; the worst is the rise after 1 ms low at ff_hot, where C_B's
+plate has leaked furthest from node B's point.
 
 Planted faults
 --------------

@@ -44,18 +44,55 @@ namespace eval lub {
         {lub::passarray fb_servo_bias -dev sg13_lv_nmos -w 0.3 -l 2 -fingers 160 -current 0.01 -ring ptap}
         {lub::passarray fb_servo_r -dev sg13_lv_nmos -w 0.3 -l 2 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray fb_switch -dev sg13_lv_nmos -w 0.5 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
-        {lub::passarray fb_plate_hold -dev sg13_lv_nmos -w 0.3 -l 2 -fingers 20 -current 0.01 -ring ptap}
         {lub::caparray fb_cb -unit cap_cmim -side $fbpec_cb_side -n 2 -shield Metal2}
         {lub::passarray fb_en_fvf -dev sg13_lv_nmos -w 0.5 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray fb_en_rep -dev sg13_lv_nmos -w 0.5 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray fb_off_fvf -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
         {lub::passarray fb_off_rep -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
-        {lub::passarray fb_off_in -dev sg13_lv_pmos -w 0.3 -l 1 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_off_in -dev sg13_lv_pmos -w 0.3 -l 16 -fingers 2 -current 0.01 -ring ntap}
         {lub::passarray fb_off_ra -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
         {lub::passarray fb_off_shunt -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
         {lub::passarray fb_off_rep_shunt -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
-        {lub::passarray fb_enb_p -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
-        {lub::passarray fb_enb_n -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_fast_servo -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_fast_in -dev sg13_lv_pmos -w 0.3 -l 12 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_plate_src -dev sg13_lv_pmos -w 0.3 -l 2 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_plate_leg -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_plate_ref -dev sg13_lv_nmos -w 0.3 -l 56 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_plate_set -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_plate_r -dev sg13_lv_nmos -w 0.3 -l 40 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_timer_src -dev sg13_lv_pmos -w 0.3 -l 60 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_timer_reset -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
+        {lub::caparray fb_timer_cap -unit cap_cmim -side 25.8 -n 1 -shield Metal2}
+        {lub::passarray fb_st_p1 -dev sg13_lv_pmos -w 0.3 -l 1 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_st_p2 -dev sg13_lv_pmos -w 0.3 -l 1 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_st_p3 -dev sg13_lv_pmos -w 0.3 -l 0.5 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_st_n1 -dev sg13_lv_nmos -w 0.3 -l 1 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_st_n2 -dev sg13_lv_nmos -w 0.3 -l 1 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_st_n3 -dev sg13_lv_nmos -w 0.3 -l 0.5 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_en_inv_p -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_en_inv_n -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_bias_p -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_bias_n -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_fsb_p -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_fsb_n -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_sw_p1 -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_sw_p2 -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_sw_n1 -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_sw_n2 -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_enb_p1 -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_enb_p2 -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_enb_n1 -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_enb_n2 -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_fs_p1 -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_fs_p2 -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_fs_n1 -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_fs_n2 -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_tl_p -dev sg13_lv_pmos -w 0.3 -l 4 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_tl_n -dev sg13_lv_nmos -w 0.3 -l 0.5 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_hold_p1 -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_hold_p2 -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_hold_n1 -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_hold_n2 -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray fb_off_node_b -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray fb_off_hold -dev sg13_lv_nmos -w 0.3 -l 1 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray fb_off_servo -dev sg13_lv_nmos -w 0.3 -l 1 -fingers 2 -current 0.01 -ring ptap}

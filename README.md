@@ -138,12 +138,13 @@ builds those parts with the example cells. The benches are plain ngspice decks i
 
 | Bench | Prints |
 | --- | --- |
-| `benches/op.sp` | VOUT at both ends of VIN, the VIN current, line regulation, the pass gate and node X, every branch's current, the FBPEC's current and the gate's DC current, the amplifier's DC gain, the sink's output resistance, and the Vds minus Vdsat of the bias cell's devices and of the amplifier |
+| `benches/op.sp` | VOUT at both ends of VIN, the VIN current, line regulation, the pass gate and node X, every branch's current, the FBPEC's current, its sequencer's current and the gate's DC current, the amplifier's DC gain, the sink's output resistance, and the Vds minus Vdsat of the bias cell's devices and of the amplifier |
 | `benches/loop.sp` | phase margin, unity-gain frequency, gain margin, loop gain and 1 + T at 1 and 100 kHz, by a Tian probe between VOUT and VSENSE, at 0 and 20 pF of rail capacitance, and the FBPEC's transconductance into the gate in the closed loop at 10 kHz, 100 kHz, 1 MHz and 10 MHz |
 | `benches/fbpec.sp` | the FBPEC alone with its bias cell: its transconductance into a held pass gate at 10 kHz, 100 kHz, 1 MHz and 10 MHz, its band's edges, its transadmittance from VIN, its load on the gate, its current, and the headroom of its FVF |
 | `benches/leak.sp` | the pass array's off-leakage with its gate on its source, at VIN less 0.9 V of Vsd |
 | `benches/psrr.sp` | PSRR at 1 kHz, 100 kHz and 1 MHz with EN_FBPEC low and high, by .ac |
 | `benches/psrr_tran.sp` | the same PSRR figures by a 10 mV sine on VIN in .tran, and their difference from .ac |
+| `benches/step.sp` | a 0 to 1 mA load step in 1 us and back at EN_FBPEC high and low (undershoot, overshoot, time outside the 3 percent band), and EN_FBPEC toggled at 1 mA, 10 uA and no load: the glitch at each edge, the delay from EN rising to the FBPEC's switch closing against a 400 us time-out, and the settling of nodes A and B |
 | `benches/startup.sp` | VOUT, the VIN current and the current in R_t after VIN rises from 0 in 1 us or 1 ms, the current in R_t over its value at a live operating point (`bias_ratio`), and the start-up time |
 
 The op bench prints no regulator figure when the pass gate lies outside
