@@ -165,10 +165,11 @@ echo "fbpec_ua = $&fbpec_ua"
 
 * The sequencer's current from VIN: every device of the timer, the plate's
 * copy and the logic whose drain or source is VIN, two fingers each.
-* With EN steady this is the logic's leakage and, until the timer's
-* capacitor and the plate's leg have charged, their sources' currents.
+* With EN high this is the timer's copy of the replica's current, which
+* flows on through MTMD once C_t has run down, and the logic's leakage;
+* with EN low it is leakage alone.
 let sequencer_na = 0
-foreach device xts xplc xstp1 xenip xswp1 xenbp1 xbiasp xfsp1 xfsp2 xfsbp xtlp xhdp1
+foreach device xts xtr xplc xstp1 xstip xenip xswp1 xenbp1 xbiasp xfsp1 xfsp2 xfsbp xtlp xtlbp xhdp1
   let sequencer_na = sequencer_na + (abs(@n.xdut.xfbpec.{$device}.xm1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xfbpec.{$device}.xm2.nsg13_lv_pmos[ids])) * 1e9
 end
 let sequencer_na = sequencer_na + (abs(@n.xdut.xfbpec.xstn3.xm1.nsg13_lv_nmos[ids]) + abs(@n.xdut.xfbpec.xstn3.xm2.nsg13_lv_nmos[ids])) * 1e9

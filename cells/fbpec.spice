@@ -55,17 +55,27 @@ XPLR ref ref VSS VSS fb_plate_ref
 XPLS bp hold mid VSS fb_plate_set
 XPLM mid VIN ref VSS fb_plate_r
 
-* Timer: a copy of the replica's current charges C_t, and a Schmitt
-* trigger ends the fast settling at its upper threshold
-XTS t ar VIN VIN fb_timer_src
-XTR t enb VSS VSS fb_timer_reset
+* Timer: C_t is held at VIN while the bias is off, and a copy of the
+* replica's current, turned over by MTMD and MTMS, discharges it once the
+* bias is on. The Schmitt trigger's output rises at its lower threshold,
+* and its inverter gives st, which falls when the timer runs out. The
+* timer runs down towards VSS rather than up towards VIN: with EN high, C_t
+* ends at VSS, where .op's gmin stepping holds it from the first step on.
+* Charged towards VIN, the node crossed the trigger's thresholds during
+* the stepping, and .op found no DC point in 20 of 60 mismatch samples.
+XTS tm ar VIN VIN fb_timer_src
+XTMD tm tm VSS VSS fb_timer_mirror
+XTMS t tm VSS VSS fb_timer_sink
+XTR t en_bias VIN VIN fb_timer_reset
 XTC t VSS VSS fb_timer_cap
 XSTP1 stp t VIN VIN fb_st_p1
-XSTP2 st t stp VIN fb_st_p2
-XSTP3 VSS st stp VIN fb_st_p3
+XSTP2 sto t stp VIN fb_st_p2
+XSTP3 VSS sto stp VIN fb_st_p3
 XSTN1 stn t VSS VSS fb_st_n1
-XSTN2 st t stn VSS fb_st_n2
-XSTN3 VIN st stn VSS fb_st_n3
+XSTN2 sto t stn VSS fb_st_n2
+XSTN3 VIN sto stn VSS fb_st_n3
+XSTIP st sto VIN VIN fb_st_inv_p
+XSTIN st sto VSS VSS fb_st_inv_n
 
 * Sequencer logic. The switch closes on EN and the timer (sw), and the
 * bias stays on while EN or the switch is on (en_bias), so on EN's
@@ -89,10 +99,13 @@ XFSN1 fs_n en_bias fsm VSS fb_fs_n1
 XFSN2 fsm st VSS VSS fb_fs_n2
 XFSBP fs fs_n VIN VIN fb_fsb_p
 XFSBN fs fs_n VSS VSS fb_fsb_n
-* hold = NOR(fs_n, tl), where tl = inv(t) is an inverter skewed to a low
-* threshold
-XTLP tl t VIN VIN fb_tl_p
-XTLN tl t VSS VSS fb_tl_n
+* hold = NOR(fs_n, tl), where tl follows t through an inverter skewed to
+* a high threshold (th) and a plain one, so that tl falls once t has run
+* down past that threshold
+XTLP th t VIN VIN fb_tl_p
+XTLN th t VSS VSS fb_tl_n
+XTLBP tl th VIN VIN fb_tlb_p
+XTLBN tl th VSS VSS fb_tlb_n
 XHDP1 hdp fs_n VIN VIN fb_hold_p1
 XHDP2 hold tl hdp VIN fb_hold_p2
 XHDN1 hold fs_n VSS VSS fb_hold_n1

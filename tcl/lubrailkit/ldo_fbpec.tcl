@@ -61,7 +61,9 @@ namespace eval lub {
         {lub::passarray fb_plate_set -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray fb_plate_r -dev sg13_lv_nmos -w 0.3 -l 40 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray fb_timer_src -dev sg13_lv_pmos -w 0.3 -l 60 -fingers 2 -current 0.01 -ring ntap}
-        {lub::passarray fb_timer_reset -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_timer_mirror -dev sg13_lv_nmos -w 0.3 -l 4 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_timer_sink -dev sg13_lv_nmos -w 0.3 -l 4 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_timer_reset -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
         {lub::caparray fb_timer_cap -unit cap_cmim -side 25.8 -n 1 -shield Metal2}
         {lub::passarray fb_st_p1 -dev sg13_lv_pmos -w 0.3 -l 1 -fingers 2 -current 0.01 -ring ntap}
         {lub::passarray fb_st_p2 -dev sg13_lv_pmos -w 0.3 -l 1 -fingers 2 -current 0.01 -ring ntap}
@@ -69,6 +71,8 @@ namespace eval lub {
         {lub::passarray fb_st_n1 -dev sg13_lv_nmos -w 0.3 -l 1 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray fb_st_n2 -dev sg13_lv_nmos -w 0.3 -l 1 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray fb_st_n3 -dev sg13_lv_nmos -w 0.3 -l 0.5 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_st_inv_p -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_st_inv_n -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray fb_en_inv_p -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
         {lub::passarray fb_en_inv_n -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray fb_bias_p -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
@@ -87,8 +91,10 @@ namespace eval lub {
         {lub::passarray fb_fs_p2 -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
         {lub::passarray fb_fs_n1 -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray fb_fs_n2 -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
-        {lub::passarray fb_tl_p -dev sg13_lv_pmos -w 0.3 -l 4 -fingers 2 -current 0.01 -ring ntap}
-        {lub::passarray fb_tl_n -dev sg13_lv_nmos -w 0.3 -l 0.5 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_tl_p -dev sg13_lv_pmos -w 0.3 -l 0.5 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_tl_n -dev sg13_lv_nmos -w 0.3 -l 4 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_tlb_p -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_tlb_n -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray fb_hold_p1 -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
         {lub::passarray fb_hold_p2 -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
         {lub::passarray fb_hold_n1 -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
