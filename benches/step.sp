@@ -33,9 +33,8 @@ XLOAD vout load_ref 0 0 sg13_lv_nmos w=40u l=0.5u ng=4
 * The integration method is set for each part below. With ngspice's
 * default tolerances and its SPARSE solver the runs stopped with a time
 * step too small at every corner. Less added conductance (gmin), a
-* stricter truncation error (trtol) and the KLU solver carry ff_hot
-* through; at tt and ss_cold ngspice still stops at the switch's edge in
-* some toggles.
+* stricter truncation error (trtol) and the KLU solver carry the load
+* steps through; the toggles need a shorter longest step as well (below).
 .options reltol=1e-4 gmin=1e-13 trtol=1 klu
 
 .csparam en_param={en}
@@ -179,7 +178,14 @@ foreach load 1m 10u 0
   if regulating = 0
     echo "error: pass gate at $&gate_v V is outside 0.2 V to VIN minus 50 mV before the EN toggle at $load A"
   else
-    tran 0.1u $toggle_stop 0 5u
+    * At most 0.5 us a step. The Schmitt trigger's flip and the edges
+    * that follow it take about 1 ns, and with steps of up to 5 us ngspice
+    * stopped with a time step too small (trouble at the bias cell's node
+    * PB) in some toggles at each corner: after a long step across the
+    * edges failed, the smaller ones that followed did not converge
+    * either. With 1 us and 0.5 us, every toggle at the three corners ran
+    * through in hand runs of this deck.
+    tran 0.1u $toggle_stop 0 0.5u
 
     * VOUT's largest excursion either way from its value at the start of
     * each edge, up to the next edge

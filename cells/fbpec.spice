@@ -41,19 +41,21 @@ XCB GATE bp VSS fb_cb
 * Fast settling. Until the timer runs out, MRA and MRS are bypassed, and
 * a copy of the replica's current sets a diode that copies MN3, so that
 * node ref stands at node B's DC point. C_B's plate joins ref only once
-* the timer's ramp has passed a low threshold (hold), so that ref has
+* the timer's ramp has passed a high threshold (hold), so that ref has
 * settled by then. The plate floats while EN is low and leaks towards
-* VSS, by 0.13 V in 1 ms at ff_hot, so it joins ref through MPLM, a long
-* device that spreads the plate's move over some microseconds. The
-* switch at the plate is small, so that its gate's edge moves little
-* charge onto the plate, which the pass gate would see.
+* VSS, by 0.15 V in 1 ms at ff_hot, so it reaches ref through MPLM, a
+* long device that spreads the plate's move over some microseconds.
+* MPLM sits at the plate and the switch MPLS at ref: the other way round,
+* the charge on MPLM's gate and MPLR's joined the plate at once, and
+* VOUT dipped by 58 mV at ff_hot with 1 mA when EN rose after 1 ms low.
+* The switch is small, so that its gate's edge moves little charge.
 XFSA a fs_n ar VIN fb_fast_in
 XFSS g3 fs b VSS fb_fast_servo
 XPLC leg ar VIN VIN fb_plate_src
 XPLL leg fs ref VSS fb_plate_leg
 XPLR ref ref VSS VSS fb_plate_ref
-XPLS bp hold mid VSS fb_plate_set
-XPLM mid VIN ref VSS fb_plate_r
+XPLM bp VIN mid VSS fb_plate_r
+XPLS mid hold ref VSS fb_plate_set
 
 * Timer: C_t is held at VIN while the bias is off, and a copy of the
 * replica's current, turned over by MTMD and MTMS, discharges it once the

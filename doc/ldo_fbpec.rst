@@ -359,21 +359,27 @@ sees C_B only through a floating plate.
      - copy of the replica's current, its switch, the diode that copies
        MN3, the plate's switch and its series device
    * - timer
-     - ``fb_timer_src``, ``fb_timer_reset``, ``fb_timer_cap``
-     - 2 fingers of 0.3/60 um, 2 fingers of 0.3/0.13 um, 1 MIM unit of
-       25.8 um (1.0 pF)
-     - C_t's charging source, its reset, C_t
+     - ``fb_timer_src``, ``fb_timer_mirror``, ``fb_timer_sink``,
+       ``fb_timer_reset``, ``fb_timer_cap``
+     - 2 fingers of 0.3/60 um, 2 fingers each of 0.3/4 um (NMOS),
+       2 fingers of 0.3/0.13 um (PMOS), 1 MIM unit of 25.8 um (1.0 pF)
+     - copy of the replica's current, the NMOS mirror that turns it into
+       C_t's sink, C_t's reset to VIN, C_t
    * - Schmitt trigger
-     - ``fb_st_p1`` to ``fb_st_p3``, ``fb_st_n1`` to ``fb_st_n3``
-     - 2 fingers of 0.3/1 um, 0.3/0.5 um for the feedback pair
-     - ends the fast-settle phase at C_t's upper threshold
+     - ``fb_st_p1`` to ``fb_st_p3``, ``fb_st_n1`` to ``fb_st_n3``,
+       ``fb_st_inv_p``, ``fb_st_inv_n``
+     - 2 fingers of 0.3/1 um, 0.3/0.5 um for the feedback pair,
+       0.3/0.13 um for the inverter
+     - ends the fast-settle phase at C_t's lower threshold; its inverter
+       gives st
    * - logic
      - ``fb_en_inv_*``, ``fb_sw_*``, ``fb_enb_*``, ``fb_bias_*``,
-       ``fb_fs_*``, ``fb_fsb_*``, ``fb_tl_*``, ``fb_hold_*``
-     - 2 fingers of 0.3/0.13 um, the low-threshold inverter 0.3/4 um
-       (PMOS) and 0.3/0.5 um (NMOS)
+       ``fb_fs_*``, ``fb_fsb_*``, ``fb_tl_*``, ``fb_tlb_*``, ``fb_hold_*``
+     - 2 fingers of 0.3/0.13 um; the high-threshold inverter 2 fingers of
+       1/0.13 um (PMOS) and 0.3/20 um (NMOS)
      - EN's inverter, the NOR gates of sw, enb and hold, the inverter of
-       en_bias, the NAND and inverter of fs, and C_t's low threshold
+       en_bias, the NAND and inverter of fs, and C_t's high threshold
+       with its inverter
 
 R_s, C_cap, C_in and C_B are chosen by the sizing script (see FBPEC
 sizing). Before it, with C_cap of 22.1 pF and C_B of 10 pF, the parts took
@@ -394,8 +400,8 @@ its logic is
   bias is gated, and enb resets the timer;
 - fs = en_bias AND st: the fast-settle phase runs from the bias's release
   until the timer runs out;
-- hold = fs AND NOT tl: the plate joins its reference once C_t has passed
-  a low threshold.
+- hold = fs AND NOT tl: the plate joins its reference once C_t has run
+  down past a high threshold.
 
 On EN's rising edge the bias is released and fs rises. MFSA (0.3/12 um)
 ties node A to the replica's gate, so node A settles through the
@@ -403,23 +409,42 @@ replica rather than through MRA's 47 MOhm and C_in (94 us), slowly enough
 that C_in moves VOUT little. MFSS ties C_h to node B, so MN3 is a diode
 and node B settles at once rather than through the servo (0.22 to
 2.3 ms). A copy of the replica's current runs a diode that copies MN3
-(node ref), which reaches node B's DC point within a few microseconds. C_t
-(1.0 pF) charges from a copy of the replica's current, and once it has
-passed the low-threshold inverter the plate joins ref through a small
-switch and MPLM, a 0.3/40 um device in triode. The plate floats while EN
-is low and leaks towards VSS (by about 0.13 V in 1 ms at ff_hot in an
-exploratory run), so MPLM spreads its move over some microseconds, which
-the loop follows. At C_t's upper threshold the Schmitt trigger ends fs
-and closes the switch. The timer cannot hang: it does not compare two
-voltages, and the step bench gives its delay against a 400 us time-out
-(``case_en_delay``).
+(node ref), which reaches node B's DC point within a few microseconds.
+C_t (1.0 pF) is held at VIN while the bias is off. Once the bias is on, a
+copy of the replica's current, turned over by an NMOS mirror, runs it
+down. When C_t has fallen past the high-threshold inverter, a small
+switch joins ref to MPLM, a 0.3/40 um device in triode whose other end is
+on the plate. The plate floats while EN is low and leaks towards VSS, by
+about 0.14 V in 1 ms at ff_hot (hand run of the step bench's 1 mA
+toggle), so MPLM spreads its move over some microseconds, which the loop
+follows. At C_t's lower threshold the Schmitt trigger ends fs and closes
+the switch. The high-threshold inverter's NMOS has 1/500 of its PMOS's
+W/L, which puts its threshold well above the trigger's lower one, so ref
+has most of the timer's run to settle before the plate joins it. The timer cannot hang:
+it does not compare two voltages, and the step bench gives its delay
+against a 400 us time-out (``case_en_delay``).
+
+C_t runs down, not up, for the sake of the DC point. Charged from VSS
+towards VIN, it ended at VIN with EN high, held there by a current of a
+few nA only, and .op's gmin stepping, which starts with every node pulled
+towards VSS, crossed the Schmitt trigger's thresholds on its way. The op
+bench then found no DC point in 20 of 60 mismatch samples at tt with EN
+high (``signoff sim`` of the op bench at commit 7136c9b). Run down, C_t
+ends at VSS, where gmin stepping holds it from the first step, and the
+op bench found every DC point at the three corners, 30 mismatch samples
+each included (``signoff sim`` of the op bench at commit b99dd5b).
 
 Three earlier versions failed in the step bench or in exploratory decks
 and were changed. A plate held by a hard switch from the start kicked the
 gate through the charge that ref took, and VOUT rose by 190 mV for 20 ns
 at tt. A diode on the plate with a switched source did the same through
 its gate's capacitance (VOUT to 1.03 V), and a long switch at the plate
-kicked it through its gate's edge (VOUT to 0.72 V at ff_hot). MOFFA,
+kicked it through its gate's edge (VOUT to 0.72 V at ff_hot). With MPLM
+on ref's side and the switch at the plate, the charge on the gates of
+MPLM and the ref diode joined the plate at once, and VOUT dipped by
+58 mV within 10 ns at ff_hot with 1 mA when EN rose after 1 ms low (hand
+run of the step bench's 1 mA toggle); with the switch on ref's side the
+dip is 15 mV. MOFFA,
 first 0.3/1 um, lifted VOUT by 25 to 31 mV at no load on EN's falling
 edge through C_in, and is now 0.3/16 um.
 
@@ -429,7 +454,13 @@ edge, so the EN toggles use Gear. Gear stopped at tt where node B rails
 after the load step, so the load steps use the trapezoidal rule. Both use
 trtol = 1 and gmin = 1e-13, a stricter truncation error and less added
 conductance than ngspice's defaults, with which ngspice stopped at some
-corners with a time step too small.
+corners with a time step too small. The toggles also take at most 0.5 us
+a step. The Schmitt trigger's flip and the edges after it take about
+1 ns; when a step of up to 5 us ran across them and failed, ngspice cut
+the step down to 1e-17 s without converging again (trouble at the bias
+cell's node PB), at each corner in some toggle, and which toggle changed
+with every small change to the options. Hand runs of the whole deck at
+the three corners with at most 1 us and 0.5 us a step ran through.
 
 FBPEC bench
 ~~~~~~~~~~~

@@ -91,8 +91,8 @@ namespace eval lub {
         {lub::passarray fb_fs_p2 -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
         {lub::passarray fb_fs_n1 -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray fb_fs_n2 -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
-        {lub::passarray fb_tl_p -dev sg13_lv_pmos -w 0.3 -l 0.5 -fingers 2 -current 0.01 -ring ntap}
-        {lub::passarray fb_tl_n -dev sg13_lv_nmos -w 0.3 -l 4 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_tl_p -dev sg13_lv_pmos -w 1 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
+        {lub::passarray fb_tl_n -dev sg13_lv_nmos -w 0.3 -l 20 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray fb_tlb_p -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}
         {lub::passarray fb_tlb_n -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray fb_hold_p1 -dev sg13_lv_pmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ntap}

@@ -98,11 +98,11 @@ if {![catch {op_block_run gate_line [list "XMP VOUT gate VIN VIN ldo_mp" "XMP VO
 check_fails op_missing_change {op_block_run none [list "XNONE a b ldo_none" ""]} {XNONE}
 
 # The sequencer's current, against the regulator's own: in a copy of the
-# FBPEC whose timer is held reset, the timer's source and the plate's
-# copy carry their currents with EN high, and the sequencer's figure
-# must grow by as much as VIN's current does. The two differ by 2 percent
-# at tt (213.0 against 208.6 nA), which the devices' terminal leakage
-# outside the channel current may make up, so 5 percent is allowed.
+# FBPEC whose timer is held reset, the timer's sink draws its current
+# through the reset device and the plate's copy carries its current with
+# EN high, and the sequencer's figure must grow by as much as VIN's
+# current does. The devices' terminal leakage outside the channel current
+# may make up some of the difference, so 5 percent is allowed.
 proc op_fbpec_run {name changes} {
     set copy [netlist_copy cells/fbpec.spice [file join $lub::outdir op_fbpec_$name.spice] $changes]
     set includes [block_includes {ldo_fbpec fbpec} [list cells/ldo_bias.spice $copy cells/ldo_fbpec.spice]]
@@ -111,7 +111,7 @@ proc op_fbpec_run {name changes} {
 }
 if {[catch {
     set quiet [op_fbpec_run quiet {}]
-    set held [op_fbpec_run held {{XTR t enb VSS VSS} {XTR t VIN VSS VSS}}]
+    set held [op_fbpec_run held {{XTR t en_bias VIN VIN} {XTR t VSS VIN VIN}}]
 } message]} {
     report op_sequencer_held 0 $message
 } else {
@@ -126,9 +126,10 @@ if {[catch {
         set drawn [expr {($iq_held - $iq_quiet) * 1e3}]
         report op_sequencer_held [expr {$drawn > 10 && abs($grown / $drawn - 1) < 0.05}] \
             "sequencer_na grew by $grown nA, VIN's current by $drawn nA"
-        # With EN high and the timer run out only leakage is left, 1.3 nA
-        # at tt, most of it the timer's source against its reset device
-        report op_sequencer_quiet [expr {$sequencer_quiet >= 0 && $sequencer_quiet < 5}] \
+        # With EN high and the timer run out, the timer's copy of the
+        # replica's current through MTMD and the logic's leakage are left,
+        # 7.9 nA at tt in the op bench of commit b99dd5b
+        report op_sequencer_quiet [expr {$sequencer_quiet >= 0 && $sequencer_quiet < 15}] \
             "sequencer_na \"$sequencer_quiet\" with EN high and the timer run out"
     }
 }
