@@ -1376,12 +1376,7 @@ time-out and without the switch gate or node A.
 
 The figures below are those that the step bench's decks printed, as
 ``signoff sim signoff/ldo_fbpec.toml step --schematic`` wrote them at
-commit 1d995c1, run with the KLU solver option of the next commit. At
-ff_hot the run finished. At tt ngspice stopped at the switch's edge in
-the toggle at 1 mA after 1 ms low, and at ss_cold at the switch's edge in
-the toggles at 1 mA and 10 uA, each with a time step too small, so those
-runs are void in sign-off and their rows stand pending. A dash is a
-figure that the stop left out.
+commit 8d29ed5. Every part of the deck finished at the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -1392,58 +1387,58 @@ figure that the stop left out.
      - ss_cold
      - ff_hot
    * - undershoot, EN 1 and EN 0 (mV)
-     - 279, 639
-     - 383, 746
-     - 220, 615
+     - 281, 634
+     - 393, 748
+     - 224, 496
    * - time outside 0.873 to 0.927 V, EN 1 and EN 0 (us)
-     - 38.4, 23.4
-     - 56.9, 41.4
-     - 22.4, 13.8
+     - 37.4, 23.1
+     - 56.5, 41.5
+     - 21.6, 12.5
    * - overshoot on unload, EN 1 and EN 0 (mV)
-     - 139, 288
+     - 138, 289
      - 188, 198
-     - 113, 292
+     - 119, 298
    * - glitch at 1 mA: fall, rise after 100 us, rise after 1 ms (mV)
-     - 3.0, 4.7, 4.1
-     - -, 2.8, -
-     - 3.5, 9.0, 23.8
+     - 2.6, 5.2, 7.4
+     - 2.2, 9.0, 8.9
+     - 3.3, 9.5, 15.4
    * - glitch at 10 uA: fall, rise after 100 us, rise after 1 ms (mV)
-     - 0.7, 4.6, 4.8
-     - -, 2.5, -
-     - 1.4, 9.2, 13.7
+     - 0.8, 4.8, 4.8
+     - 0.9, 2.0, 2.5
+     - 1.5, 8.8, 8.9
    * - glitch at no load: fall, rise after 100 us, rise after 1 ms (mV)
-     - 6.1, 5.0, 5.0
-     - 6.5, 2.2, 2.4
-     - 4.2, 9.2, 9.6
+     - 6.4, 5.3, 5.3
+     - 6.7, 2.1, 2.5
+     - 4.2, 10.0, 10.0
    * - delay, EN rising to the switch (us)
-     - 109 to 111
-     - 184 to 186
-     - 67 to 71
+     - 99.1 to 99.5
+     - 180.9 to 181.3
+     - 48.0 to 48.4
    * - time-out (us)
      - 400
      - 400
      - 400
-   * - settling of node A and node B after 1 ms low (us)
-     - -
-     - -
-     - 31.3, 36.5
+   * - settling of node A and node B after 1 ms low, at 1 mA (us)
+     - 43.5, 48.6
+     - 113.2, 119.6
+     - 12.4, 24.9
 
-At tt the settling figures come from an earlier run of the same deck with
-ngspice's SPARSE solver and the timer's reset device at 0.3/1 um (since
-put back to 0.3/0.13 um, whose leakage at ff_hot slowed the timer less),
-which finished the 1 mA toggle: 57.3 and 61.3 us, with the switch
-closing at 110.5 us. The delay is thus about twice the slower
-settling time at tt and ff_hot. The sequencer's current with EN steady is
-the timer's source against its reset device's leakage and the logic's
-leakage, 1.3 nA at tt with EN high (op bench, unit test run); with EN low
-the bias is off and the timer's and the plate's sources carry nothing.
+The delay is thus 1.5 to 2 times the slower settling time at each
+corner, with the fast-settle phase running. The sequencer's own current
+with EN steady is in the op bench's ``sequencer_na``: with EN high, the
+timer's copy of the replica's current, which flows on through MTMD once
+C_t has run down, and the logic's leakage, 7.9, 4.5 and 53 nA at tt,
+ss_cold and ff_hot; with EN low, the bias is off and only leakage is
+left, 9.6, 1.0 and 122 nA, most of it through the reset device, which
+holds C_t at VIN against the leakage of the devices on it (``signoff
+sim`` of the op bench at commit 8d29ed5, no load).
 
 The undershoot misses the stretch row's 100 mV at every corner, as the
 plan's loop model foresaw (DR19): with EN 1 VOUT falls to 0.62 V at tt,
-and node B rails while the loop recovers. With EN 0 it falls by 615 to
-746 mV. The toggle glitch at 1 mA meets the row's 27 mV where it was
-measured; the worst is the rise after 1 ms low at ff_hot, where C_B's
-plate has leaked furthest from node B's point.
+and node B rails while the loop recovers. With EN 0 it falls by 496 to
+748 mV. The toggle glitch meets ``fbpec_toggle_glitch``'s 27 mV at the
+three corners and loads; the worst is the rise after 1 ms low at ff_hot
+with 1 mA, where C_B's plate has leaked furthest from node B's point.
 
 Planted faults
 --------------
