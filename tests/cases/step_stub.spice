@@ -1,8 +1,15 @@
 * Stand-in for ldo_fbpec in the tests of the step bench. VOUT is 0.9 V
 * less a dip that saturates at 10 uA of load, plus a kick on unload and
 * the FBPEC's EN glitches. The pass gate is held inside its band.
+* The bench's .nodeset names the gate, node X and six nets of the bias
+* cell, which resistors load here: with the KLU solver, ngspice finds no
+* DC point when a .nodeset names a net that does not exist or that only
+* voltage sources touch.
 .subckt ldo_fbpec VIN VSS VOUT VSENSE VREF EN_FBPEC
 VGATE gate VSS dc 0.6
+RGATE gate VSS 1k
+RX x VSS 1k
+xbias VSS step_stub_bias
 xfbpec VSS EN_FBPEC scale glitch step_stub_fbpec
 
 * Load seen through VMEAS: share of the dip, and the glitches' scale of
@@ -19,6 +26,15 @@ RKICK kick VSS 10k
 
 BOUT source VSS V = 0.9 - 50m * V(share) + 40m * max(-V(kick), 0) + V(glitch)
 VMEAS source VOUT dc 0
+.ends
+
+.subckt step_stub_bias VSS
+RNB nb VSS 1k
+RPB pb VSS 1k
+RPC pc VSS 1k
+RNC nc VSS 1k
+RSU su VSS 1k
+RRT rt VSS 1k
 .ends
 
 * The switch gate follows EN 60 us late through a matched line, whose
