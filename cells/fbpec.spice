@@ -43,8 +43,9 @@ XCB GATE bp VSS fb_cb
 * node ref stands at node B's DC point. C_B's plate joins ref only once
 * the timer's ramp has passed a high threshold (hold), so that ref has
 * settled by then. The plate floats while EN is low and leaks towards
-* VSS, by 0.15 V in 1 ms at ff_hot, so it reaches ref through MPLM, a
-* long device that spreads the plate's move over some microseconds.
+* VSS, by about 0.14 V in 1 ms at ff_hot, so it reaches ref through
+* MPLM, a long device that spreads the plate's move over some
+* microseconds.
 * MPLM sits at the plate and the switch MPLS at ref: the other way round,
 * the charge on MPLM's gate and MPLR's joined the plate at once, and
 * VOUT dipped by 58 mV at ff_hot with 1 mA when EN rose after 1 ms low.

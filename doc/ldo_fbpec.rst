@@ -414,15 +414,16 @@ C_t (1.0 pF) is held at VIN while the bias is off. Once the bias is on, a
 copy of the replica's current, turned over by an NMOS mirror, runs it
 down. When C_t has fallen past the high-threshold inverter, a small
 switch joins ref to MPLM, a 0.3/40 um device in triode whose other end is
-on the plate. The plate floats while EN is low and leaks towards VSS, by
-about 0.14 V in 1 ms at ff_hot (hand run of the step bench's 1 mA
-toggle), so MPLM spreads its move over some microseconds, which the loop
-follows. At C_t's lower threshold the Schmitt trigger ends fs and closes
-the switch. The high-threshold inverter's NMOS has 1/500 of its PMOS's
-W/L, which puts its threshold well above the trigger's lower one, so ref
-has most of the timer's run to settle before the plate joins it. The timer cannot hang:
-it does not compare two voltages, and the step bench gives its delay
-against a 400 us time-out (``case_en_delay``).
+on the plate. The inverter's NMOS has 1/500 of its PMOS's W/L, which
+puts its threshold well above the trigger's lower one, so ref has most of
+the timer's run to settle before the plate joins it. The plate floats
+while EN is low and leaks towards VSS, by about 0.14 V in 1 ms at ff_hot
+(the step bench's 1 mA toggle alone at ff_hot, run by hand on the
+netlist of commit 8d29ed5 with MPLM and MPLS in their earlier places), so
+MPLM spreads its move over some microseconds, which the loop follows. At
+C_t's lower threshold the Schmitt trigger ends fs and closes the switch.
+The timer cannot hang: it does not compare two voltages, and the step
+bench gives its delay against a 400 us time-out (``case_en_delay``).
 
 C_t runs down, not up, for the sake of the DC point. Charged from VSS
 towards VIN, it ended at VIN with EN high, held there by a current of a
@@ -434,7 +435,7 @@ ends at VSS, where gmin stepping holds it from the first step, and the
 op bench found every DC point at the three corners, 30 mismatch samples
 each included (``signoff sim`` of the op bench at commit b99dd5b).
 
-Three earlier versions failed in the step bench or in exploratory decks
+Four earlier versions failed in the step bench or in exploratory decks
 and were changed. A plate held by a hard switch from the start kicked the
 gate through the charge that ref took, and VOUT rose by 190 mV for 20 ns
 at tt. A diode on the plate with a switched source did the same through
@@ -442,11 +443,11 @@ its gate's capacitance (VOUT to 1.03 V), and a long switch at the plate
 kicked it through its gate's edge (VOUT to 0.72 V at ff_hot). With MPLM
 on ref's side and the switch at the plate, the charge on the gates of
 MPLM and the ref diode joined the plate at once, and VOUT dipped by
-58 mV within 10 ns at ff_hot with 1 mA when EN rose after 1 ms low (hand
-run of the step bench's 1 mA toggle); with the switch on ref's side the
-dip is 15 mV. MOFFA,
-first 0.3/1 um, lifted VOUT by 25 to 31 mV at no load on EN's falling
-edge through C_in, and is now 0.3/16 um.
+58 mV within 10 ns at ff_hot with 1 mA when EN rose after 1 ms low (the
+same hand run); with the switch on ref's side the largest move on that
+edge is 15.4 mV (``signoff sim`` of the step bench at commit 8d29ed5).
+MOFFA, first 0.3/1 um, lifted VOUT by 25 to 31 mV at no load on EN's
+falling edge through C_in, and is now 0.3/16 um.
 
 The step bench's integration is set for each part. The trapezoidal rule
 rings on node B while MFSS ties it to C_h, and then stops at the timer's
