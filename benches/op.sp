@@ -174,6 +174,10 @@ foreach device xts xtr xplc xstp1 xstip xenip xswp1 xenbp1 xbiasp xfsp1 xfsp2 xf
 end
 let sequencer_na = sequencer_na + (abs(@n.xdut.xfbpec.xstn3.xm1.nsg13_lv_nmos[ids]) + abs(@n.xdut.xfbpec.xstn3.xm2.nsg13_lv_nmos[ids])) * 1e9
 echo "sequencer_na = $&sequencer_na"
+* The timer's copy of the replica's current, the part of sequencer_na that
+* is not leakage
+let timer_copy_na = (abs(@n.xdut.xfbpec.xts.xm1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xfbpec.xts.xm2.nsg13_lv_pmos[ids])) * 1e9
+echo "timer_copy_na = $&timer_copy_na"
 
 * DC current into the pass gate from everything but the channels of the
 * second stage and the sink, by the sum of currents at the gate (DR14).

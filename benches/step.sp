@@ -37,8 +37,6 @@ XLOAD vout load_ref 0 0 sg13_lv_nmos w=40u l=0.5u ng=4
 * steps through; the toggles need a shorter longest step as well (below).
 .options reltol=1e-4 gmin=1e-13 trtol=1 klu
 
-.csparam en_param={en}
-
 .control
 set num_threads=1
 optran 1 1 1 0 0 0

@@ -1428,7 +1428,8 @@ The delay is thus 1.5 to 2 times the slower settling time at each
 corner, with the fast-settle phase running. The sequencer's own current
 with EN steady is in the op bench's ``sequencer_na``: with EN high, the
 timer's copy of the replica's current, which flows on through MTMD once
-C_t has run down, and the logic's leakage, 7.9, 4.5 and 53 nA at tt,
+C_t has run down (``timer_copy_na``, 7.3 nA of the 7.9 at tt in the unit
+test's op run), and the logic's leakage, 7.9, 4.5 and 53 nA at tt,
 ss_cold and ff_hot; with EN low, the bias is off and only leakage is
 left, 9.6, 1.0 and 122 nA, most of it through the reset device, which
 holds C_t at VIN against the leakage of the devices on it (``signoff

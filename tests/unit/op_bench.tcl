@@ -127,9 +127,15 @@ if {[catch {
         report op_sequencer_held [expr {$drawn > 10 && abs($grown / $drawn - 1) < 0.05}] \
             "sequencer_na grew by $grown nA, VIN's current by $drawn nA"
         # With EN high and the timer run out, the timer's copy of the
-        # replica's current through MTMD and the logic's leakage are left,
-        # 7.9 nA at tt in the op bench of commit b99dd5b
-        report op_sequencer_quiet [expr {$sequencer_quiet >= 0 && $sequencer_quiet < 15}] \
-            "sequencer_na \"$sequencer_quiet\" with EN high and the timer run out"
+        # replica's current flows on through MTMD; the rest is leakage,
+        # which must stay under 5 nA
+        set copy_quiet [single_figure $quiet timer_copy_na]
+        if {$copy_quiet eq {}} {
+            report op_sequencer_quiet 0 "timer_copy_na missing"
+        } else {
+            set leakage [expr {$sequencer_quiet - $copy_quiet}]
+            report op_sequencer_quiet [expr {$copy_quiet > 0 && $leakage >= 0 && $leakage < 5}] \
+                "sequencer_na \"$sequencer_quiet\" with the timer's copy \"$copy_quiet\" nA, EN high and the timer run out"
+        }
     }
 }
