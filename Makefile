@@ -5,7 +5,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 SIGNOFF = signoff run signoff/ldo_fbpec.toml
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all gds drc lvs pex rings bench mc size test clean
+.PHONY: all gds drc lvs pex rings bench noise mc size test clean
 
 all:
 	$(MAGIC) scripts/build.tcl </dev/null
@@ -20,12 +20,17 @@ drc lvs pex: all
 # block's schematic until it is laid out
 CORNER ?= tt
 N ?= 30
-BENCHES = op loop psrr psrr_tran startup step
+BENCHES = op loop psrr psrr_tran noise startup step
 
 bench: all
 	for bench in $(BENCHES); do \
 		signoff sim signoff/ldo_fbpec.toml $$bench --schematic --corner $(CORNER) || exit 1; \
 	done
+
+# Output noise at one corner, by part
+noise: all
+	signoff sim signoff/ldo_fbpec.toml noise --schematic --corner $(CORNER) --out build/noise/$(CORNER)
+	tclsh scripts/noise_parts.tcl build/noise/$(CORNER)/spec/noise/$(CORNER)_en_1_iload_1m/noise_spectra.raw
 
 mc: all
 	signoff sim signoff/ldo_fbpec.toml op --schematic --corner tt --samples $(N)

@@ -45,51 +45,79 @@ end
 let vin_op = v(vin)
 set vdd = $&vin_op
 
-* Each run starts from the operating point, so only the sine's own start
-* has to die away. The slowest closed-loop time constant, read off the
-* envelope of VOUT after a 1 mV step on VIN, is about 3 us (tt, 1 mA), so
-* we wait 30 us and then take whole periods, at least 10 us of them. The
-* time step is at most a hundredth of a period. At ss_cold with 1 mA,
-* settling for 10 us or 60 us moved the figures by at most 0.002 dB, and
-* 50 or 200 points a period by at most 0.01 dB.
-set settle = 30e-6
+* Each run starts from the operating point, and only the sine's own start
+* has to die away. Its first half period has a mean, which kicks the
+* slowest nodes: the input coupling of the FBPEC (about 90 us) and node
+* B's servo (1.4, 2.3 and 0.22 ms at tt, ss_cold and ff_hot). A kick that
+* is still decaying leaks into the projection as about twice its slope over
+* the angular frequency, so it matters most at 1 kHz and little at 1 MHz.
+* With EN high at tt and no load, 30 us, 0.3 ms and 1 ms of settling left
+* 1 kHz at 0.45, 0.017 and 0.002 dB from .ac, and 100 kHz at 0.019, 0.008
+* and 0.009 dB. So 1 kHz waits 2 ms, 100 kHz 100 us and 1 MHz 30 us,
+* which is ten of the loop's own time constants. Doubling every wait and
+* the window moved no figure by more than 0.03 dB at the three corners.
+* The window is at least 10 us of whole periods, and the time step at
+* most a hundredth of a period.
 set points = 100
 set frequencies = ( 1e3 1e5 1e6 1e3 1e5 )
 set enables = ( 1 1 1 0 0 )
+set settles = ( 2e-3 100e-6 30e-6 2e-3 100e-6 )
+set window = 10e-6
+set probe_in = vin
+set probe_out = vout
 set run = 0
-save vin vout
+save $probe_in $probe_out
 foreach figure 1k_on_db 100k_on_db 1meg_on_db 1k_off_db 100k_off_db
   let next = $run + 1
   set run = $&next
   set frequency = $frequencies[$run]
+  set settle = $settles[$run]
   alter EEN gain = $enables[$run]
 
   * .ac at the same point
   ac lin 1 $frequency $frequency
-  let psrr_ac = -db(v(vout) / v(vin))
+  let psrr_ac = -db(v($probe_out) / v($probe_in))
   set ac_plot = $curplot
 
   * sine on VIN
   let period = 1 / $frequency
   let step = period / $points
   set step = $&step
-  let periods = ceil(10e-6 / period)
+  let periods = ceil($window / period)
   let stop = $settle + (periods + 0.01) * period
   set periods = $&periods
   set stop = $&stop
   alter @VIN[sin] = [ $vdd 0.01 $frequency ]
   tran $step $stop 0 $step
 
+  * Both nodes must be there. A missing vector leaves the flag at 0.
+  let have_nodes = 0
+  let have_nodes = (length(v($probe_in)) gt 0) & (length(v($probe_out)) gt 0)
+  if have_nodes = 0
+    echo "error: psrr_tran_$figure has no $probe_in or $probe_out"
+    quit 1
+  end
+
   * projection on sine and cosine over whole periods after the settling
   * time, on a uniform grid
-  linearize vin vout
+  linearize $probe_in $probe_out
   let first = floor($settle / $step + 0.5)
-  let last = first + $points * $periods - 1
+  let last = first + floor($points * $periods + 0.5) - 1
   set first = $&first
   set last = $&last
   let time_window = time[$first,$last]
-  let vin_window = v(vin)[$first,$last]
-  let vout_window = v(vout)[$first,$last]
+  let vin_window = v($probe_in)[$first,$last]
+  let vout_window = v($probe_out)[$first,$last]
+
+  * A slice past the end of the data is cut short without an error, so
+  * the window's length is checked, and its span must be whole periods.
+  let samples = length(time_window)
+  let span = samples * $step * $frequency
+  if (samples ne $last - $first + 1) | (abs(span - floor(span + 0.5)) gt 1e-6) | (span lt 0.5)
+    echo "error: psrr_tran_$figure has a window of $&span periods"
+    quit 1
+  end
+
   let phase = 2 * pi * $frequency * time_window
   let vin_sine = mean((vin_window - mean(vin_window)) * sin(phase))
   let vin_cosine = mean((vin_window - mean(vin_window)) * cos(phase))
@@ -99,17 +127,16 @@ foreach figure 1k_on_db 100k_on_db 1meg_on_db 1k_off_db 100k_off_db
   let psrr_ac = {$ac_plot}.psrr_ac
   let xcheck = abs(psrr_ac - psrr_tran)
 
-  * A slice past the end of the data is cut short without an error, so the
-  * window's length is checked. A missing vector makes the test false too.
-  if length(time_window) = $points * $periods
-    if length(xcheck) = 1
-      echo "psrr_ac_$figure = $&psrr_ac"
-      echo "psrr_tran_$figure = $&psrr_tran"
-      echo "xcheck_$figure = $&xcheck"
-    end
-  else
-    echo "error: psrr_tran_$figure has no window of whole periods"
+  * With VOUT still, .ac has no finite figure, and xcheck is missing.
+  let have_figure = 0
+  let have_figure = length(xcheck) eq 1
+  if have_figure = 0
+    echo "error: psrr_tran_$figure has no figure"
+    quit 1
   end
+  echo "psrr_ac_$figure = $&psrr_ac"
+  echo "psrr_tran_$figure = $&psrr_tran"
+  echo "xcheck_$figure = $&xcheck"
 end
 .endc
 .end

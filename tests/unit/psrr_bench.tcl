@@ -76,16 +76,40 @@ foreach name {psrr_1k_off_db psrr_100k_off_db psrr_1meg_off_db psrr_1k_on_db psr
 }
 check_equal psrr_undriven_printed $printed {}
 
-set figures [psrr_stub_run undriven psrr_tran tests/cases/psrr_undriven.spice]
-set printed {}
-foreach name [dict keys $hand] {
-    foreach prefix {psrr_ac_ psrr_tran_ xcheck_} {
-        if {[dict exists $figures $prefix$name]} {
-            lappend printed $prefix$name
+# The sine bench also ends with an error there
+proc psrr_tran_printed {figures names} {
+    set printed {}
+    foreach name $names {
+        foreach prefix {psrr_ac_ psrr_tran_ xcheck_} {
+            if {[dict exists $figures $prefix$name]} {
+                lappend printed $prefix$name
+            }
         }
     }
+    return $printed
 }
-check_equal psrr_tran_undriven_printed $printed {}
+
+set figures [psrr_stub_run undriven psrr_tran tests/cases/psrr_undriven.spice]
+check_equal psrr_tran_undriven_printed [psrr_tran_printed $figures [dict keys $hand]] {}
+check_equal psrr_tran_undriven_error [expr {[dict exists $figures error]
+    && [string match "*psrr_tran_1k_on_db has no figure*" [dict get $figures error]]}] 1
+
+# Copies of the sine bench with a window of a hundredth of a period at
+# 1 kHz, and with VOUT's probe on a node that does not exist. Each must
+# end with an error and print no figure of its own.
+set params [dict merge {iload 0} $better]
+foreach {case from to words} {
+    fraction {let periods = ceil($window / period)} {let periods = $window / period}
+        {psrr_tran_1k_on_db has a window of 0.01 periods}
+    missing_node {set probe_out = vout} {set probe_out = nowhere}
+        {psrr_tran_1k_on_db has no vin or nowhere}
+} {
+    set copy [netlist_copy benches/psrr_tran.sp [file join $lub::outdir psrr_tran_$case.sp] [list $from $to]]
+    set figures [tt_figures [file join $lub::outdir psrr_tran_$case] $copy $params [list $stub]]
+    check_equal psrr_tran_${case}_printed [psrr_tran_printed $figures {1k_on_db}] {}
+    check_equal psrr_tran_${case}_error [expr {[dict exists $figures error]
+        && [string first $words [dict get $figures error]] >= 0}] 1
+}
 
 check_fails psrr_missing_stub {bench_deck benches/psrr.sp {} {tests/cases/psrr_none.spice}} \
     {tests/cases/psrr_none.spice}

@@ -25,6 +25,7 @@ ring check fails or when `signoff` exits non-zero. The whole run takes minutes.
 | `make drc`, `make lvs`, `make pex` | builds, then runs that sign-off group alone |
 | `make rings` | checks the tap ring of every listed cell in `build/gds` |
 | `make bench CORNER=ss_cold` | builds, then runs every bench of the block at that corner (tt by default) |
+| `make noise CORNER=ss_cold` | builds, runs the noise bench at that corner (tt by default) and prints its output noise by part, largest first, with `scripts/noise_parts.tcl` |
 | `make mc N=500` | builds, then runs the op bench over N mismatch samples at tt (30 by default) |
 | `make size` | builds, chooses the FBPEC's R_s, C_cap, C_in and C_B into `tcl/lubrailkit/fbpec_sizes.tcl` (a generated file), rebuilds, holds the predicted node B pole against .ac at every corner and load, and holds the predicted improvement at 100 kHz against the block's loop |
 | `make test` | builds, runs `tests/run.tcl`, the ring check tests and `make rings`, prints their combined count, runs sign-off and prints `signoff/pending` |
@@ -144,6 +145,7 @@ builds those parts with the example cells. The benches are plain ngspice decks i
 | `benches/leak.sp` | the pass array's off-leakage with its gate on its source, at VIN less 0.9 V of Vsd |
 | `benches/psrr.sp` | PSRR at 1 kHz, 100 kHz and 1 MHz with EN_FBPEC low and high, by .ac |
 | `benches/psrr_tran.sp` | the same PSRR figures by a 10 mV sine on VIN in .tran, and their difference from .ac |
+| `benches/noise.sp` | output noise from 100 Hz to 100 kHz by .noise at 1 mA with EN_FBPEC high, and its density at 100 Hz, 1 kHz, 10 kHz and 100 kHz; it writes every generator's density to `noise_spectra.raw` in its run folder |
 | `benches/step.sp` | a 0 to 1 mA load step in 1 us and back at EN_FBPEC high and low (undershoot, overshoot, time outside the 3 percent band), and EN_FBPEC toggled at 1 mA, 10 uA and no load: the glitch at each edge, the delay from EN rising to the FBPEC's switch closing against a 400 us time-out, and the settling of nodes A and B |
 | `benches/startup.sp` | VOUT, the VIN current and the current in R_t after VIN rises from 0 in 1 us or 1 ms, the current in R_t over its value at a live operating point (`bias_ratio`), and the start-up time |
 
