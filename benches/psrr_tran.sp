@@ -54,8 +54,9 @@ set vdd = $&vin_op
 * With EN high at tt and no load, 30 us, 0.3 ms and 1 ms of settling left
 * 1 kHz at 0.45, 0.017 and 0.002 dB from .ac, and 100 kHz at 0.019, 0.008
 * and 0.009 dB. So 1 kHz waits 2 ms, 100 kHz 100 us and 1 MHz 30 us,
-* which is ten of the loop's own time constants. Doubling every wait and
-* the window moved no figure by more than 0.03 dB at the three corners.
+* which is ten of the loop's own time constants. Waits of 4 ms, 200 us and
+* 200 us with a 20 us window moved no figure by more than 0.027 dB at the
+* three corners and both loads.
 * The window is at least 10 us of whole periods, and the time step at
 * most a hundredth of a period.
 set points = 100

@@ -233,6 +233,16 @@ the EN switch resistance (at most 85 kOhm from 0.3 to 1.0 V at ss_cold). It
 did not examine the accuracy of the transient cross-check or the layout of
 the MIM arrays.
 
+Two of those figures have since been simulated on the schematic, at
+commit 2af5d2f (``signoff sim`` of the noise and psrr_tran benches at the
+three corners). The noise from 100 Hz to 100 kHz at 1 mA is 65.6 uVrms at
+tt with EN 0 and 85.8 to 86.7 uVrms with EN 1, against the budget's 30
+uVrms before the FBPEC. The budget counted the divider, which agrees at
+13 uVrms, and the input pair's thermal noise. The amplifier's load, the
+pair's flicker noise and the bias cell make up the rest (the block's
+design note, ldo_fbpec, section Noise). The transient cross-check differs from .ac by at most
+0.041 dB once the bench waits for the FBPEC's slow nodes.
+
 Review of the loop change
 -------------------------
 

@@ -744,15 +744,39 @@ percent of the loop gain and 4 degrees of phase. The test holds the two
 within 3 degrees, the limit of the check ``pm_second_method``.
 
 The PSRR bench takes .ac from VIN to VOUT with EN_FBPEC low and high.
-The psrr_tran bench applies a 10 mV sine to VIN at the same frequencies,
-waits 30 us from the operating point (the slowest closed-loop time
-constant is about 3 us), and projects VOUT on sine and cosine over whole
-periods. Its gap to .ac grows with the square of the amplitude, 0.02 dB
-at 10 mV at ss_cold with 1 mA. The unit tests
-(``tests/unit/psrr_bench.tcl``) run both decks on stand-in blocks with
-one pole at 100 kHz and a gain that EN selects, better with EN high in
-one and worse in the other, and on stand-ins with a cubic term that the
-.ac cannot see, where the cross-check reads 3.52 and 6.02 dB by hand.
+The psrr_tran bench applies a 10 mV sine to VIN at the same frequencies
+from the operating point, and projects VOUT on sine and cosine over whole
+periods. The sine's first half period kicks the FBPEC's slowest nodes,
+the input coupling (about 90 us) and node B's servo (up to 2.3 ms at
+ss_cold). A kick that is still decaying in the window leaks into the
+projection, most at 1 kHz, where 30 us of settling left the figure with
+EN 1 at tt 0.45 dB from .ac. The bench therefore waits 2 ms at 1 kHz,
+100 us at 100 kHz and 30 us at 1 MHz, and then takes at least 10 us of
+whole periods. The deck gives the runs behind that choice. The bench
+refuses a window that is not whole periods, a probe node that does not
+exist and a run with no .ac figure, and ends with an error. Its gap to
+.ac grows with the square of the amplitude, 0.02 dB at 10 mV at ss_cold
+with 1 mA. The unit tests (``tests/unit/psrr_bench.tcl``) run both decks
+on stand-in blocks with one pole at 100 kHz and a gain that EN selects,
+better with EN high in one and worse in the other, where every figure
+holds to 0.05 dB of the hand value, and on stand-ins with a cubic term
+that the .ac cannot see, where the cross-check reads 3.52 and 6.02 dB by
+hand. Copies of the deck with a window of a hundredth of a period and
+with VOUT's probe on a missing node must end with an error.
+
+The noise bench runs .noise at VOUT over 100 Hz to 100 kHz at
+20 points a decade and prints ngspice's integral of the output density.
+ngspice's per-generator totals are not used, because for one PMOS of the
+amplifier's load they gave 2.38 mV where the integral of its own density
+is 22.8 uV. The bench writes every generator's density instead, and
+``scripts/noise_parts.tcl`` (``make noise``) integrates each as a power
+of frequency between points, which is exact for white and 1/f noise,
+and sums them by part of the parameter table. It refuses a file whose
+parts do not add up to the output density within 0.5 percent. The unit
+tests (``tests/unit/noise_bench.tcl``) run the bench on a stand-in of two
+resistors, where the total, the density and each resistor's part hold to
+0.1 percent of 4kTR by hand in both orders of size, and hold the script
+to 0.01 percent on 1/f and white densities written by the test.
 
 The op and startup benches read the bias cell through its inner nets.
 They turn the drop across R_t into a current with a replica of
@@ -823,6 +847,13 @@ instances, which only the schematic names.
      - PSRR at 100 kHz with EN_FBPEC high less that with it low
    * - ``psrr_tran.psrr_tran_*_db``, ``psrr_tran.xcheck_*_db``
      - PSRR by the sine, and its difference from .ac in magnitude
+   * - ``psrr_tran.psrr_ac_*_db``
+     - PSRR by .ac at the same operating point
+   * - ``noise.vnoise_uvrms``
+     - output noise from 100 Hz to 100 kHz
+   * - ``noise.density_nv_*``
+     - output noise density at 100 Hz, 1 kHz, 10 kHz and 100 kHz, in nV
+       per root hertz
    * - ``startup.vout_v``, ``startup.iq_ua``
      - VOUT 200 us after the ramp, and VIN's mean current over the last
        20 us
@@ -1031,10 +1062,6 @@ schematic.
      - 13.2, 8.3, 9.3
      - 11.6, 9.1, 10.4
      - 14.4, 7.6, 8.4
-   * - largest .ac minus .tran, EN 0 and EN 1 (dB)
-     - 0.257, 0.453
-     - 0.041, 0.206
-     - 0.030, 0.089
    * - start-up time after the 1 us ramp (us)
      - 7.6
      - 61.8
@@ -1140,6 +1167,149 @@ with no load, because the second stage sits at the edge of saturation
 there, and PSRR at 1 kHz at that point is still 73.9 dB. The sink's
 cascode keeps 179 mV over its Vdsat at ss_cold with 1 mA, where the gate
 is lowest (DR1).
+
+Transient cross-check
+~~~~~~~~~~~~~~~~~~~~~
+
+The sine on VIN and the .ac agree at every point of the xcheck rows to
+0.041 dB or better, against the 2 dB of the rows, so the small-signal
+model around the operating point holds for 10 mV of ripple. Figures from
+``signoff sim signoff/ldo_fbpec.toml psrr_tran --schematic --corner C``
+at commit 2af5d2f, as .ac / .tran / their difference in dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Point
+     - tt, no load
+     - tt, 1 mA
+     - ss_cold, no load
+     - ss_cold, 1 mA
+     - ff_hot, no load
+     - ff_hot, 1 mA
+   * - 1 kHz, EN 1
+     - 64.177 / 64.175 / 0.002
+     - 59.377 / 59.372 / 0.005
+     - 59.773 / 59.741 / 0.032
+     - 52.493 / 52.465 / 0.028
+     - 68.211 / 68.208 / 0.003
+     - 64.605 / 64.603 / 0.003
+   * - 1 kHz, EN 0
+     - 69.326 / 69.324 / 0.002
+     - 62.318 / 62.312 / 0.006
+     - 67.036 / 67.032 / 0.004
+     - 55.276 / 55.255 / 0.021
+     - 73.578 / 73.577 / 0.001
+     - 67.357 / 67.355 / 0.003
+   * - 100 kHz, EN 1
+     - 26.409 / 26.407 / 0.002
+     - 25.760 / 25.757 / 0.004
+     - 24.786 / 24.789 / 0.003
+     - 23.121 / 23.118 / 0.003
+     - 29.625 / 29.645 / 0.019
+     - 29.529 / 29.552 / 0.024
+   * - 100 kHz, EN 0
+     - 14.651 / 14.636 / 0.015
+     - 15.754 / 15.740 / 0.015
+     - 10.375 / 10.334 / 0.041
+     - 10.913 / 10.874 / 0.040
+     - 19.332 / 19.325 / 0.007
+     - 20.729 / 20.722 / 0.007
+   * - 1 MHz, EN 1
+     - 7.798 / 7.796 / 0.001
+     - 10.501 / 10.496 / 0.005
+     - 7.010 / 7.016 / 0.007
+     - 8.995 / 8.994 / 0.001
+     - 8.763 / 8.758 / 0.005
+     - 11.658 / 11.652 / 0.006
+
+Before the bench waited for the FBPEC's slow nodes, with 30 us of
+settling at every frequency (commit 05fa228), the largest gap was 0.447
+dB at 1 kHz with EN 1 at tt and no load. That was the kick of the sine's
+start still decaying in node A and node B, and not a gap between the
+models. Copies of the decks of the run above with the waits raised to
+4 ms, 200 us and 200 us and a 20 us window, run by hand, moved no .tran
+figure by more than 0.027 dB. The largest move is at 1 MHz at ss_cold,
+where the figure drifts by about 0.013 dB for every further 100 us of
+settling, which we have not traced.
+
+Each corner took 67 to 83 s of wall time for its two loads in parallel,
+against 59 to 73 s with 30 us of settling.
+
+Noise
+~~~~~
+
+The output noise from 100 Hz to 100 kHz at 1 mA with EN 1 is 85.8, 86.7
+and 86.2 uVrms at tt, ss_cold and ff_hot, under the 100 uVrms of the
+stretch row (``signoff sim signoff/ldo_fbpec.toml noise --schematic
+--corner C`` at commit 2af5d2f). With EN 0 it is 65.6 uVrms at tt (the
+same with ``--at en=0``). The density at tt is 1.60 uV per root hertz at
+100 Hz, 520 nV at 1 kHz, 250 nV at 10 kHz and 195 nV at 100 kHz.
+
+By part, from ``make noise`` on those runs (uVrms):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Part
+     - tt
+     - ss_cold
+     - ff_hot
+     - tt, EN 0
+   * - amplifier's load (``ldo_load``)
+     - 44.2
+     - 42.5
+     - 46.4
+     - 46.6
+   * - bias cell, all parts
+     - 53.1
+     - 55.6
+     - 50.1
+     - 24.7
+   * - of which its NMOS devices (``ldo_bias_n``)
+     - 40.1
+     - 41.9
+     - 38.2
+     - 17.7
+   * - input pair (``ldo_pair``)
+     - 31.3
+     - 29.6
+     - 33.5
+     - 33.5
+   * - FBPEC, all parts
+     - 37.0
+     - 39.3
+     - 36.5
+     - 0.2
+   * - of which its mirror (``fb_mirror``)
+     - 30.6
+     - 31.7
+     - 31.6
+     - 0.0
+   * - divider (``ldo_fb``)
+     - 13.1
+     - 11.2
+     - 15.4
+     - 15.2
+
+The two largest parts are the amplifier's load and the bias cell's NMOS
+devices at every corner. The architecture's estimate counted the divider
+(about 13 uVrms) and the input pair (about 21 uVrms at the output). The
+divider agrees. The pair gives 31.3 uVrms at tt, of which 17.7 is its
+thermal noise, close to the estimate, and 23.0 its flicker noise, which
+the estimate left out. The estimate had no term for the load, whose
+noise current at node X counts like the pair's own, and which gives
+44.2 uVrms, 35.6 of it flicker noise. Nor did it count the bias cell.
+Its core (MP9, MP7, MN8, MN10 and MN7) sets every output current, so its
+noise is shared by all of them. With EN 1 the FBPEC's two bias currents carry it
+into node B as well, and the core's devices give about twice as much as
+with EN 0 (25.5 against 12.5 uVrms for each of MP9 and MN8 at tt). The FVF's own
+bias sink adds 20.2 uVrms, so the bias cell goes from 24.7 to 53.1 uVrms
+when the FBPEC is on. The FBPEC's own devices add 37.0 uVrms, mostly the
+flicker noise of its mirror, which drives node B and so the gate through
+C_B.
 
 Against the loop model
 ~~~~~~~~~~~~~~~~~~~~~~
