@@ -58,7 +58,9 @@ set vdd = $&vin_op
 * 200 us with a 20 us window moved no figure by more than 0.027 dB at the
 * three corners and both loads.
 * The window is at least 10 us of whole periods, and the time step at
-* most a hundredth of a period.
+* most a hundredth of a period. Before the FBPEC was in the block, 50 or
+* 200 points a period moved the figures at ss_cold with 1 mA by at most
+* 0.01 dB.
 set points = 100
 set frequencies = ( 1e3 1e5 1e6 1e3 1e5 )
 set enables = ( 1 1 1 0 0 )
