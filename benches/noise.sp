@@ -37,6 +37,12 @@ end
 * ngspice gave 2.38 mV there, where the integral of the same density is
 * 22.8 uV. scripts/noise_parts.tcl integrates the densities written below.
 noise v(vout) VIN dec 20 100 100k 1
+let have_total = 0
+let have_total = length(onoise_total) eq 1
+if have_total = 0
+  echo "error: .noise gave no output noise"
+  quit 1
+end
 let vnoise_uvrms = onoise_total * 1e6
 echo "vnoise_uvrms = $&vnoise_uvrms"
 
@@ -49,6 +55,7 @@ foreach frequency 100 1000 10000 100000
     echo "density_nv_$frequency = $&density"
   else
     echo "error: no point of the noise run at $frequency Hz"
+    quit 1
   end
 end
 

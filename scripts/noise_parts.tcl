@@ -145,8 +145,9 @@ proc noise_parts::part_of {generator cells} {
     return $part
 }
 
-# Parts in uVrms, largest first, each cell's parts together, and the total. The parts must add up to
-# the integral of ngspice's own output density within 0.5 percent.
+# Parts in uVrms, largest first, each cell's parts together, and the
+# total. The parts must add up to the integral of ngspice's own output
+# density within 0.5 percent.
 proc noise_parts::parts {path {cells {xdut.xbias xdut.xfbpec}}} {
     set columns [read_raw $path]
     foreach name {frequency onoise_spectrum} {
@@ -202,11 +203,11 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         puts stderr "usage: tclsh scripts/noise_parts.tcl RAW \[CELL ...\]"
         exit 2
     }
-    set cells [lrange $argv 1 end]
-    if {$cells eq {}} {
-        set cells {xdut.xbias xdut.xfbpec}
+    set arguments [list [lindex $argv 0]]
+    if {[llength $argv] > 1} {
+        lappend arguments [lrange $argv 1 end]
     }
-    if {[catch {noise_parts::parts [lindex $argv 0] $cells} result]} {
+    if {[catch {noise_parts::parts {*}$arguments} result]} {
         puts stderr "error: $result"
         exit 1
     }
