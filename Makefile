@@ -5,7 +5,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 SIGNOFF = signoff run signoff/ldo_fbpec.toml
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all gds drc lvs pex rings bench noise mc size test clean
+.PHONY: all gds drc lvs pex rings ties bench noise mc size test clean
 
 all:
 	$(MAGIC) scripts/build.tcl </dev/null
@@ -48,11 +48,17 @@ size: all
 rings:
 	$(PYTHON) checks/ring_check.py --config signoff/ldo_fbpec.toml --gds-dir build/gds
 
+# Metal hookup of the block's ptap rings and capacitor shields to VSS
+TIES_GDS = build/gds/ldo_bias.gds
+
+ties:
+	$(PYTHON) checks/ties_check.py $(TIES_GDS)
+
 # The sign-off run goes ahead even when a test fails, so one pass shows
 # every result and the pending list. Each step prints its time. The closing
-# count adds up the unit tests, the ring check tests and one test per cell
-# of make rings, and a step that stops before its count line adds one
-# failure.
+# count adds up the unit tests, the ring and ties check tests, one test per
+# cell of make rings and one per file of make ties, and a step that stops
+# before its count line adds one failure.
 test:
 	@status=0; passed=0; failed=0; \
 	count() { \
@@ -79,6 +85,14 @@ test:
 	$(MAKE) --no-print-directory rings 2>&1 | tee build/rings.log; \
 	count build/rings.log "rings: "; \
 	echo "time: rings $$(($$(date +%s) - start)) s"; \
+	start=$$(date +%s); \
+	$(PYTHON) tests/test_ties_check.py 2>&1 | tee build/ties_tests.log; \
+	count build/ties_tests.log ""; \
+	echo "time: ties check tests $$(($$(date +%s) - start)) s"; \
+	start=$$(date +%s); \
+	$(MAKE) --no-print-directory ties 2>&1 | tee build/ties.log; \
+	count build/ties.log "ties: "; \
+	echo "time: ties $$(($$(date +%s) - start)) s"; \
 	echo "$$passed passed, $$failed failed"; \
 	start=$$(date +%s); \
 	$(SIGNOFF) || status=1; \

@@ -41,6 +41,9 @@ if {[catch {
             puts "built $name"
         }
     }
+
+    # The bias cell draws its own parts
+    puts "built [lub::block ldo_bias]"
 } message]} {
     puts stderr "error: $message"
     if {[info exists env(LUB_TRACE)]} {

@@ -53,7 +53,7 @@ set cb_side [part_option fbpec fb_cb -side]
 set cin_side [part_option fbpec fb_cin -side]
 
 set corners [sizing_corners signoff/ldo_fbpec.limits.toml]
-set cell_includes [block_includes {ldo_fbpec fbpec} {cells/ldo_bias.spice}]
+set cell_includes [block_includes {ldo_bias ldo_fbpec fbpec} {cells/ldo_bias.spice}]
 
 # A deck run in its own folder, its output kept as run.log
 proc sizing_run {name corner params body includes} {

@@ -150,7 +150,9 @@ proc lub::paint {layer x1 y1 x2 y2} {
 }
 
 proc lub::port {name layer x1 y1 x2 y2 index} {
+    variable drawn_ports
     lub::box $x1 $y1 $x2 $y2
+    lappend drawn_ports $name [list $layer $x1 $y1 $x2 $y2]
     magic::label $name c $layer
     magic::port make $index
 }
@@ -166,6 +168,7 @@ proc lub::open_cell {name} {
         lub::close_cell $name
     }
     variable extent {}
+    variable drawn_ports {}
     magic::load $name -silent
     magic::drc off
 }
@@ -187,20 +190,29 @@ proc lub::build {params draw_command spice_command} {
     set staging [file join $outdir .staging-$name]
     set made {}
 
+    # A block has no SPICE view of its own: its schematic is hand-written.
+    set wanted {}
+    foreach view $views {
+        if {![dict exists $params views] || $view in [dict get $params views]} {
+            lappend wanted $view
+        }
+    }
+
     set status [catch {
         file delete -force $staging
         file mkdir $staging
         lub::open_cell $name
         {*}$draw_command $params
+        lub::record_cell $params
 
-        if {"gds" in $views} {
+        if {"gds" in $wanted} {
             magic::gds write [file join $staging $name.gds]
             if {[dict exists $params gds_post]} {
                 lub::post_process $params [file join $staging $name.gds]
             }
             lappend made gds [file join $outdir gds $name.gds]
         }
-        if {"spice" in $views} {
+        if {"spice" in $wanted} {
             set channel [open [file join $staging $name.spice] w]
             puts -nonewline $channel [{*}$spice_command $params]
             close $channel
@@ -219,9 +231,21 @@ proc lub::build {params draw_command spice_command} {
             file delete -force $target
         }
         catch {lub::close_cell $name}
+        variable cells
+        dict unset cells $name
         return -options $options $result
     }
     return $name
+}
+
+# Keep the extent and the ports of a drawn cell in nm, so that a block can
+# place it and route to its ports
+proc lub::record_cell {params} {
+    variable extent
+    variable drawn_ports
+    variable cells
+    dict set cells [dict get $params name] [dict create \
+        command [dict get $params command] extent $extent ports $drawn_ports]
 }
 
 # Run the command a primitive gives for its staged GDS, with the file's

@@ -2,7 +2,8 @@
 # netlist instantiates, one call each
 
 namespace eval lub {
-    variable ldo_fbpec_parts {
+    # The bias cell, a block of its own in cells/ldo_bias.spice
+    variable ldo_bias_parts {
         {lub::mirror ldo_bias_p -dev sg13_lv_pmos -w 4 -l 2 -ratio {1 8 1} -split 1 -dummies 1 -ring ntap}
         {lub::mirror ldo_bias_n -dev sg13_lv_nmos -w 2 -l 2 -ratio {1 1 1 4 4 2 2 4} -dummies 1 -ring ptap}
         {lub::resarray ldo_rt -dev rppd -seg 16 -taps {8} -w 0.5 -l 27 -dummies 1}
@@ -14,6 +15,53 @@ namespace eval lub {
         {lub::passarray ldo_fbpec_cascode -dev sg13_lv_nmos -w 1 -l 2 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray ldo_start -dev sg13_lv_nmos -w 0.3 -l 1 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray ldo_bleed -dev sg13_lv_pmos -w 0.3 -l 100 -fingers 2 -current 0.01 -ring ntap}
+    }
+
+    # Lower left corner of each part in um. NMOS parts sit in the two lower
+    # rows and PMOS parts in the two upper ones, with R_t standing at the
+    # left of the lower three rows.
+    variable ldo_bias_placement {
+        {ldo_rt 0 0 N}
+        {ldo_mn11 23 0 N}
+        {ldo_start 90 0 N}
+        {ldo_mn9 98 0 N}
+        {ldo_bias_n 23 16.8 N}
+        {ldo_fbpec_cascode 86.6 16.8 N}
+        {ldo_sink_cascode 95.6 16.8 N}
+        {ldo_bias_p 23 30.2 N}
+        {ldo_mp8 61 30.2 N}
+        {ldo_mp6 73 30.2 N}
+        {ldo_bleed 2 42.4 N}
+    }
+
+    # Each net's Metal4 track at y in um, and the ports that it joins
+    variable ldo_bias_routes {
+        {VSS 9.0 {ldo_rt.B ldo_mn11.S ldo_mn11.B ldo_start.B ldo_mn9.B ldo_bias_n.S ldo_bias_n.B
+            ldo_fbpec_cascode.B ldo_sink_cascode.B}}
+        {n10 9.6 {ldo_bias_n.D2 ldo_mn9.S}}
+        {pb 10.2 {ldo_mn9.D ldo_start.D ldo_bias_p.D1}}
+        {su 10.8 {ldo_start.G ldo_bias_n.D8 ldo_bleed.D}}
+        {nb 11.4 {ldo_start.S ldo_bias_n.D1 ldo_mp8.D}}
+        {nc 12.0 {ldo_mn11.D ldo_mn11.G ldo_mn9.G ldo_fbpec_cascode.G ldo_sink_cascode.G ldo_bias_p.D3
+            ldo_bleed.G}}
+        {sink_low 12.6 {ldo_bias_n.D5 ldo_sink_cascode.S}}
+        {fvf_low 13.2 {ldo_bias_n.D6 ldo_fbpec_cascode.S}}
+        {ISINK 13.8 {ldo_sink_cascode.D}}
+        {IFVF 14.4 {ldo_fbpec_cascode.D}}
+        {ITAIL 15.0 {ldo_bias_n.D4}}
+        {IREP 15.6 {ldo_bias_n.D7}}
+        {pc 27.8 {ldo_bias_n.D3 ldo_mp8.G ldo_mp6.D ldo_mp6.G}}
+        {a1 28.4 {ldo_bias_p.D2 ldo_mp8.S}}
+        {rt 29.0 {ldo_rt.LO ldo_bias_p.S2 ldo_mp6.S}}
+        {VIN 41.2 {ldo_rt.HI ldo_bias_p.S1 ldo_bias_p.S3 ldo_bias_p.B ldo_mp8.B ldo_mp6.B ldo_bleed.S
+            ldo_bleed.B}}
+    }
+
+    # Pins in the order of the schematic's ports, each with the edge that
+    # its track runs out to
+    variable ldo_bias_pins {VIN right VSS right ITAIL right ISINK right IFVF right IREP right}
+
+    variable ldo_fbpec_parts {
         {lub::pair ldo_pair -dev sg13_lv_nmos -w 2 -l 1 -pattern ABBA -rows 2 -dummies 1 -ring ptap}
         {lub::mirror ldo_load -dev sg13_lv_pmos -w 2 -l 2 -ratio {2 2} -dummies 1 -ring ntap}
         {lub::passarray ldo_cs -dev sg13_lv_pmos -w 2 -l 2 -fingers 4 -current 0.01 -ring ntap}

@@ -4,9 +4,10 @@ namespace eval lub {
     variable home [file dirname [info script]]
     variable outdir build
     variable views {gds spice}
+    variable cells {}
 }
 
-foreach part {common row ring pair mirror resarray passarray caparray fbpec_sizes ldo_fbpec} {
+foreach part {common row ring pair mirror resarray passarray caparray route block fbpec_sizes ldo_fbpec} {
     source [file join $lub::home $part.tcl]
 }
 

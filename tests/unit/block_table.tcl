@@ -2,12 +2,12 @@
 
 set netlist cells/ldo_bias.spice
 set block {cells/ldo_bias.spice cells/fbpec.spice cells/ldo_fbpec.spice}
-check_equal block_netlist_matches_table [lub::block_netlist_problems {ldo_fbpec fbpec} $block build/spice] {}
+check_equal block_netlist_matches_table [lub::block_netlist_problems {ldo_bias ldo_fbpec fbpec} $block build/spice] {}
 check_equal fbpec_netlist_matches_table [lub::block_netlist_problems fbpec cells/fbpec.spice build/spice] {}
 
 # The regulator calls the FBPEC, so its netlist alone against its own
 # table names fbpec as unknown
-set problems [join [lub::block_netlist_problems ldo_fbpec {cells/ldo_bias.spice cells/ldo_fbpec.spice} build/spice] "; "]
+set problems [join [lub::block_netlist_problems {ldo_bias ldo_fbpec} {cells/ldo_bias.spice cells/ldo_fbpec.spice} build/spice] "; "]
 report block_netlist_needs_fbpec [expr {[string first "fbpec is neither" $problems] >= 0}] \
     "problems \"$problems\""
 
@@ -39,7 +39,7 @@ foreach {name from to words} {
     set channel [open $path w]
     puts -nonewline $channel $changed
     close $channel
-    set problems [join [lub::block_netlist_problems {ldo_fbpec fbpec} [list $path cells/fbpec.spice cells/ldo_fbpec.spice] build/spice] "; "]
+    set problems [join [lub::block_netlist_problems {ldo_bias ldo_fbpec fbpec} [list $path cells/fbpec.spice cells/ldo_fbpec.spice] build/spice] "; "]
     set missing {}
     foreach word $words {
         if {[string first $word $problems] < 0} {

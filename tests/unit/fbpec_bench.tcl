@@ -1,7 +1,7 @@
 # The FBPEC bench on stand-ins of known band, then on the cell at tt
 
 proc fbpec_includes {stub} {
-    return [concat [block_includes ldo_fbpec {cells/ldo_bias.spice}] [list $stub]]
+    return [concat [block_includes {ldo_bias ldo_fbpec} {cells/ldo_bias.spice}] [list $stub]]
 }
 
 proc fbpec_stub_run {name params {stub tests/cases/fbpec_stub.spice}} {
@@ -108,7 +108,7 @@ check_fails fbpec_missing_stub {bench_deck benches/fbpec.sp {} [fbpec_includes t
 # C, so the transconductance is the mirror's 5 over R_s and C_cap in series
 # (rppd segments of 14072 Ohm, and the total in the array's header), times
 # the share of VSENSE that the input coupling passes to node A.
-set includes [block_includes {ldo_fbpec fbpec} {cells/ldo_bias.spice cells/fbpec.spice}]
+set includes [block_includes {ldo_bias ldo_fbpec fbpec} {cells/ldo_bias.spice cells/fbpec.spice}]
 set corner [corner_lines tt 1.2 27 typ typ {iload 0 en 1}]
 if {[catch {run_deck [file join $lub::outdir fbpec_cell] [bench_deck benches/fbpec.sp $corner $includes]} output]} {
     report fbpec_cell_ran 0 $output

@@ -120,7 +120,7 @@ check_fails loop_missing_stub {bench_deck benches/loop.sp {} {tests/cases/loop_n
 # 0.51 MHz. That moves the crossing by at most that share and the phase by
 # at most atan(|z|), 4.0 deg. The margins must agree within 3 deg, the
 # limit of the check pm_second_method, which is tighter than that bound.
-set includes [block_includes {ldo_fbpec fbpec} {cells/ldo_bias.spice cells/fbpec.spice cells/ldo_fbpec.spice}]
+set includes [block_includes {ldo_bias ldo_fbpec fbpec} {cells/ldo_bias.spice cells/fbpec.spice cells/ldo_fbpec.spice}]
 set corner [corner_lines tt 1.2 27 typ typ {iload 10u en 0}]
 set margins {}
 set gains {}

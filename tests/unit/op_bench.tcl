@@ -3,7 +3,7 @@
 
 proc op_block_run {name changes {params {}}} {
     set copy [netlist_copy cells/ldo_fbpec.spice [file join $lub::outdir op_$name.spice] $changes]
-    set includes [block_includes {ldo_fbpec fbpec} [list cells/ldo_bias.spice cells/fbpec.spice $copy]]
+    set includes [block_includes {ldo_bias ldo_fbpec fbpec} [list cells/ldo_bias.spice cells/fbpec.spice $copy]]
     set corner [corner_lines tt 1.2 27 typ typ [dict merge {iload 0 en 0} $params]]
     return [run_deck [file join $lub::outdir op_$name] [bench_deck benches/op.sp $corner $includes]]
 }
@@ -105,7 +105,7 @@ check_fails op_missing_change {op_block_run none [list "XNONE a b ldo_none" ""]}
 # may make up some of the difference, so 5 percent is allowed.
 proc op_fbpec_run {name changes} {
     set copy [netlist_copy cells/fbpec.spice [file join $lub::outdir op_fbpec_$name.spice] $changes]
-    set includes [block_includes {ldo_fbpec fbpec} [list cells/ldo_bias.spice $copy cells/ldo_fbpec.spice]]
+    set includes [block_includes {ldo_bias ldo_fbpec fbpec} [list cells/ldo_bias.spice $copy cells/ldo_fbpec.spice]]
     set corner [corner_lines tt 1.2 27 typ typ {iload 0 en 1}]
     return [bench_figures [run_deck [file join $lub::outdir op_fbpec_$name] [bench_deck benches/op.sp $corner $includes]]]
 }

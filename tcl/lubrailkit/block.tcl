@@ -1,0 +1,271 @@
+# A block: the parts of its parameter table placed as subcells, routed on
+# Metal4 and Metal5, with its pins labelled on their tracks
+
+namespace eval lub {
+    # Least space between the extents of two parts, which keeps their rings
+    # and wells apart
+    variable part_space 1000
+    variable pin_sides {left right}
+}
+
+proc lub::block {args} {
+    if {[llength $args] != 1} {
+        error "lub::block: usage: lub::block NAME"
+    }
+    set name [lindex $args 0]
+    set params [dict create command lub::block name $name keys {} views {gds}]
+    foreach table {parts placement routes pins} {
+        dict set params $table [lub::block_table $name $table]
+    }
+
+    # Every part is drawn first, with its own views
+    foreach command [dict get $params parts] {
+        {*}$command
+    }
+
+    dict set params placed [lub::place_parts $params]
+    lassign [lub::route_shapes $params] shapes tracks
+    dict set params shapes $shapes
+    dict set params tracks $tracks
+    if {"gds" in $lub::views} {
+        lub::read_parts $params
+    }
+    return [lub::build $params lub::draw_block {}]
+}
+
+# Magic loses the pSD over rppd when it writes a cell a second time, so the
+# block takes its parts back from their own GDS, read-only, and writes
+# them out unchanged with EXTBlock and every implant in place.
+proc lub::read_parts {params} {
+    variable outdir
+    set block [dict get $params name]
+    dict for {part info} [dict get $params placed] {
+        set path [file join $outdir gds $part.gds]
+        if {![file readable $path]} {
+            error "lub::block $block: part $part has no GDS at $path"
+        }
+        lub::close_cell $part
+        magic::gds readonly true
+        set status [catch {magic::gds read $path} message]
+        magic::gds readonly false
+        if {$status != 0 || $part ni [magic::cellname list allcells]} {
+            error "lub::block $block: cannot read part $part from $path: $message"
+        }
+    }
+}
+
+proc lub::block_table {block table} {
+    variable ${block}_$table
+    if {![info exists ${block}_$table]} {
+        error "lub::block $block: no $table table (lub::${block}_$table)"
+    }
+    return [set ${block}_$table]
+}
+
+# Each placed part as its extent, its offset and its ports, all moved to
+# where the placement puts the part's lower left corner
+proc lub::place_parts {params} {
+    variable cells
+    variable part_space
+    set block [dict get $params name]
+    set names {}
+    foreach command [dict get $params parts] {
+        lappend names [lindex $command 1]
+    }
+
+    set placed {}
+    foreach entry [dict get $params placement] {
+        if {[llength $entry] != 4} {
+            error "lub::block $block: placement \"$entry\" is not {part x y orientation}"
+        }
+        lassign $entry part x y orientation
+        if {$part ni $names} {
+            error "lub::block $block: placed part \"$part\" is not in the parameter table"
+        }
+        if {[dict exists $placed $part]} {
+            error "lub::block $block: part $part is placed twice"
+        }
+        if {$orientation ne "N"} {
+            error "lub::block $block: part $part has orientation \"$orientation\", and only N is drawn yet"
+        }
+        foreach value [list $x $y] {
+            if {![string is double -strict $value]} {
+                error "lub::block $block: part $part is placed at \"$x $y\", which is not a point in um"
+            }
+        }
+        set x_nm [lub::snap [expr {$x * 1000.0}]]
+        set y_nm [lub::snap [expr {$y * 1000.0}]]
+        lassign [dict get $cells $part extent] left bottom right top
+        set dx [expr {$x_nm - $left}]
+        set dy [expr {$y_nm - $bottom}]
+        set ports {}
+        foreach {port box} [dict get $cells $part ports] {
+            lassign $box layer x1 y1 x2 y2
+            dict set ports $port [list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
+                [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+        }
+        dict set placed $part [dict create \
+            x $x_nm y $y_nm left $left bottom $bottom \
+            extent [list $x_nm $y_nm [expr {$right + $dx}] [expr {$top + $dy}]] \
+            command [dict get $cells $part command] ports $ports]
+    }
+    foreach part $names {
+        if {![dict exists $placed $part]} {
+            error "lub::block $block: part $part is not placed"
+        }
+    }
+
+    # Parts keep their distance
+    set parts [dict keys $placed]
+    for {set i 0} {$i < [llength $parts]} {incr i} {
+        lassign [dict get $placed [lindex $parts $i] extent] ax1 ay1 ax2 ay2
+        for {set j [expr {$i + 1}]} {$j < [llength $parts]} {incr j} {
+            lassign [dict get $placed [lindex $parts $j] extent] bx1 by1 bx2 by2
+            set gap [expr {max($ax1 - $bx2, $bx1 - $ax2, $ay1 - $by2, $by1 - $ay2)}]
+            if {$gap < $part_space} {
+                error "lub::block $block: parts [lindex $parts $i] and [lindex $parts $j] are\
+                    [lub::um $gap] um apart, under the [lub::um $part_space] um they need"
+            }
+        }
+    }
+    return $placed
+}
+
+# Every shape of the routes as {net layer x1 y1 x2 y2}, and each net's
+# track, refused where two nets clash or a route crosses a capacitor array
+proc lub::route_shapes {params} {
+    variable pin_sides
+    set block [dict get $params name]
+    set placed [dict get $params placed]
+
+    # The block's extent, which pin tracks run out to
+    set left {}
+    foreach part [dict keys $placed] {
+        lassign [dict get $placed $part extent] x1 y1 x2 y2
+        if {$left eq {}} {
+            lassign [list $x1 $y1 $x2 $y2] left bottom right top
+        }
+        set left [expr {min($left, $x1)}]
+        set right [expr {max($right, $x2)}]
+    }
+
+    set pins {}
+    foreach {pin side} [dict get $params pins] {
+        if {$side ni $pin_sides} {
+            error "lub::block $block: pin $pin has side \"$side\" (use [join $pin_sides { or }])"
+        }
+        dict set pins $pin $side
+    }
+
+    set shapes {}
+    set tracks {}
+    set used {}
+    set routed {}
+    foreach route [dict get $params routes] {
+        if {[llength $route] != 3 || ![string is double -strict [lindex $route 1]]} {
+            error "lub::block $block: route \"$route\" is not {net y {PART.PORT ...}}"
+        }
+        lassign $route net y ports
+        if {$net in $routed} {
+            error "lub::block $block: net $net has two routes"
+        }
+        lappend routed $net
+        if {[llength $ports] < 1 || ([llength $ports] < 2 && ![dict exists $pins $net])} {
+            error "lub::block $block: net $net joins [llength $ports] port, and a route needs two or a pin"
+        }
+        set y_nm [lub::snap [expr {$y * 1000.0}]]
+        set xs {}
+        foreach spec $ports {
+            if {$spec in $used} {
+                error "lub::block $block: port $spec is on two routes"
+            }
+            lappend used $spec
+            lassign [lub::hookup $block [lub::find_port $block $placed $spec] $y_nm] hookup x
+            foreach shape $hookup {
+                lappend shapes [concat [list $net] $shape]
+            }
+            lappend xs $x
+        }
+        set from {}
+        set to {}
+        if {[dict exists $pins $net]} {
+            if {[dict get $pins $net] eq "left"} {
+                set from $left
+            } else {
+                set to $right
+            }
+        }
+        set track [lub::track $y_nm $xs $from $to]
+        lappend shapes [concat [list $net] $track]
+        dict set tracks $net $track
+    }
+    dict for {pin side} $pins {
+        if {$pin ni $routed} {
+            error "lub::block $block: pin $pin has no route"
+        }
+    }
+
+    # No route over the plates of a capacitor array
+    foreach shape $shapes {
+        lassign $shape net layer x1 y1 x2 y2
+        if {$layer ni {m4 m5 via4}} {
+            continue
+        }
+        dict for {part info} $placed {
+            if {[dict get $info command] ne "lub::caparray"} {
+                continue
+            }
+            lassign [dict get $info extent] px1 py1 px2 py2
+            if {$x1 < $px2 && $px1 < $x2 && $y1 < $py2 && $py1 < $y2} {
+                error "lub::block $block: net $net crosses capacitor array $part on $layer"
+            }
+        }
+    }
+
+    set clashes [lub::route_clashes $shapes]
+    if {[llength $clashes] > 0} {
+        error "lub::block $block: routes clash: [join $clashes {; }]"
+    }
+    return [list $shapes $tracks]
+}
+
+proc lub::draw_block {params} {
+    variable extent
+    set placed [dict get $params placed]
+    dict for {part info} $placed {
+        set origin_x [expr {[dict get $info x] - [dict get $info left]}]
+        set origin_y [expr {[dict get $info y] - [dict get $info bottom]}]
+        magic::getcell $part child 0 0 parent [expr {$origin_x / 5}]i [expr {$origin_y / 5}]i
+        lub::grow {*}[dict get $info extent]
+    }
+
+    # Metals go down before the vias, which would otherwise be painted over
+    set shapes [dict get $params shapes]
+    foreach pass {metal via} {
+        foreach shape $shapes {
+            lassign $shape net layer x1 y1 x2 y2
+            if {[string match via* $layer] == ($pass eq "via")} {
+                lub::paint $layer $x1 $y1 $x2 $y2
+            }
+        }
+    }
+
+    # Each pin is labelled on its whole track
+    set index 1
+    foreach {pin side} [dict get $params pins] {
+        lub::port $pin {*}[dict get $params tracks $pin] $index
+        incr index
+    }
+}
+
+# Stretch the drawn extent over a placed part
+proc lub::grow {x1 y1 x2 y2} {
+    variable extent
+    if {[llength $extent] == 4} {
+        lassign $extent left bottom right top
+        set extent [list [expr {min($left, $x1)}] [expr {min($bottom, $y1)}] \
+            [expr {max($right, $x2)}] [expr {max($top, $y2)}]]
+    } else {
+        set extent [list $x1 $y1 $x2 $y2]
+    }
+}

@@ -1,0 +1,157 @@
+# Route helpers of lub::block: via stacks from a part's port up to Metal4,
+# Metal5 drops and Metal4 tracks, in nm
+
+namespace eval lub {
+    # Metal2 to Metal5 share these rules. A drop is as wide as a trunk, so
+    # drops over neighbouring trunks keep the 210 of M4.b and M5.b.
+    variable route_space 210
+    variable drop_width 240
+    variable track_width 300
+    variable pad_height 260
+    variable route_via 200
+    variable via_step 450
+
+    # A stack reaches its track in Metal4 alone when the track is this near
+    variable short_reach 900
+
+    variable route_layers {m2 m3 m4 m5}
+}
+
+proc lub::snap {value} {
+    return [expr {int(round($value / 5.0)) * 5}]
+}
+
+# A port of a placed part, as {part port layer x1 y1 x2 y2}. The
+# placement maps each part to its drawn extent and its offset.
+proc lub::find_port {block placed spec} {
+    if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\.([A-Za-z_][A-Za-z0-9_]*)$} $spec -> part port]} {
+        error "lub::block $block: \"$spec\" is not a port (write PART.PORT, such as ldo_mn9.D)"
+    }
+    if {![dict exists $placed $part]} {
+        error "lub::block $block: port $spec names part \"$part\", which is not placed"
+    }
+    set ports [dict get $placed $part ports]
+    if {![dict exists $ports $port]} {
+        error "lub::block $block: part $part has no port \"$port\" (it has [join [dict keys $ports] {, }])"
+    }
+    return [concat [list $part $port] [dict get $ports $port]]
+}
+
+# Shapes from a port to a track at y_track, each {layer x1 y1 x2 y2}, and
+# the x where the hookup meets the track
+proc lub::hookup {block port y_track} {
+    variable pad_height
+    lassign $port part name layer x1 y1 x2 y2
+    switch -- $layer {
+        m3 {
+            # A trunk takes its via where it comes nearest the track
+            set x [lub::snap [expr {($x1 + $x2) / 2.0}]]
+            set low [expr {$y1 + 150}]
+            set high [expr {$y2 - 150}]
+            if {$high < $low} {
+                error "lub::block $block: port $part.$name is too short for a via"
+            }
+            set y [expr {max($low, min($high, $y_track))}]
+            return [lub::stack_up $x $y $y_track]
+        }
+        m1 {
+            # A ring's port steps up through Via1 and Via2 along the ring,
+            # away from the corner, and then rises like a trunk.
+            set x [lub::snap [expr {$x1 + 500}]]
+            set y [lub::snap [expr {($y1 + $y2) / 2.0}]]
+            if {$x + 1500 > $x2 || $y2 - $y1 < $pad_height} {
+                error "lub::block $block: port $part.$name on Metal1 is too small for a via stack"
+            }
+            set half [expr {$pad_height / 2}]
+            set shapes [list \
+                [list via1 {*}[lub::via_box $x $y]] \
+                [list m2 [expr {$x - 150}] [expr {$y - $half}] [expr {$x + 600}] [expr {$y + $half}]] \
+                [list via2 {*}[lub::via_box [expr {$x + 450}] $y]] \
+                [list m3 [expr {$x + 300}] [expr {$y - $half}] [expr {$x + 1050}] [expr {$y + $half}]]]
+            lassign [lub::stack_up [expr {$x + 900}] $y $y_track] rise x_track
+            return [list [concat $shapes $rise] $x_track]
+        }
+        default {
+            error "lub::block $block: port $part.$name is on $layer, and routes start only from Metal1 rings and Metal3 trunks"
+        }
+    }
+}
+
+proc lub::via_box {x y} {
+    variable route_via
+    set half [expr {$route_via / 2}]
+    return [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+}
+
+# From a point on Metal3 up to a Metal4 track: Metal4 alone when the track
+# is near, else a Metal4 pad, Via4 and a Metal5 drop. The Via4 of the pad
+# sits one step off the Via3, because a stacked pair needs more Metal4.
+proc lub::stack_up {x y y_track} {
+    variable drop_width
+    variable via_step
+    variable short_reach
+    set half [expr {$drop_width / 2}]
+    set shapes [list [list via3 {*}[lub::via_box $x $y]]]
+
+    if {abs($y_track - $y) <= $short_reach} {
+        lappend shapes [list m4 [expr {$x - $half}] [expr {min($y, $y_track) - 150}] \
+            [expr {$x + $half}] [expr {max($y, $y_track) + 150}]]
+        return [list $shapes $x]
+    }
+
+    set step [expr {$y_track > $y ? $via_step : -$via_step}]
+    set y_via [expr {$y + $step}]
+    lappend shapes \
+        [list m4 [expr {$x - $half}] [expr {min($y, $y_via) - 150}] [expr {$x + $half}] [expr {max($y, $y_via) + 150}]] \
+        [list via4 {*}[lub::via_box $x $y_via]] \
+        [list m5 [expr {$x - $half}] [expr {min($y_via, $y_track) - 150}] \
+            [expr {$x + $half}] [expr {max($y_via, $y_track) + 150}]] \
+        [list via4 {*}[lub::via_box $x $y_track]]
+    return [list $shapes $x]
+}
+
+# The Metal4 track of a net through every hookup's x, stretched to reach
+# from and to where given
+proc lub::track {y xs {from {}} {to {}}} {
+    variable track_width
+    set half [expr {$track_width / 2}]
+    set left [expr {min([tcl::mathfunc::min {*}$xs] - 150, $from eq {} ? inf : $from)}]
+    set right [expr {max([tcl::mathfunc::max {*}$xs] + 150, $to eq {} ? -inf : $to)}]
+    return [list m4 [expr {int($left)}] [expr {$y - $half}] [expr {int($right)}] [expr {$y + $half}]]
+}
+
+# Pairs of shapes of different nets on one routing layer that touch or
+# come closer than the layer's space, each as a message. Shapes are
+# {net layer x1 y1 x2 y2}. A gap is taken along both axes at once, which
+# is stricter than the deck at a corner.
+proc lub::route_clashes {shapes} {
+    variable route_space
+    variable route_layers
+    set by_layer {}
+    foreach shape $shapes {
+        set layer [lindex $shape 1]
+        if {$layer in $route_layers} {
+            dict lappend by_layer $layer $shape
+        }
+    }
+    set clashes {}
+    dict for {layer list} $by_layer {
+        set count [llength $list]
+        for {set i 0} {$i < $count} {incr i} {
+            lassign [lindex $list $i] net_a - ax1 ay1 ax2 ay2
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                lassign [lindex $list $j] net_b - bx1 by1 bx2 by2
+                if {$net_a eq $net_b} {
+                    continue
+                }
+                set dx [expr {max($ax1 - $bx2, $bx1 - $ax2)}]
+                set dy [expr {max($ay1 - $by2, $by1 - $ay2)}]
+                if {$dx < $route_space && $dy < $route_space} {
+                    lappend clashes "$net_a and $net_b come within [lub::um [expr {max($dx, $dy, 0)}]] um on $layer\
+                        near ([lub::um [expr {max($ax1, $bx1)}]], [lub::um [expr {max($ay1, $by1)}]]) um"
+                }
+            }
+        }
+    }
+    return $clashes
+}

@@ -1,0 +1,184 @@
+# Unit tests of lub::block and its route helpers, sourced by tests/run.tcl
+
+# Via stacks, worked out by hand from the 200 nm vias, 240 nm drops and the
+# 450 nm step between Via3 and Via4
+
+check_equal stack_far_up [lub::stack_up 1000 2000 5000] [list [list \
+    {via3 900 1900 1100 2100} \
+    {m4 880 1850 1120 2600} \
+    {via4 900 2350 1100 2550} \
+    {m5 880 2300 1120 5150} \
+    {via4 900 4900 1100 5100}] 1000]
+check_equal stack_far_down [lub::stack_up 1000 2000 -1000] [list [list \
+    {via3 900 1900 1100 2100} \
+    {m4 880 1400 1120 2150} \
+    {via4 900 1450 1100 1650} \
+    {m5 880 -1150 1120 1700} \
+    {via4 900 -1100 1100 -900}] 1000]
+check_equal stack_near_up [lub::stack_up 1000 2000 2900] [list [list \
+    {via3 900 1900 1100 2100} {m4 880 1850 1120 3050}] 1000]
+check_equal stack_near_down [lub::stack_up 1000 2000 1100] [list [list \
+    {via3 900 1900 1100 2100} {m4 880 950 1120 2150}] 1000]
+check_equal stack_just_far [llength [lindex [lub::stack_up 1000 2000 2905] 0]] 5
+
+# A trunk takes its via where it comes nearest the track, 150 nm inside
+# its end, or right under a track that crosses it
+set trunk {p D m3 880 1000 1120 4000}
+check_equal hookup_trunk_above [lindex [lub::hookup tb $trunk 9000] 0 0] {via3 900 3750 1100 3950}
+check_equal hookup_trunk_below [lindex [lub::hookup tb $trunk -5000] 0 0] {via3 900 1050 1100 1250}
+check_equal hookup_trunk_across [lub::hookup tb $trunk 2500] [list [list \
+    {via3 900 2400 1100 2600} {m4 880 2350 1120 2650}] 1000]
+
+# A ring's port steps up along the ring from 500 nm inside its end
+check_equal hookup_ring [lub::hookup tb {p B m1 0 0 5000 260} 0] [list [list \
+    {via1 400 30 600 230} \
+    {m2 350 0 1100 260} \
+    {via2 850 30 1050 230} \
+    {m3 800 0 1550 260} \
+    {via3 1300 30 1500 230} \
+    {m4 1280 -150 1520 280}] 1400]
+
+check_fails hookup_top_metal {lub::hookup tb {c T m7 0 0 3000 1000} 0} {c.T m7}
+check_fails hookup_strap {lub::hookup tb {c B m4 0 0 3000 1000} 0} {c.B m4}
+check_fails hookup_trunk_short {lub::hookup tb {p G m3 0 0 240 290} 0} {p.G {too short}}
+check_fails hookup_ring_short {lub::hookup tb {p B m1 0 0 1400 260} 0} {p.B {too small}}
+
+# Clashes between nets: 210 nm apart is the least space of Metal2 to Metal5
+set left {a m4 0 0 1000 300}
+check_equal clash_at_space [lub::route_clashes [list $left {b m4 1210 0 2000 300}]] {}
+set clashes [lub::route_clashes [list $left {b m4 1205 0 2000 300}]]
+report clash_under_space [expr {[llength $clashes] == 1 && [string match "a and b *0.205 um on m4*" [lindex $clashes 0]]}] \
+    "clashes \"$clashes\""
+set clashes [lub::route_clashes [list {b m4 1205 0 2000 300} $left]]
+report clash_under_space_swapped [expr {[llength $clashes] == 1 && [string match "b and a *" [lindex $clashes 0]]}] \
+    "clashes \"$clashes\""
+check_equal clash_same_net [lub::route_clashes [list $left {a m4 500 0 2000 300}]] {}
+check_equal clash_other_layer [lub::route_clashes [list $left {b m5 500 0 2000 300}]] {}
+check_equal clash_via_ignored [lub::route_clashes [list {a via3 0 0 200 200} {b via3 0 0 200 200}]] {}
+set clashes [lub::route_clashes [list $left {b m4 500 100 700 200} {c m4 0 250 1000 550}]]
+report clash_overlap_and_corner [expr {[llength $clashes] == 3}] "clashes \"$clashes\""
+
+# A stand-in block of two NMOS devices, a resistor and its tables
+
+namespace eval lub {
+    variable tb_block_parts {
+        {lub::passarray tb_a -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray tb_b -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
+        {lub::resarray tb_r -dev rppd -seg 2 -taps {1} -w 0.5 -l 2}
+    }
+    variable tb_block_placement {
+        {tb_a 0 0 N}
+        {tb_b 7 0 N}
+        {tb_r 14 0 N}
+    }
+    variable tb_block_routes {
+        {VSS 9.0 {tb_a.S tb_a.B tb_b.S tb_b.B tb_r.B tb_r.LO}}
+        {drain 9.6 {tb_a.D tb_b.G}}
+        {gate 10.2 {tb_a.G tb_b.D tb_r.HI}}
+        {OUT -2.0 {tb_r.T1}}
+    }
+    variable tb_block_pins {OUT left VSS right}
+}
+set lub::tb_block_good [list $lub::tb_block_placement $lub::tb_block_routes $lub::tb_block_pins]
+
+# Sets the stand-in's tables, the good ones where not given
+proc tb_tables {{placement {}} {routes {}} {pins {}}} {
+    lassign $lub::tb_block_good good_placement good_routes good_pins
+    set lub::tb_block_placement [expr {$placement eq {} ? $good_placement : $placement}]
+    set lub::tb_block_routes [expr {$routes eq {} ? $good_routes : $routes}]
+    set lub::tb_block_pins [expr {$pins eq {} ? $good_pins : $pins}]
+}
+
+tb_tables
+check_accepted block_stand_in {lub::block tb_block}
+set gds [file join $lub::outdir gds tb_block.gds]
+report block_stand_in_gds [file exists $gds] "no $gds"
+check_equal block_stand_in_no_spice [file exists [file join $lub::outdir spice tb_block.spice]] 0
+
+# Pins are labelled in the table's order on their whole tracks, OUT out to
+# the block's left edge and VSS to its right edge
+set ports [dict get $lub::cells tb_block ports]
+check_equal block_pin_order [dict keys $ports] {OUT VSS}
+lassign [dict get $lub::cells tb_block extent] block_left - block_right
+check_equal block_pin_left [lrange [dict get $ports OUT] 0 1] [list m4 $block_left]
+check_equal block_pin_right [lindex [dict get $ports VSS] 3] $block_right
+
+# Every ring is tied to VSS in metal, and the resistor keeps its EXTBlock
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+set status [catch {exec $python checks/ties_check.py $gds 2>@1} output]
+report block_stand_in_ties [expr {$status == 0 && [string match "*3 of 3 items tied*" $output]}] $output
+set status [catch {exec $python -c {
+import sys, klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+layer = layout.find_layer(111, 0)
+print(0 if layer is None else db.Region(layout.top_cell().begin_shapes_rec(layer)).count())
+} $gds 2>@1} output]
+report block_stand_in_extblock [expr {$status == 0 && $output > 0}] $output
+
+# A refused block must leave nothing behind, so the good build goes first
+proc tb_clean {} {
+    file delete [file join $lub::outdir gds tb_block.gds]
+    lub::close_cell tb_block
+}
+tb_clean
+
+# The bias cell's pins follow its schematic's ports
+check_accepted ldo_bias_block {lub::block ldo_bias}
+set channel [open cells/ldo_bias.spice]
+set subckt [lsearch -inline [split [read $channel] \n] .subckt*]
+close $channel
+check_equal ldo_bias_pins [dict keys [dict get $lub::cells ldo_bias ports]] [lrange $subckt 2 end]
+
+# Bad tables, each refused with nothing of the block left behind
+check_refused block_unknown {lub::block nokit} {nokit {no parts table}}
+check_refused block_no_name {lub::block} {usage}
+
+set placement $lub::tb_block_placement
+foreach {name changed words} [list \
+    placement_unknown_part [lreplace $placement 0 0 {tb_x 0 0 N}] {tb_x {not in the parameter table}} \
+    placement_twice [lreplace $placement 1 1 {tb_a 7 0 N}] {tb_a {placed twice}} \
+    placement_missing [lrange $placement 0 1] {tb_r {not placed}} \
+    placement_turned [lreplace $placement 0 0 {tb_a 0 0 R90}] {tb_a R90} \
+    placement_garbled [lreplace $placement 0 0 {tb_a 0 N}] {{tb_a 0 N}} \
+    placement_not_a_number [lreplace $placement 0 0 {tb_a zero 0 N}] {tb_a zero} \
+] {
+    tb_tables $changed
+    check_refused block_$name {lub::block tb_block} $words
+}
+
+# Parts keep 1 um between their extents
+set width [expr {([lindex [dict get $lub::cells tb_a extent] 2] - [lindex [dict get $lub::cells tb_a extent] 0]) / 1000.0}]
+tb_tables [lreplace $placement 1 1 [list tb_b [expr {$width + 0.995}] 0 N]]
+check_refused block_parts_close {lub::block tb_block} {tb_a tb_b 0.995}
+tb_tables [lreplace $placement 1 1 [list tb_b [expr {$width + 1}] 0 N]]
+check_accepted block_parts_at_space {lub::block tb_block}
+tb_clean
+
+set routes $lub::tb_block_routes
+foreach {name changed pins words} [list \
+    route_garbled [lreplace $routes 1 1 {drain {tb_a.D tb_b.G}}] {} {{drain {tb_a.D tb_b.G}}} \
+    route_unknown_port [lreplace $routes 1 1 {drain 9.6 {tb_a.X tb_b.G}}] {} {tb_a X {D, G, S, B}} \
+    route_unknown_part [lreplace $routes 1 1 {drain 9.6 {tb_z.D tb_b.G}}] {} {tb_z {not placed}} \
+    route_bad_port [lreplace $routes 1 1 {drain 9.6 {tb_a-D tb_b.G}}] {} {tb_a-D PART.PORT} \
+    route_port_twice [lreplace $routes 1 1 {drain 9.6 {tb_a.D tb_a.G}}] {} {tb_a.G {two routes}} \
+    route_net_twice [lreplace $routes 1 1 {gate 9.6 {tb_a.D tb_b.G}}] {} {gate {two routes}} \
+    route_one_port [lreplace $routes 1 1 {drain 9.6 {tb_a.D}}] {} {drain {1 port}} \
+    route_clash [lreplace $routes 1 1 {drain 10.2 {tb_a.D tb_b.G}}] {} {drain gate clash} \
+    pin_no_route $routes {OUT left VSS right IN left} {IN {no route}} \
+    pin_bad_side $routes {OUT left VSS top} {VSS top} \
+] {
+    tb_tables {} $changed $pins
+    check_refused block_$name {lub::block tb_block} $words
+}
+
+# A route may not cross a capacitor array: the drop from tb_a.D to a
+# track above passes over tb_c
+namespace eval lub {
+    lappend tb_block_parts {lub::caparray tb_c -unit cap_cmim -side 1.145 -n 1 -shield Metal1}
+}
+tb_tables [concat $placement {{tb_c 2 20 N}}] [lreplace $routes 1 1 {drain 40 {tb_a.D tb_b.G}}]
+check_refused block_over_array {lub::block tb_block} {drain tb_c}
+tb_tables [concat $placement {{tb_c 2 20 N}}]
+check_accepted block_beside_array {lub::block tb_block}
+tb_clean
