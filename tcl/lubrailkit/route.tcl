@@ -11,8 +11,10 @@ namespace eval lub {
     variable route_via 200
     variable via_step 450
 
-    # A stack reaches its track in Metal4 alone when the track is this near
-    variable short_reach 900
+    # A stack reaches its track in Metal4 alone when the track is this near.
+    # Any farther, and the Metal4 pad of the Via4 one step up keeps the
+    # 210 of M4.b from its own track.
+    variable short_reach 1000
 
     variable route_layers {m2 m3 m4 m5}
 }
@@ -120,10 +122,11 @@ proc lub::track {y xs {from {}} {to {}}} {
     return [list m4 [expr {int($left)}] [expr {$y - $half}] [expr {int($right)}] [expr {$y + $half}]]
 }
 
-# Pairs of shapes of different nets on one routing layer that touch or
-# come closer than the layer's space, each as a message. Shapes are
-# {net layer x1 y1 x2 y2}. A gap is taken along both axes at once, which
-# is stricter than the deck at a corner.
+# Pairs of shapes on one routing layer that break its space, each as a
+# message: shapes of two nets that touch or come closer than the space,
+# and shapes of one net that neither touch nor keep the space, which the
+# deck sees as a notch. Shapes are {net layer x1 y1 x2 y2}. A gap is taken
+# along both axes at once, which is stricter than the deck at a corner.
 proc lub::route_clashes {shapes} {
     variable route_space
     variable route_layers
@@ -141,14 +144,17 @@ proc lub::route_clashes {shapes} {
             lassign [lindex $list $i] net_a - ax1 ay1 ax2 ay2
             for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
                 lassign [lindex $list $j] net_b - bx1 by1 bx2 by2
-                if {$net_a eq $net_b} {
-                    continue
-                }
                 set dx [expr {max($ax1 - $bx2, $bx1 - $ax2)}]
                 set dy [expr {max($ay1 - $by2, $by1 - $ay2)}]
-                if {$dx < $route_space && $dy < $route_space} {
-                    lappend clashes "$net_a and $net_b come within [lub::um [expr {max($dx, $dy, 0)}]] um on $layer\
-                        near ([lub::um [expr {max($ax1, $bx1)}]], [lub::um [expr {max($ay1, $by1)}]]) um"
+                set gap [expr {max($dx, $dy)}]
+                if {$gap >= $route_space || ($net_a eq $net_b && $gap <= 0)} {
+                    continue
+                }
+                set near "near ([lub::um [expr {max($ax1, $bx1)}]], [lub::um [expr {max($ay1, $by1)}]]) um"
+                if {$net_a eq $net_b} {
+                    lappend clashes "$net_a comes within [lub::um $gap] um of itself on $layer $near"
+                } else {
+                    lappend clashes "$net_a and $net_b come within [lub::um [expr {max($gap, 0)}]] um on $layer $near"
                 }
             }
         }

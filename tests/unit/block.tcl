@@ -15,11 +15,18 @@ check_equal stack_far_down [lub::stack_up 1000 2000 -1000] [list [list \
     {via4 900 1450 1100 1650} \
     {m5 880 -1150 1120 1700} \
     {via4 900 -1100 1100 -900}] 1000]
-check_equal stack_near_up [lub::stack_up 1000 2000 2900] [list [list \
-    {via3 900 1900 1100 2100} {m4 880 1850 1120 3050}] 1000]
-check_equal stack_near_down [lub::stack_up 1000 2000 1100] [list [list \
-    {via3 900 1900 1100 2100} {m4 880 950 1120 2150}] 1000]
-check_equal stack_just_far [llength [lindex [lub::stack_up 1000 2000 2905] 0]] 5
+check_equal stack_near_up [lub::stack_up 1000 2000 3000] [list [list \
+    {via3 900 1900 1100 2100} {m4 880 1850 1120 3150}] 1000]
+check_equal stack_near_down [lub::stack_up 1000 2000 1000] [list [list \
+    {via3 900 1900 1100 2100} {m4 880 850 1120 2150}] 1000]
+check_equal stack_just_far [llength [lindex [lub::stack_up 1000 2000 3005] 0]] 5
+
+# Just past the near reach, the Via4's pad still keeps the Metal4 space
+# from its own track
+lassign [lub::stack_up 1000 2000 3005] shapes
+set pad [lsearch -inline -index 0 $shapes m4]
+check_equal stack_just_far_clean [lub::route_clashes [list [concat a $pad] \
+    [concat a [lub::track 3005 1000]]]] {}
 
 # A trunk takes its via where it comes nearest the track, 150 nm inside
 # its end, or right under a track that crosses it
@@ -53,6 +60,11 @@ set clashes [lub::route_clashes [list {b m4 1205 0 2000 300} $left]]
 report clash_under_space_swapped [expr {[llength $clashes] == 1 && [string match "b and a *" [lindex $clashes 0]]}] \
     "clashes \"$clashes\""
 check_equal clash_same_net [lub::route_clashes [list $left {a m4 500 0 2000 300}]] {}
+check_equal clash_same_net_touching [lub::route_clashes [list $left {a m4 1000 0 2000 300}]] {}
+check_equal clash_same_net_at_space [lub::route_clashes [list $left {a m4 1210 0 2000 300}]] {}
+set clashes [lub::route_clashes [list $left {a m4 1060 0 2000 300}]]
+report clash_same_net_notch [expr {[llength $clashes] == 1 && [string match "a comes within 0.06 um of itself on m4*" [lindex $clashes 0]]}] \
+    "clashes \"$clashes\""
 check_equal clash_other_layer [lub::route_clashes [list $left {b m5 500 0 2000 300}]] {}
 check_equal clash_via_ignored [lub::route_clashes [list {a via3 0 0 200 200} {b via3 0 0 200 200}]] {}
 set clashes [lub::route_clashes [list $left {b m4 500 100 700 200} {c m4 0 250 1000 550}]]
