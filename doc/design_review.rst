@@ -27,8 +27,9 @@ with the project from a reading of the plan, and DR14 to DR16 came from
 one reviewer's simulations of the changed loop. The third table takes in
 the part on the two-stage error amplifier (DR17 to DR22), which came with
 the project too and is covered by the amplifier's benches. The fourth
-takes in DR23 and DR24 on the FBPEC's band, and the fifth holds our own
-review of the FBPEC cell (DR27 to DR32).
+takes in DR23 and DR24 on the FBPEC's band, the fifth holds our own
+review of the FBPEC cell (DR27 to DR32), and the sixth the review of the
+route helpers that lay out the bias cell (DR38 to DR41).
 
 First review
 ------------
@@ -653,6 +654,94 @@ It also found that the ``ccap_open`` fault leaves 0.7 to 0.9 uS at
      - covered on the schematic. The block draws 9.80 uA at ff_hot with
        EN 1, of which the FBPEC takes 2.88 uA, so the margin to row 1 is
        2.2 uA (op run at commit 754d872).
+
+Review of the route helpers
+---------------------------
+
+The bias cell is the first level drawn by ``lub::block``. Its routes are
+drawn per net, as a Metal4 track with a hookup from each port and Metal5
+drops where the track is far, in place of the plan's routes between two
+ports in one of three shapes. That change to the plan's Layout section,
+with the bias cell's floorplan, went to one fresh reviewer with the
+requirements and the changed plan only. The reviewer worked by hand from
+the metal rules quoted in the plan, ran no simulation, and reported four
+faults, numbered on from the plan's DR37. Found sound: drops and tracks
+on their pitches keep the metal space, the gap taken along both axes errs
+towards refusal, a signal net left out of the table still fails LVS,
+VSENSE stays a net of its own, the bias cell's currents are trivial for its
+tracks, and the pass gate's wiring stays under 0.3 pF up to about 1 fF/um
+(an estimate). Not examined: the kit's via, enclosure and minimum-area
+values, how Magic reads labels back from GDS, coupling between levels in
+extraction, and the plan outside its Layout section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 27 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Cover
+     - Status
+   * - DR38
+     - VIN and VOUT on per-net tracks at the top level. The pass array's
+       1 mA would pass one Via3 and a 0.3 um Metal4 track, against the
+       2 by 3 cuts of DR35. The VIN and VSS pins belong on the south edge
+       on TopMetal2 and VOUT on C_out's TopMetal2 strap, which no hookup
+       reaches. Neither DRC nor LVS would see the first.
+     - high
+     - None in the bias cell, whose nets carry under 1 uA. Before VIN, VSS
+       and VOUT are routed, the top level gets a supply route of its own
+       (TopMetal1 and TopMetal2 straps, via arrays with stated cut counts,
+       pins on their own edge), and the helpers refuse a supply net that
+       ends in a single cut.
+     - the block's current-density table (DR35)
+     - not built yet (the top level)
+   * - DR39
+     - Pins of a routed level. The bias cell's pins are whole Metal4
+       tracks run out to its east edge, 0.6 um apart, and the helpers
+       refuse a Metal4 port. A hookup that took each track's end would put
+       the drops of two pins that leave the same way at one x.
+     - high
+     - The next level gets a hookup for a pin track, a Via4 at an x of
+       its own, stepped at least 0.45 um apart from pin to pin, with a
+       unit test of two pins 0.6 um apart that leave the same way.
+     - route helper unit tests on a routed stand-in child
+     - not built yet (the FBPEC and the top level)
+   * - DR40
+     - The clash check sees only the level's own routes. At the top level a
+       track at the height of one of the bias cell's tracks would short
+       across it, and a track over the fbpec cell could cross C_B's Metal4
+       strap, because arrays are refused only as parts of the level
+       itself.
+     - medium
+     - A routed child's Metal2 to Metal5 and its arrays enter the check as
+       shapes of no net. In the bias cell every part is a primitive that
+       owns Metal1 to Metal3 only, and a ring keeps 0.6 um from the shapes
+       inside it, so the pads of a ring hookup clear them.
+     - DRC and LVS of each level; a unit test with a routed stand-in child
+     - holds in the bias cell (DRC clean, LVS with 63 devices); not built
+       for the next levels
+   * - DR41
+     - Shapes of one net. Two drops of one net closer than 0.21 um, and a
+       Via4 pad that stops 0.19 um short of its own track when the track is
+       0.91 um from the Via3, passed the check and fail the deck.
+     - low
+     - Done. The check refuses shapes of one net that neither touch nor
+       keep 0.21 um, and a hookup stays in Metal4 alone up to 1.0 um from
+       its track, past which the Via4 pad keeps at least 0.255 um from it.
+       Vias are not checked, because each lies inside a pad drawn with it.
+     - unit tests ``clash_same_net_notch`` and ``stack_just_far_clean``
+     - fixed
+
+DR33 of the plan's review, a ptap ring left off the route table, is
+covered by ``checks/ties_check.py`` from the bias cell on. It has its own
+tests, and the ``tie_dropped`` fault, which leaves ``ldo_mn9``'s ring off
+the VSS route, must fail ``make ties`` while LVS still matches. DR34 holds
+in part: the helpers read each port's layer and build the stack from it
+for Metal1 rings and Metal3 trunks, and refuse an array's strap until a
+level with arrays is drawn.
 
 Listed cases
 ------------

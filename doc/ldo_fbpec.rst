@@ -21,9 +21,9 @@ The netlist holds the bias cell, the two-stage error amplifier, the pass
 array, the feedback divider, the two Miller networks, C_out and the
 FBPEC, whose node B drives the pass gate through C_B. EN_FBPEC reaches
 the FBPEC through its sequencer (see Sequencer), which orders the bias,
-the switch to C_B and a fast-settle phase on each edge. The block, the
-bias cell and the FBPEC are listed
-with ``layout = ""``, so sign-off simulates their benches on these
+the switch to C_B and a fast-settle phase on each edge. The bias cell is
+laid out (see Bias cell layout). The block and the FBPEC are listed with
+``layout = ""``, so sign-off simulates the block's benches on these
 schematics.
 
 Bias cell
@@ -972,6 +972,117 @@ Thirty mismatch samples at tt (``signoff sim signoff/ldo_fbpec.toml
 startup --corner tt --samples 30 --at ramp=1u,1m --at en=1``) gave a current
 in R_t of 0.249 to 0.299 uA (sigma 0.012 uA) and ``bias_ratio`` of 0.99998
 to 1 at both ramps.
+
+Bias cell layout
+----------------
+
+``lub::block ldo_bias`` lays out the bias cell from the tables
+``ldo_bias_parts``, ``ldo_bias_placement``, ``ldo_bias_routes`` and
+``ldo_bias_pins`` in ``tcl/lubrailkit/ldo_fbpec.tcl`` (see Blocks in
+``doc/primitives.rst``). It is 107.1 by 49.5 um. The parts sit in four
+rows, NMOS below and PMOS above, so that the PMOS wells share one half of
+the cell:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Row (y in um)
+     - Parts, west to east
+   * - 0
+     - R_t standing over the lower three rows, MN11, MS1, MN9
+   * - 16.8
+     - the NMOS mirror (MN8, MN10, MN7, tail, sink, FBPEC and replica
+       feeds, MD), the FBPEC's cascode, the sink's cascode
+   * - 30.2
+     - the PMOS mirror (MP9, MP7, MP10), MP8, MP6
+   * - 42.4
+     - MB, the 100 um bleeder
+
+Sixteen tracks run in three channels. The twelve nets between the two NMOS
+rows (VSS, the start-up's and the core's nets, the cascode nodes and the
+four outputs) sit between y = 9.0 and 15.6 um, the three nets between
+the NMOS mirror and the PMOS row (PC, A1 and RT) at 27.8 to 29.0 um, and
+VIN alone above the PMOS row at 41.2 um. Every ring is tied to its supply
+in metal through its ``B`` port. The six pins (VIN, VSS, ITAIL, ISINK,
+IFVF, IREP) run out to the cell's east edge, towards the amplifier.
+
+In the sign-off run of commit f152a7e (``.ci/run``) the cell was
+clean in DRC, matched its schematic in LVS with 63 devices and 6 ports,
+and had an area of 5,299 um2, under the plan's 110 by 50 um. ``make ties``
+found every one of its 7 ptap rings tied to VSS.
+
+The bias bench (``benches/bias.sp``) runs the cell alone with each output
+held at the voltage that its load gives it in the block at tt with no
+load (ITAIL 0.356 V, ISINK 0.917 V, IFVF 0.712 V, IREP 0.475 V). Sign-off
+runs it on the extracted cell for ``case_bias_cell_current``, its VIN
+current within 0.1 and 1.3 uA (the budget of the core, its cascode
+branches and the start-up), and ``case_bias_cell_rt``, the current in R_t
+within the bounds of ``case_dead_bias``. Figures from ``signoff sim
+signoff/ldo_fbpec.toml bias`` at commit f152a7e, on the schematic and on
+the extracted layout, in uA:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - tt extracted
+     - ss_cold
+     - ss_cold extracted
+     - ff_hot
+     - ff_hot extracted
+   * - VIN current
+     - 0.5772
+     - 0.5762
+     - 0.3761
+     - 0.3755
+     - 0.8846
+     - 0.8830
+   * - current in R_t
+     - 0.2753
+     - 0.2749
+     - 0.1936
+     - 0.1934
+     - 0.3976
+     - 0.3970
+   * - tail
+     - 0.5530
+     - 0.5520
+     - 0.3912
+     - 0.3905
+     - 0.8023
+     - 0.8006
+   * - sink
+     - 0.4953
+     - 0.4942
+     - 0.3220
+     - 0.3214
+     - 0.7880
+     - 0.7861
+   * - FBPEC's FVF
+     - 0.2407
+     - 0.2402
+     - 0.1561
+     - 0.1558
+     - 0.3844
+     - 0.3834
+   * - replica
+     - 0.3023
+     - 0.3017
+     - 0.2160
+     - 0.2156
+     - 0.4335
+     - 0.4325
+
+Extraction moves every figure by 0.2 percent or less. The schematic
+figures at tt agree with the op bench of the whole block (0.577 uA from
+VIN, 0.275 uA in R_t, 0.553 uA of tail), which reads them from device
+currents rather than from the outputs. The replica output reads twice the
+op bench's ``replica_bias_ua``, which takes one of its two fingers. The
+tail and the replica at ss_cold and ff_hot differ from the block's
+because the bench holds their drains at the tt voltages.
 
 Regulator results
 -----------------

@@ -430,12 +430,84 @@ a verdict line for the cell. For m_tail the hole runs from (-0.700, -2.520)
 to (22.670, 3.430) um, 139.0515 um2, which the tests work out by hand from
 the row geometry.
 
+Blocks
+------
+
+``lub::block NAME`` lays out a block from the parts of its parameter
+table. It draws every part as the primitive command would, places the
+parts as subcells from ``lub::NAME_placement``, routes them from
+``lub::NAME_routes``, labels the pins of ``lub::NAME_pins`` and writes
+``build/gds/NAME.gds``. It writes no SPICE view, because the block's
+schematic is its hand-written netlist ``cells/NAME.spice``, so LVS
+compares the routed cell with what we meant. The bias cell is laid out
+this way:
+
+    lub::block ldo_bias
+
+A placement entry gives the part, the lower left corner of its drawn
+extent in um and its orientation, of which only ``N`` is drawn so far.
+Parts must keep 1 um between their extents, which keeps their rings and
+wells apart. A route entry gives a net, the height of its Metal4 track in
+um and the ports that it joins, each as ``PART.PORT``::
+
+    {nc 12.0 {ldo_mn11.D ldo_mn11.G ldo_mn9.G ldo_fbpec_cascode.G ldo_sink_cascode.G ldo_bias_p.D3 ldo_bleed.G}}
+
+Each port gets a hookup from its own metal up to the track. A Metal3 trunk
+takes a Via3 where it comes nearest the track, 150 nm inside its end, or
+right under the track where the track crosses it. A ring's ``B`` on Metal1
+steps up through Via1 and Via2 along the ring, 500 nm from its end, to a
+Via3. From the Via3 the hookup reaches the track in Metal4 alone when the
+track is within 1 um. Farther away, a Via4 450 nm towards the track lifts
+it to a Metal5 drop, as wide as a trunk, which ends in a Via4 on the track.
+Drops over neighbouring trunks then keep the 210 nm of M5.b. The track is
+300 nm wide and spans the hookups, and a pin's track runs on to the
+block's left or right edge as the pin table says. Each pin is labelled on
+its whole track, in the order of the pin table, which follows the
+schematic's ports.
+
+Before anything is drawn, the routes are refused when two shapes of
+different nets on Metal2 to Metal5 come within 210 nm, when two shapes of
+one net neither touch nor keep 210 nm (a notch to the deck), and when a
+route's Metal4 or Metal5 crosses a capacitor array that is a part of the
+block. The message names the nets and the place. A port that does not
+exist, a port on two routes, a net with one port and no pin, and a pin
+without a route are refused as well, and a refused block writes nothing.
+Ports on an array's TopMetal2 or Metal4 strap are refused until a block
+with arrays is laid out.
+
+Magic loses the pSD over rppd when it writes a cell a second time, so a
+block whose parts were drawn in the same session would come out with
+resistors that the deck cannot see. The block therefore reads every part
+back from its own GDS with ``gds readonly true`` and places it from there.
+Magic writes such a cell unchanged, so each part in the block is exactly
+the GDS that its own DRC and LVS passed, EXTBlock included.
+
+Ties check
+----------
+
+Magic extracts every ptap diffusion onto one substrate node, so a ptap
+ring or a capacitor array's shield that no route ties to VSS still
+matches in LVS and passes DRC. ``checks/ties_check.py`` reads the block's
+GDS with KLayout and traces the net from its pin text in the top cell
+through Metal1 to TopMetal2 and their vias, and from Metal1 through
+contacts to ptap diffusion (Activ under pSD, outside NWell and GatPoly).
+The substrate joins nothing. Every ptap piece and every Metal1 to Metal3
+piece under MIM must be reached, and each one that is not is named with
+the subcell that holds it::
+
+    ldo_bias: not tied to VSS: ptap at (98.000, 0.000) to (104.620, 7.950) um, in ldo_mn9
+
+``make ties`` runs it on ``build/gds/ldo_bias.gds``, where it finds 7 of 7
+rings tied. An ntap ring needs no such check, because a well left unwired
+is a net of its own in LVS. A file that cannot be read, a pin text that is
+missing or lies on no metal, and a cell with nothing to judge all fail.
+
 Planted faults
 --------------
 
-Two faults guard the primitives. Each is a patch under ``tests/faults/``
-that ``signoff run`` applies to a copy of the repository, rebuilds with
-``make gds`` and then checks.
+Three faults guard the primitives and the ties of a block. Each is a
+patch under ``tests/faults/`` that ``signoff run`` applies to a copy of
+the repository, rebuilds with ``make gds`` and then checks.
 
 .. list-table::
    :header-rows: 1
@@ -452,6 +524,9 @@ that ``signoff run`` applies to a copy of the repository, rebuilds with
      - the NWell margin past the ntap ring is cut from 240 nm to 200 nm,
        under the kit's NW.e
      - ``drc`` on every PMOS cell
+   * - ``tie_dropped``
+     - the hookup of ``ldo_mn9.B`` is left out of the bias cell's VSS route
+     - ``make ties``, which prints "not tied to VSS"
 
 A primitive draws only one kind of well, so there is no NWell to NWell
 space inside a cell. The margin past the ntap ring is the well spacing

@@ -5,8 +5,9 @@ lubrailkit is a Magic Tcl package of matched layout primitives for the
 writes its SPICE netlist from the same parameter dict, so LVS compares what
 we meant with what was drawn. The regulator `ldo_fbpec` is built from these
 primitives. Its schematic holds the bias cell, the two-stage error
-amplifier, the pass array, the divider, the compensation and the FBPEC,
-and it is not laid out yet. `doc/primitives.rst` describes how the cells are drawn,
+amplifier, the pass array, the divider, the compensation and the FBPEC.
+The bias cell `ldo_bias` is laid out by `lub::block`, and the FBPEC and the
+top level are not laid out yet. `doc/primitives.rst` describes how the cells and blocks are drawn,
 `doc/ldo_fbpec.rst` describes the regulator and its benches, and
 `doc/design_review.rst` holds the reviews of the regulator's plan.
 
@@ -14,9 +15,10 @@ and it is not laid out yet. `doc/primitives.rst` describes how the cells are dra
 
 Run `make` from the top of the repository. It builds every layout and
 netlist from source into `build/gds/NAME.gds` and `build/spice/NAME.spice`.
-`make test` builds, runs the unit tests, the ring check and the whole
-sign-off run, and then prints the pending list. It fails when a test or the
-ring check fails or when `signoff` exits non-zero. The whole run takes minutes.
+`make test` builds, runs the unit tests, the ring check, the ties check
+and the whole sign-off run, and then prints the pending list. It fails when
+a test or either check fails or when `signoff` exits non-zero. The whole
+run takes minutes.
 
 | Target | Does |
 | --- | --- |
@@ -24,11 +26,12 @@ ring check fails or when `signoff` exits non-zero. The whole run takes minutes.
 | `make gds` | builds the GDS views only |
 | `make drc`, `make lvs`, `make pex` | builds, then runs that sign-off group alone |
 | `make rings` | checks the tap ring of every listed cell in `build/gds` |
+| `make ties` | checks that every ptap ring and capacitor shield of `build/gds/ldo_bias.gds` reaches VSS in metal |
 | `make bench CORNER=ss_cold` | builds, then runs every bench of the block at that corner (tt by default) |
 | `make noise CORNER=ss_cold` | builds, runs the noise bench at that corner (tt by default) and prints its output noise by part, largest first, with `scripts/noise_parts.tcl` |
 | `make mc N=500` | builds, then runs the op bench over N mismatch samples at tt (30 by default) |
 | `make size` | builds, chooses the FBPEC's R_s, C_cap, C_in and C_B into `tcl/lubrailkit/fbpec_sizes.tcl` (a generated file), rebuilds, holds the predicted node B pole against .ac at every corner and load, and holds the predicted improvement at 100 kHz against the block's loop |
-| `make test` | builds, runs `tests/run.tcl`, the ring check tests and `make rings`, prints their combined count, runs sign-off and prints `signoff/pending` |
+| `make test` | builds, runs `tests/run.tcl`, the ring and ties check tests, `make rings` and `make ties`, prints their combined count, runs sign-off and prints `signoff/pending` |
 | `make clean` | removes `build/` |
 
 `PDK_ROOT` defaults to `/opt/pdk` and can be set on the command line
@@ -51,10 +54,15 @@ The package loads into batch Magic started with the PDK's magicrc:
     % lub::resarray r_fb -dev rppd -seg 16 -taps {6 10} -dummies 2
     % lub::passarray mp -dev sg13_lv_pmos -fingers 48 -ring ntap
     % lub::caparray c_cap -unit cap_cmim -side 8 -n 12 -shield Metal2
+    % lub::block ldo_bias
 
-Each command draws a Magic cell of the given name and writes its GDS and
+Each primitive draws a Magic cell of the given name and writes its GDS and
 SPICE views under `$::lub::outdir`, which is `build` relative to the current
-directory unless it is set.
+directory unless it is set. `lub::block NAME` draws the parts of NAME's
+parameter table, places them and routes them from the tables
+`lub::NAME_placement`, `lub::NAME_routes` and `lub::NAME_pins`, and writes
+the block's GDS. Its schematic stays the hand-written netlist
+`cells/NAME.spice`.
 
 ## Primitives
 
@@ -133,8 +141,9 @@ then `B`, in its layout and in its SPICE view alike.
 `cells/ldo_fbpec.spice` is the regulator's hand-written schematic, with
 its bias cell in `cells/ldo_bias.spice` and the FBPEC in
 `cells/fbpec.spice`. Every primitive they instantiate is one
-call in the parameter table, `tcl/lubrailkit/ldo_fbpec.tcl`, and `make`
-builds those parts with the example cells. The benches are plain ngspice decks in `benches/`, which
+call in a parameter table of `tcl/lubrailkit/ldo_fbpec.tcl` (one table for
+each of the three cells), and `make` builds those parts with the example
+cells and lays out the bias cell from its placement and route tables. The benches are plain ngspice decks in `benches/`, which
 `signoff` runs at its three corners:
 
 | Bench | Prints |
@@ -143,6 +152,7 @@ builds those parts with the example cells. The benches are plain ngspice decks i
 | `benches/loop.sp` | phase margin, unity-gain frequency, gain margin, loop gain and 1 + T at 1 and 100 kHz, by a Tian probe between VOUT and VSENSE, at 0 and 20 pF of rail capacitance, and the FBPEC's transconductance into the gate in the closed loop at 10 kHz, 100 kHz, 1 MHz and 10 MHz |
 | `benches/fbpec.sp` | the FBPEC alone with its bias cell: its transconductance into a held pass gate at 10 kHz, 100 kHz, 1 MHz and 10 MHz, its band's edges, its transadmittance from VIN, its load on the gate, its current, and the headroom of its FVF |
 | `benches/leak.sp` | the pass array's off-leakage with its gate on its source, at VIN less 0.9 V of Vsd |
+| `benches/bias.sp` | the bias cell alone, on its extracted layout: its VIN current, the current in R_t and each output's current with the output held at its block voltage |
 | `benches/psrr.sp` | PSRR at 1 kHz, 100 kHz and 1 MHz with EN_FBPEC low and high, by .ac |
 | `benches/psrr_tran.sp` | the same PSRR figures by a 10 mV sine on VIN in .tran, and their difference from .ac |
 | `benches/noise.sp` | output noise from 100 Hz to 100 kHz by .noise at 1 mA with EN_FBPEC high, and its density at 100 Hz, 1 kHz, 10 kHz and 100 kHz; it writes every generator's density to `noise_spectra.raw` in its run folder |
@@ -170,7 +180,8 @@ The following must be installed on the machine:
 
 - Magic, Netgen, KLayout and ngspice
 - a Python with the `klayout` module, `$PYTHON_EXE` or else `python3`
-  (the resistor array's GDS post-processing and the ring check use it)
+  (the resistor array's GDS post-processing and the ring and ties checks
+  use it)
 - the IHP SG13G2 PDK under `PDK_ROOT`
 - `signoff`, the sign-off command of this machine
 
