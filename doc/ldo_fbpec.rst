@@ -1084,6 +1084,12 @@ op bench's ``replica_bias_ua``, which takes one of its two fingers. The
 tail and the replica at ss_cold and ff_hot differ from the block's
 because the bench holds their drains at the tt voltages.
 
+At the six crossings of ``signoff/crossings.toml`` (``signoff sim
+signoff/crossings.toml bias --corner NAME`` on the extracted cell, at
+commit 5169473) the VIN current ran from 0.467 uA (ss_cold_bcs) to
+0.862 uA (ff_hot_low) and the current in R_t from 0.243 to 0.399 uA, so
+both case rows hold there as well.
+
 Regulator results
 -----------------
 
