@@ -117,9 +117,15 @@ proc lub::stack_up {x y y_track} {
 proc lub::track {y xs {from {}} {to {}}} {
     variable track_width
     set half [expr {$track_width / 2}]
-    set left [expr {min([tcl::mathfunc::min {*}$xs] - 150, $from eq {} ? inf : $from)}]
-    set right [expr {max([tcl::mathfunc::max {*}$xs] + 150, $to eq {} ? -inf : $to)}]
-    return [list m4 [expr {int($left)}] [expr {$y - $half}] [expr {int($right)}] [expr {$y + $half}]]
+    set left [expr {[tcl::mathfunc::min {*}$xs] - 150}]
+    set right [expr {[tcl::mathfunc::max {*}$xs] + 150}]
+    if {$from ne {}} {
+        set left [expr {min($left, $from)}]
+    }
+    if {$to ne {}} {
+        set right [expr {max($right, $to)}]
+    }
+    return [list m4 $left [expr {$y - $half}] $right [expr {$y + $half}]]
 }
 
 # Pairs of shapes on one routing layer that break its space, each as a
