@@ -1745,7 +1745,8 @@ the repository.
      - Must fail
      - Result
    * - ``startup_removed``
-     - the start-up device MS1 left out of the bias cell
+     - the start-up device MS1 left out of the bias cell's schematic and
+       of its layout's tables, so that both views still match
      - ``startup_bias``
      - caught (ss_cold)
    * - ``divider_tap``
