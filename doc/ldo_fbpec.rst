@@ -1007,10 +1007,11 @@ VIN alone above the PMOS row at 41.2 um. Every ring is tied to its supply
 in metal through its ``B`` port. The six pins (VIN, VSS, ITAIL, ISINK,
 IFVF, IREP) run out to the cell's east edge, towards the amplifier.
 
-In the sign-off run of commit f152a7e (``.ci/run``) the cell was
-clean in DRC, matched its schematic in LVS with 63 devices and 6 ports,
-and had an area of 5,299 um2, under the plan's 110 by 50 um. ``make ties``
-found every one of its 7 ptap rings tied to VSS.
+In the sign-off run of commit f152a7e (``.ci/run``) the cell was clean
+in DRC and LVS, with an area of 5,299 um2 against the plan's 110 by 50 um,
+and ``make ties`` found every one of its 7 ptap rings tied to VSS. LVS
+matched 63 devices and 6 ports (``signoff run signoff/ldo_fbpec.toml
+--only drc,lvs -v`` at commit 4e5d8d0).
 
 The bias bench (``benches/bias.sp``) runs the cell alone with each output
 held at the voltage that its load gives it in the block at tt with no
