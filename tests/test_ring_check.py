@@ -1,7 +1,6 @@
 # Tests of the ring check on layouts drawn by tests/cases/ring_cases.py
 
 import os
-import subprocess
 import sys
 import tempfile
 
@@ -9,46 +8,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
 
 import ring_cases  # noqa: E402
+from check_harness import Harness  # noqa: E402
 
 CHECK = os.path.join(ROOT, "checks", "ring_check.py")
 OPEN_RING = "tap diffusion is not a closed loop"
 
-passed = 0
-failed = 0
-
-
-def report(name, ok, detail):
-    global passed, failed
-    if ok:
-        passed += 1
-        print(f"pass {name}")
-    else:
-        failed += 1
-        print(f"FAIL {name}: {detail}")
-
-
-def run_check(*arguments):
-    result = subprocess.run([sys.executable, CHECK, *arguments], capture_output=True, text=True, timeout=120)
-    return result.returncode, result.stdout + result.stderr
-
-
-def expect(name, arguments, status, words=(), absent=()):
-    """Runs the check, which must exit 0 only for status "pass" and print
-    every one of words and none of absent."""
-    code, output = run_check(*arguments)
-    if (code == 0) != (status == "pass"):
-        report(name, False, f"exit {code}, wanted {status}:\n{output}")
-        return output
-    for word in words:
-        if word not in output:
-            report(name, False, f"no \"{word}\" in:\n{output}")
-            return output
-    for word in absent:
-        if word in output:
-            report(name, False, f"\"{word}\" in:\n{output}")
-            return output
-    report(name, True, "")
-    return output
+harness = Harness(CHECK)
+expect = harness.expect
 
 
 def main():
@@ -145,8 +111,7 @@ def main():
     expect("m_tail_area", [m_tail], "pass",
            ["hole (-0.700, -2.520) to (22.670, 3.430) um", "enclosed area 139.051500 um2", "ring check PASS"])
 
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return harness.finish()
 
 
 if __name__ == "__main__":

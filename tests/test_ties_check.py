@@ -1,7 +1,6 @@
 # Tests of the ties check on layouts drawn by tests/cases/ties_cases.py
 
 import os
-import subprocess
 import sys
 import tempfile
 
@@ -9,6 +8,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
 
 import ties_cases  # noqa: E402
+from check_harness import Harness  # noqa: E402
 
 CHECK = os.path.join(ROOT, "checks", "ties_check.py")
 
@@ -18,42 +18,9 @@ MN11 = "ptap at (5.100, -1.080) to (8.900, 2.080) um, in ldo_mn11"
 BIAS_N = "ptap at (11.100, -1.080) to (14.900, 2.080) um, in ldo_bias_n"
 SHIELD = "shield on Metal2 at (18.000, 0.000) to (22.000, 4.000) um, in c_array"
 
-passed = 0
-failed = 0
-
-
-def report(name, ok, detail):
-    global passed, failed
-    if ok:
-        passed += 1
-        print(f"pass {name}")
-    else:
-        failed += 1
-        print(f"FAIL {name}: {detail}")
-
-
-def run_check(*arguments):
-    result = subprocess.run([sys.executable, CHECK, *arguments], capture_output=True, text=True, timeout=120)
-    return result.returncode, result.stdout + result.stderr
-
-
-def expect(name, arguments, status, words=(), absent=()):
-    """Runs the check, which must exit 0 only for status "pass" and print
-    every one of words and none of absent."""
-    code, output = run_check(*arguments)
-    if (code == 0) != (status == "pass"):
-        report(name, False, f"exit {code}, wanted {status}:\n{output}")
-        return output
-    for word in words:
-        if word not in output:
-            report(name, False, f"no \"{word}\" in:\n{output}")
-            return output
-    for word in absent:
-        if word in output:
-            report(name, False, f"\"{word}\" in:\n{output}")
-            return output
-    report(name, True, "")
-    return output
+harness = Harness(CHECK)
+report = harness.report
+expect = harness.expect
 
 
 def main():
@@ -159,8 +126,7 @@ def main():
         expect("files_one_missing", [missing, path["all_tied"]], "fail",
                ["no such GDS file", "ldo_bias: ties check PASS", "ties: 1 passed, 1 failed"])
 
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return harness.finish()
 
 
 if __name__ == "__main__":
