@@ -138,16 +138,15 @@ proc lub::route_shapes {params} {
     set block [dict get $params name]
     set placed [dict get $params placed]
 
-    # The block's extent, which pin tracks run out to
-    set left {}
-    foreach part [dict keys $placed] {
-        lassign [dict get $placed $part extent] x1 y1 x2 y2
-        if {$left eq {}} {
-            lassign [list $x1 $y1 $x2 $y2] left bottom right top
-        }
-        set left [expr {min($left, $x1)}]
-        set right [expr {max($right, $x2)}]
+    # The block's left and right edges, which pin tracks run out to
+    set lefts {}
+    set rights {}
+    dict for {part info} $placed {
+        lappend lefts [lindex [dict get $info extent] 0]
+        lappend rights [lindex [dict get $info extent] 2]
     }
+    set left [tcl::mathfunc::min {*}$lefts]
+    set right [tcl::mathfunc::max {*}$rights]
 
     set pins {}
     foreach {pin side} [dict get $params pins] {
@@ -255,17 +254,5 @@ proc lub::draw_block {params} {
     foreach {pin side} [dict get $params pins] {
         lub::port $pin {*}[dict get $params tracks $pin] $index
         incr index
-    }
-}
-
-# Stretch the drawn extent over a placed part
-proc lub::grow {x1 y1 x2 y2} {
-    variable extent
-    if {[llength $extent] == 4} {
-        lassign $extent left bottom right top
-        set extent [list [expr {min($left, $x1)}] [expr {min($bottom, $y1)}] \
-            [expr {max($right, $x2)}] [expr {max($top, $y2)}]]
-    } else {
-        set extent [list $x1 $y1 $x2 $y2]
     }
 }

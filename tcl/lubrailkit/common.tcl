@@ -137,9 +137,14 @@ proc lub::box {x1 y1 x2 y2} {
 }
 
 proc lub::paint {layer x1 y1 x2 y2} {
-    variable extent
     lub::box $x1 $y1 $x2 $y2
     magic::paint $layer
+    lub::grow $x1 $y1 $x2 $y2
+}
+
+# Stretch the drawn extent over a box
+proc lub::grow {x1 y1 x2 y2} {
+    variable extent
     if {[info exists extent] && [llength $extent] == 4} {
         lassign $extent left bottom right top
         set extent [list [expr {min($left, $x1)}] [expr {min($bottom, $y1)}] \
