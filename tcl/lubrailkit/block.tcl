@@ -30,7 +30,22 @@ proc lub::block {args} {
     if {"gds" in $lub::views} {
         lub::read_parts $params
     }
-    return [lub::build $params lub::draw_block {}]
+    set result [lub::build $params lub::draw_block {}]
+    puts [lub::block_summary $name $shapes]
+    return $result
+}
+
+# The block's size and area, and its routes' length on each metal
+proc lub::block_summary {name shapes} {
+    variable cells
+    lassign [dict get $cells $name extent] x1 y1 x2 y2
+    set area [expr {($x2 - $x1) * ($y2 - $y1) / 1e6}]
+    set lengths {}
+    dict for {layer length} [lub::route_lengths $shapes] {
+        lappend lengths "$layer [format %.1f [expr {$length / 1000.0}]] um"
+    }
+    return [format "lub::block %s: %.1f by %.1f um, %.0f um2; routes %s" $name \
+        [expr {($x2 - $x1) / 1000.0}] [expr {($y2 - $y1) / 1000.0}] $area [join $lengths {, }]]
 }
 
 # Magic loses the pSD over rppd when it writes a cell a second time, so the
@@ -104,10 +119,15 @@ proc lub::place_parts {params} {
             dict set ports $port [list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
                 [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
         }
+        set keepout {}
+        if {[dict exists $cells $part keepout] && [dict get $cells $part keepout] ne {}} {
+            lassign [dict get $cells $part keepout] kx1 ky1 kx2 ky2
+            set keepout [list [expr {$kx1 + $dx}] [expr {$ky1 + $dy}] [expr {$kx2 + $dx}] [expr {$ky2 + $dy}]]
+        }
         dict set placed $part [dict create \
             x $x_nm y $y_nm left $left bottom $bottom \
             extent [list $x_nm $y_nm [expr {$right + $dx}] [expr {$top + $dy}]] \
-            command [dict get $cells $part command] ports $ports]
+            keepout $keepout command [dict get $cells $part command] ports $ports]
     }
     foreach part $names {
         if {![dict exists $placed $part]} {
@@ -131,8 +151,107 @@ proc lub::place_parts {params} {
     return $placed
 }
 
+# A route of the table as a dict of net, shape, ports, y and width, the
+# last two in nm. The forms are
+#   {NET Y {PORT ...}}     a track at Y um through every port
+#   {NET straight {A B}}   a track at a height both ports reach
+#   {NET L {A B}}          leaves A at a height it reaches and turns at B
+#   {NET C {A B} Y}        a track at Y um, above or below both ports
+# and each may end in -width W, the track's width in um.
+proc lub::parse_route {block route} {
+    variable track_width
+    variable track_widest
+    set words $route
+    set width $track_width
+    if {[llength $words] >= 2 && [lindex $words end-1] eq "-width"} {
+        set value [lindex $words end]
+        if {![string is double -strict $value]} {
+            error "lub::block $block: route \"$route\" has width \"$value\", which is not a number in um"
+        }
+        set width [lub::snap [expr {$value * 1000.0}]]
+        if {$width < $track_width || $width > $track_widest} {
+            error "lub::block $block: route \"$route\" has width $value um, outside\
+                [lub::um $track_width] to [lub::um $track_widest] um"
+        }
+        set words [lrange $words 0 end-2]
+    }
+    lassign $words net kind ports y
+    set parsed [dict create net $net width $width ports $ports y {}]
+    if {[llength $words] == 3 && [string is double -strict $kind]} {
+        dict set parsed shape track
+        dict set parsed y [lub::snap [expr {$kind * 1000.0}]]
+    } elseif {[llength $words] == 3 && $kind in {straight L} && [llength $ports] == 2} {
+        dict set parsed shape $kind
+    } elseif {[llength $words] == 4 && $kind eq "C" && [llength $ports] == 2
+            && [string is double -strict $y]} {
+        dict set parsed shape C
+        dict set parsed y [lub::snap [expr {$y * 1000.0}]]
+    } else {
+        error "lub::block $block: route \"$route\" is not {net y {PART.PORT ...}},\
+            {net straight {A B}}, {net L {A B}} or {net C {A B} y}, with -width W at its end or not"
+    }
+    return $parsed
+}
+
+# The height of a two-port route's track from the heights its ports reach
+# with no drop: inside both for straight, inside the first and nearest
+# the second for L, and a C's own, which must lie beyond both
+proc lub::shape_height {block route ends} {
+    if {[dict get $route shape] eq "track"} {
+        return [dict get $route y]
+    }
+    lassign [lub::port_reach $block [lindex $ends 0]] a_low a_high
+    lassign [lub::port_reach $block [lindex $ends 1]] b_low b_high
+    lassign [dict get $route ports] a b
+    set net [dict get $route net]
+    set low [expr {max($a_low, $b_low)}]
+    set high [expr {min($a_high, $b_high)}]
+    switch -- [dict get $route shape] {
+        straight {
+            if {$low > $high} {
+                error "lub::block $block: net $net: $a and $b share no height, so no straight route joins them"
+            }
+            return [lub::snap [expr {($low + $high) / 2.0}]]
+        }
+        L {
+            if {$b_high < $a_low} {
+                return $a_low
+            } elseif {$b_low > $a_high} {
+                return $a_high
+            }
+            return [lub::snap [expr {($low + $high) / 2.0}]]
+        }
+        C {
+            set y [dict get $route y]
+            if {$y <= max($a_high, $b_high) && $y >= min($a_low, $b_low)} {
+                error "lub::block $block: net $net: a C route's track at [lub::um $y] um must lie above or\
+                    below both $a and $b, which reach [lub::um $a_low] to [lub::um $a_high] and\
+                    [lub::um $b_low] to [lub::um $b_high] um"
+            }
+            return $y
+        }
+    }
+}
+
+# The shapes of one parsed route between the given ports, each as
+# {layer x1 y1 x2 y2}, its track last, which runs out to from or to if
+# they are given
+proc lub::route_one {block route ends {from {}} {to {}}} {
+    set y [lub::shape_height $block $route $ends]
+    set shapes {}
+    set xs {}
+    foreach port $ends {
+        lassign [lub::hookup $block $port $y] hookup x
+        set shapes [concat $shapes $hookup]
+        lappend xs $x
+    }
+    lappend shapes [lub::track $y $xs $from $to [dict get $route width]]
+    return $shapes
+}
+
 # Every shape of the routes as {net layer x1 y1 x2 y2}, and each net's
-# track, refused where two nets clash or a route crosses a capacitor array
+# track, refused where two nets clash or a route crosses the plates of a
+# capacitor array
 proc lub::route_shapes {params} {
     variable pin_sides
     set block [dict get $params name]
@@ -160,11 +279,10 @@ proc lub::route_shapes {params} {
     set tracks {}
     set used {}
     set routed {}
-    foreach route [dict get $params routes] {
-        if {[llength $route] != 3 || ![string is double -strict [lindex $route 1]]} {
-            error "lub::block $block: route \"$route\" is not {net y {PART.PORT ...}}"
-        }
-        lassign $route net y ports
+    foreach entry [dict get $params routes] {
+        set route [lub::parse_route $block $entry]
+        set net [dict get $route net]
+        set ports [dict get $route ports]
         if {$net in $routed} {
             error "lub::block $block: net $net has two routes"
         }
@@ -172,18 +290,13 @@ proc lub::route_shapes {params} {
         if {[llength $ports] < 1 || ([llength $ports] < 2 && ![dict exists $pins $net])} {
             error "lub::block $block: net $net joins [llength $ports] port, and a route needs two or a pin"
         }
-        set y_nm [lub::snap [expr {$y * 1000.0}]]
-        set xs {}
+        set ends {}
         foreach spec $ports {
-            if {$spec in $used} {
+            if {[dict exists $used $spec]} {
                 error "lub::block $block: port $spec is on two routes"
             }
-            lappend used $spec
-            lassign [lub::hookup $block [lub::find_port $block $placed $spec] $y_nm] hookup x
-            foreach shape $hookup {
-                lappend shapes [concat [list $net] $shape]
-            }
-            lappend xs $x
+            dict set used $spec $net
+            lappend ends [lub::find_port $block $placed $spec]
         }
         set from {}
         set to {}
@@ -194,9 +307,11 @@ proc lub::route_shapes {params} {
                 set to $right
             }
         }
-        set track [lub::track $y_nm $xs $from $to]
-        lappend shapes [concat [list $net] $track]
-        dict set tracks $net $track
+        set drawn [lub::route_one $block $route $ends $from $to]
+        foreach shape $drawn {
+            lappend shapes [concat [list $net] $shape]
+        }
+        dict set tracks $net [lindex $drawn end]
     }
     dict for {pin side} $pins {
         if {$pin ni $routed} {
@@ -207,21 +322,30 @@ proc lub::route_shapes {params} {
     # No route over the plates of a capacitor array
     foreach shape $shapes {
         lassign $shape net layer x1 y1 x2 y2
-        if {$layer ni {m4 m5 via4}} {
+        if {$layer ni {m4 m5 m6 m7 via4 via5 via6}} {
             continue
         }
         dict for {part info} $placed {
-            if {[dict get $info command] ne "lub::caparray"} {
+            if {[dict get $info keepout] eq {}} {
                 continue
             }
-            lassign [dict get $info extent] px1 py1 px2 py2
+            lassign [dict get $info keepout] px1 py1 px2 py2
             if {$x1 < $px2 && $px1 < $x2 && $y1 < $py2 && $py1 < $y2} {
                 error "lub::block $block: net $net crosses capacitor array $part on $layer"
             }
         }
     }
 
-    set clashes [lub::route_clashes $shapes]
+    # The parts' own ports on the routing layers count as shapes of the
+    # net routed to them, or of no other net where none is
+    set obstacles {}
+    dict for {part info} $placed {
+        dict for {port box} [dict get $info ports] {
+            set net [expr {[dict exists $used $part.$port] ? [dict get $used $part.$port] : "$part.$port"}]
+            lappend obstacles [concat [list $net] $box]
+        }
+    }
+    set clashes [lub::route_clashes [concat $obstacles $shapes]]
     if {[llength $clashes] > 0} {
         error "lub::block $block: routes clash: [join $clashes {; }]"
     }

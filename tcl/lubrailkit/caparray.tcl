@@ -265,6 +265,9 @@ proc lub::draw_caparray {params} {
         lub::paint mimcc $x $y [expr {$x + $side}] [expr {$y + $side}]
     }
 
+    # Routes of a block keep off the plates
+    variable drawn_keepout $extent
+
     lassign [lub::cap_exits $params] top_column top_row bottom_column bottom_row
     lassign $extent left bottom right top
 

@@ -174,6 +174,7 @@ proc lub::open_cell {name} {
     }
     variable extent {}
     variable drawn_ports {}
+    variable drawn_keepout {}
     magic::load $name -silent
     magic::drc off
 }
@@ -245,12 +246,16 @@ proc lub::build {params draw_command spice_command} {
 
 # Keep the extent and the ports of a drawn cell in nm, so that a block can
 # place it and route to its ports
+# A built cell's command, extent and ports, and the box that routes of a
+# block must keep off, if the cell draws one
 proc lub::record_cell {params} {
     variable extent
     variable drawn_ports
+    variable drawn_keepout
     variable cells
     dict set cells [dict get $params name] [dict create \
-        command [dict get $params command] extent $extent ports $drawn_ports]
+        command [dict get $params command] extent $extent ports $drawn_ports \
+        keepout $drawn_keepout]
 }
 
 # Run the command a primitive gives for its staged GDS, with the file's

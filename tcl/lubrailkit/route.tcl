@@ -1,5 +1,6 @@
 # Route helpers of lub::block: via stacks from a part's port up to Metal4,
-# Metal5 drops and Metal4 tracks, in nm
+# Metal5 drops and Metal4 tracks, in nm. Parts stand in orientation N, so
+# an array's T strap always leaves northwards and its B strap southwards.
 
 namespace eval lub {
     # Metal2 to Metal5 share these rules. A drop is as wide as a trunk, so
@@ -17,6 +18,22 @@ namespace eval lub {
     variable short_reach 1000
 
     variable route_layers {m2 m3 m4 m5}
+
+    # A track is 300 to 5000 wide. Where a line is wider than 390, its
+    # neighbours keep the 240 of Mn.e instead of the 210 of Mn.b; no
+    # track comes near the 10 um of Mn.f.
+    variable track_widest 5000
+    variable wide_line 390
+    variable wide_space 240
+
+    # A T strap is carried on out of its array to a TopMetal1 pad that
+    # keeps the 1640 of TM1.b from the strap's inner end, which no top
+    # plate passes. The pad holds a TopVia2 with its enclosure (TV2.a,
+    # TV2.c), and a TopVia1 in Magic's contact of 620 (TV1.a, TV1.c)
+    # brings it down to Metal5.
+    variable top_pad 1900
+    variable top_pad_space 1640
+    variable top_via 620
 }
 
 proc lub::snap {value} {
@@ -48,11 +65,7 @@ proc lub::hookup {block port y_track} {
         m3 {
             # A trunk takes its via where it comes nearest the track
             set x [lub::snap [expr {($x1 + $x2) / 2.0}]]
-            set low [expr {$y1 + 150}]
-            set high [expr {$y2 - 150}]
-            if {$high < $low} {
-                error "lub::block $block: port $part.$name is too short for a via"
-            }
+            lassign [lub::port_reach $block $port] low high
             set y [expr {max($low, min($high, $y_track))}]
             return [lub::stack_up $x $y $y_track]
         }
@@ -73,8 +86,68 @@ proc lub::hookup {block port y_track} {
             lassign [lub::stack_up [expr {$x + 900}] $y $y_track] rise x_track
             return [list [concat $shapes $rise] $x_track]
         }
+        m4 {
+            # An array's B strap: Metal4 straight on to a near track, else
+            # a Via4 on the strap and a Metal5 drop
+            set x [lub::snap [expr {($x1 + $x2) / 2.0}]]
+            lassign [lub::port_reach $block $port] low high
+            set y [expr {max($low, min($high, $y_track))}]
+            return [list [lub::strap_down $x $y $y_track] $x]
+        }
+        m7 {
+            # An array's T strap, carried on to its TopMetal1 pad, then
+            # TopVia1 and a Metal5 drop to the track
+            variable top_pad
+            variable top_via
+            set x [lub::snap [expr {($x1 + $x2) / 2.0}]]
+            lassign [lub::port_reach $block $port] y
+            set pad_low [expr {$y - $top_pad / 2}]
+            set pad_high [expr {$y + $top_pad / 2}]
+            set half [expr {$top_pad / 2}]
+            set via_half [expr {$top_via / 2}]
+            set shapes [list \
+                [list m7 $x1 $y2 $x2 $pad_high] \
+                [list m6 [expr {$x - $half}] $pad_low [expr {$x + $half}] $pad_high] \
+                [list via6 [expr {$x - $half}] $pad_low [expr {$x + $half}] $pad_high] \
+                [list via5 [expr {$x - $via_half}] [expr {$y - $via_half}] \
+                    [expr {$x + $via_half}] [expr {$y + $via_half}]]]
+            return [list [concat $shapes [lub::drop $x $y $y_track]] $x]
+        }
         default {
-            error "lub::block $block: port $part.$name is on $layer, and routes start only from Metal1 rings and Metal3 trunks"
+            error "lub::block $block: port $part.$name is on $layer, and routes start only from Metal1 rings, Metal3 trunks and an array's Metal4 and TopMetal2 straps"
+        }
+    }
+}
+
+# The heights, as {low high}, at which a port meets a track with no drop:
+# anywhere along a trunk or a B strap 150 inside its ends, the height of a
+# ring's stack, and the height of a T strap's TopMetal1 pad
+proc lub::port_reach {block port} {
+    variable top_pad
+    variable top_pad_space
+    lassign $port part name layer x1 y1 x2 y2
+    switch -- $layer {
+        m3 - m4 {
+            set low [expr {$y1 + 150}]
+            set high [expr {$y2 - 150}]
+            if {$high < $low} {
+                error "lub::block $block: port $part.$name is too short for a via"
+            }
+            return [list $low $high]
+        }
+        m1 {
+            set y [lub::snap [expr {($y1 + $y2) / 2.0}]]
+            return [list $y $y]
+        }
+        m7 {
+            if {$x2 - $x1 < $top_pad} {
+                error "lub::block $block: port $part.$name on TopMetal2 is too narrow for its TopMetal1 pad"
+            }
+            set y [expr {$y1 + $top_pad_space + $top_pad / 2}]
+            return [list $y $y]
+        }
+        default {
+            error "lub::block $block: port $part.$name is on $layer, and routes start only from Metal1 rings, Metal3 trunks and an array's Metal4 and TopMetal2 straps"
         }
     }
 }
@@ -105,18 +178,41 @@ proc lub::stack_up {x y y_track} {
     set y_via [expr {$y + $step}]
     lappend shapes \
         [list m4 [expr {$x - $half}] [expr {min($y, $y_via) - 150}] [expr {$x + $half}] [expr {max($y, $y_via) + 150}]] \
-        [list via4 {*}[lub::via_box $x $y_via]] \
-        [list m5 [expr {$x - $half}] [expr {min($y_via, $y_track) - 150}] \
-            [expr {$x + $half}] [expr {max($y_via, $y_track) + 150}]] \
-        [list via4 {*}[lub::via_box $x $y_track]]
-    return [list $shapes $x]
+        [list via4 {*}[lub::via_box $x $y_via]]
+    return [list [concat $shapes [lub::drop $x $y_via $y_track]] $x]
+}
+
+# From a point on Metal4 to a Metal4 track: Metal4 alone when the track
+# is near, else a Via4, a Metal5 drop and a Via4 on the track
+proc lub::strap_down {x y y_track} {
+    variable drop_width
+    variable short_reach
+    set half [expr {$drop_width / 2}]
+    if {abs($y_track - $y) <= $short_reach} {
+        return [list [list m4 [expr {$x - $half}] [expr {min($y, $y_track) - 150}] \
+            [expr {$x + $half}] [expr {max($y, $y_track) + 150}]]]
+    }
+    return [concat [list [list via4 {*}[lub::via_box $x $y]]] [lub::drop $x $y $y_track]]
+}
+
+# A Metal5 drop from y to a track at y_track, with the track's Via4
+proc lub::drop {x y y_track} {
+    variable drop_width
+    set half [expr {$drop_width / 2}]
+    return [list \
+        [list m5 [expr {$x - $half}] [expr {min($y, $y_track) - 150}] \
+            [expr {$x + $half}] [expr {max($y, $y_track) + 150}]] \
+        [list via4 {*}[lub::via_box $x $y_track]]]
 }
 
 # The Metal4 track of a net through every hookup's x, stretched to reach
 # from and to where given
-proc lub::track {y xs {from {}} {to {}}} {
+proc lub::track {y xs {from {}} {to {}} {width {}}} {
     variable track_width
-    set half [expr {$track_width / 2}]
+    if {$width eq {}} {
+        set width $track_width
+    }
+    set half [expr {$width / 2}]
     set left [expr {[tcl::mathfunc::min {*}$xs] - 150}]
     set right [expr {[tcl::mathfunc::max {*}$xs] + 150}]
     if {$from ne {}} {
@@ -132,15 +228,21 @@ proc lub::track {y xs {from {}} {to {}}} {
 # message: shapes of two nets that touch or come closer than the space,
 # and shapes of one net that neither touch nor keep the space, which the
 # deck sees as a notch. Shapes are {net layer x1 y1 x2 y2}. A gap is taken
-# along both axes at once, which is stricter than the deck at a corner.
+# along both axes at once, which is stricter than the deck at a corner,
+# and a wide line takes the wide space whatever the pair's parallel run.
 proc lub::route_clashes {shapes} {
     variable route_space
     variable route_layers
+    variable wide_line
+    variable wide_space
     set by_layer {}
     foreach shape $shapes {
         set layer [lindex $shape 1]
         if {$layer in $route_layers} {
             dict lappend by_layer $layer $shape
+        } elseif {$layer eq "via5"} {
+            # Magic's TopVia1 contact is a Metal5 pad of its own size
+            dict lappend by_layer m5 [lreplace $shape 1 1 m5]
         }
     }
     set clashes {}
@@ -153,7 +255,9 @@ proc lub::route_clashes {shapes} {
                 set dx [expr {max($ax1 - $bx2, $bx1 - $ax2)}]
                 set dy [expr {max($ay1 - $by2, $by1 - $ay2)}]
                 set gap [expr {max($dx, $dy)}]
-                if {$gap >= $route_space || ($net_a eq $net_b && $gap <= 0)} {
+                set narrow [expr {max(min($ax2 - $ax1, $ay2 - $ay1), min($bx2 - $bx1, $by2 - $by1))}]
+                set space [expr {$narrow > $wide_line ? $wide_space : $route_space}]
+                if {$gap >= $space || ($net_a eq $net_b && $gap <= 0)} {
                     continue
                 }
                 set near "near ([lub::um [expr {max($ax1, $bx1)}]], [lub::um [expr {max($ay1, $by1)}]]) um"
@@ -166,4 +270,24 @@ proc lub::route_clashes {shapes} {
         }
     }
     return $clashes
+}
+
+# The length of the routes on each metal, in nm, as a dict in the order
+# Metal2 to TopMetal2. A shape counts its longer side, so a via's pad
+# counts its size.
+proc lub::route_lengths {shapes} {
+    set lengths {}
+    foreach layer {m2 m3 m4 m5 m6 m7} {
+        set total 0
+        foreach shape $shapes {
+            lassign $shape - shape_layer x1 y1 x2 y2
+            if {$shape_layer eq $layer} {
+                incr total [expr {max($x2 - $x1, $y2 - $y1)}]
+            }
+        }
+        if {$total > 0} {
+            dict set lengths $layer $total
+        }
+    }
+    return $lengths
 }

@@ -45,8 +45,102 @@ check_equal hookup_ring [lub::hookup tb {p B m1 0 0 5000 260} 0] [list [list \
     {via3 1300 30 1500 230} \
     {m4 1280 -150 1520 280}] 1400]
 
-check_fails hookup_top_metal {lub::hookup tb {c T m7 0 0 3000 1000} 0} {c.T m7}
-check_fails hookup_strap {lub::hookup tb {c B m4 0 0 3000 1000} 0} {c.B m4}
+# An array's B strap on Metal4: Metal4 alone to a near track, else a Via4
+# on the strap 150 nm inside its end and a Metal5 drop
+set strap {c B m4 0 0 1000 2000}
+check_equal hookup_strap_near [lub::hookup tb $strap -500] [list [list \
+    {m4 380 -650 620 300}] 500]
+check_equal hookup_strap_far [lub::hookup tb $strap -5000] [list [list \
+    {via4 400 50 600 250} \
+    {m5 380 -5150 620 300} \
+    {via4 400 -5100 600 -4900}] 500]
+
+# An array's T strap on TopMetal2 is carried on to a TopMetal1 pad 1640 nm
+# past the port's inner end, 1900 nm square, whose TopVia1 sits at its
+# middle, 2590 nm up, and drops on Metal5 to the track
+check_equal hookup_top [lub::hookup tb {c T m7 0 0 2000 2000} 8000] [list [list \
+    {m7 0 2000 2000 3540} \
+    {m6 50 1640 1950 3540} \
+    {via6 50 1640 1950 3540} \
+    {via5 690 2280 1310 2900} \
+    {m5 880 2440 1120 8150} \
+    {via4 900 7900 1100 8100}] 1000]
+check_fails hookup_top_narrow {lub::hookup tb {c T m7 0 0 1800 2000} 8000} {c.T {too narrow}}
+check_fails hookup_other_layer {lub::hookup tb {c X m6 0 0 3000 1000} 0} {c.X m6}
+check_fails hookup_strap_short {lub::hookup tb {c B m4 0 0 1000 290} 0} {c.B {too short}}
+
+# Two-port routes in the three shapes, between a trunk A that reaches 150
+# to 3850 nm and trunks B, reaching 3150 to 7850 nm, and D, reaching 6150
+# to 8850 nm
+set trunk_a {a D m3 0 0 240 4000}
+set trunk_b {b G m3 5000 3000 5240 8000}
+set trunk_d {d G m3 5000 6000 5240 9000}
+# A route's shapes, to be held against a list written over several lines
+proc tb_route {entry ends} {
+    return [lub::route_one tb [lub::parse_route tb $entry] $ends]
+}
+
+# Straight, at the middle of the heights that both reach
+check_equal route_straight [tb_route {n straight {a.D b.G}} [list $trunk_a $trunk_b]] [lrange {
+    {via3 20 3400 220 3600} {m4 0 3350 240 3650}
+    {via3 5020 3400 5220 3600} {m4 5000 3350 5240 3650}
+    {m4 -30 3350 5270 3650}} 0 end]
+check_fails route_straight_apart {tb_route {n straight {a.D d.G}} [list $trunk_a $trunk_d]} \
+    {a.D d.G {no height}}
+
+# An L leaves its first port at the height nearest the second, and turns
+# at the second's x: the corner is at (5120, 3850) one way round and at
+# (120, 6150) the other
+check_equal route_l_first [tb_route {n L {a.D d.G}} [list $trunk_a $trunk_d]] [lrange {
+    {via3 20 3750 220 3950} {m4 0 3700 240 4000}
+    {via3 5020 6050 5220 6250} {m4 5000 5550 5240 6300} {via4 5020 5600 5220 5800}
+    {m5 5000 3700 5240 5850} {via4 5020 3750 5220 3950}
+    {m4 -30 3700 5270 4000}} 0 end]
+check_equal route_l_second [tb_route {n L {d.G a.D}} [list $trunk_d $trunk_a]] [lrange {
+    {via3 5020 6050 5220 6250} {m4 5000 6000 5240 6300}
+    {via3 20 3750 220 3950} {m4 0 3700 240 4450} {via4 20 4200 220 4400}
+    {m5 0 4150 240 6300} {via4 20 6050 220 6250}
+    {m4 -30 6000 5270 6300}} 0 end]
+
+# A C's track lies above both ports, or below both
+check_equal route_c_above [tb_route {n C {a.D d.G} 10} [list $trunk_a $trunk_d]] [lrange {
+    {via3 20 3750 220 3950} {m4 0 3700 240 4450} {via4 20 4200 220 4400}
+    {m5 0 4150 240 10150} {via4 20 9900 220 10100}
+    {via3 5020 8750 5220 8950} {m4 5000 8700 5240 9450} {via4 5020 9200 5220 9400}
+    {m5 5000 9150 5240 10150} {via4 5020 9900 5220 10100}
+    {m4 -30 9850 5270 10150}} 0 end]
+check_equal route_c_below [tb_route {n C {a.D d.G} -2} [list $trunk_a $trunk_d]] [lrange {
+    {via3 20 50 220 250} {m4 0 -450 240 300} {via4 20 -400 220 -200}
+    {m5 0 -2150 240 -150} {via4 20 -2100 220 -1900}
+    {via3 5020 6050 5220 6250} {m4 5000 5550 5240 6300} {via4 5020 5600 5220 5800}
+    {m5 5000 -2150 5240 5850} {via4 5020 -2100 5220 -1900}
+    {m4 -30 -2150 5270 -1850}} 0 end]
+check_fails route_c_between {tb_route {n C {a.D d.G} 5} [list $trunk_a $trunk_d]} \
+    {a.D d.G {above or below}}
+
+# A track's width, and the routes that are not one of the forms
+check_equal route_width [lindex [tb_route {n straight {a.D b.G} -width 1} [list $trunk_a $trunk_b]] end] \
+    {m4 -30 3000 5270 4000}
+foreach {name entry words} {
+    width_narrow {n straight {a.D b.G} -width 0.295} {0.295 0.3 5}
+    width_wide {n straight {a.D b.G} -width 5.005} {5.005 0.3 5}
+    width_garbled {n straight {a.D b.G} -width wide} {wide {not a number}}
+    width_missing {n straight {a.D b.G} -width} {{n straight {a.D b.G} -width}}
+    straight_three {n straight {a.D b.G d.G}} {{n straight {a.D b.G d.G}}}
+    l_one {n L {a.D}} {{n L {a.D}}}
+    c_no_height {n C {a.D b.G}} {{n C {a.D b.G}}}
+    c_garbled_height {n C {a.D b.G} up} {{n C {a.D b.G} up}}
+    unknown_shape {n S {a.D b.G}} {{n S {a.D b.G}}}
+} {
+    check_fails route_$name [list lub::parse_route tb $entry] $words
+}
+
+# Route lengths on each metal, by hand: a drop of 5 um, two pads of
+# 0.75 um and a track of 10 um on Metal4
+check_equal route_lengths [lub::route_lengths {
+    {n m5 0 0 240 5000} {n m4 0 0 240 750} {n m4 0 0 750 240} {n via4 0 0 200 200}
+    {n m4 0 0 10000 300}}] {m4 11500 m5 5000}
+check_equal route_lengths_none [lub::route_lengths {{n via4 0 0 200 200}}] {}
 check_fails hookup_trunk_short {lub::hookup tb {p G m3 0 0 240 290} 0} {p.G {too short}}
 check_fails hookup_ring_short {lub::hookup tb {p B m1 0 0 1400 260} 0} {p.B {too small}}
 
@@ -69,6 +163,17 @@ check_equal clash_other_layer [lub::route_clashes [list $left {b m5 500 0 2000 3
 check_equal clash_via_ignored [lub::route_clashes [list {a via3 0 0 200 200} {b via3 0 0 200 200}]] {}
 set clashes [lub::route_clashes [list $left {b m4 500 100 700 200} {c m4 0 250 1000 550}]]
 report clash_overlap_and_corner [expr {[llength $clashes] == 3}] "clashes \"$clashes\""
+
+# A line wider than 0.39 um keeps 0.24 um from its neighbours, in either
+# order; one just at 0.39 um keeps 0.21 um
+set wide {a m4 0 0 1000 395}
+check_equal clash_wide_at_space [lub::route_clashes [list $wide {b m4 1240 0 2000 300}]] {}
+check_equal clash_wide_under_space [llength [lub::route_clashes [list $wide {b m4 1235 0 2000 300}]]] 1
+check_equal clash_wide_under_space_swapped [llength [lub::route_clashes [list {b m4 1235 0 2000 300} $wide]]] 1
+check_equal clash_at_wide_line [lub::route_clashes [list {a m4 0 0 1000 390} {b m4 1210 0 2000 300}]] {}
+
+# A TopVia1 is a Metal5 pad of its own size
+check_equal clash_top_via [llength [lub::route_clashes [list {a via5 0 0 620 620} {b m5 800 0 1040 3000}]]] 1
 
 # A stand-in block of two NMOS devices, a resistor and its tables
 
