@@ -272,6 +272,14 @@ tb_tables [lreplace $placement 1 1 [list tb_b [expr {$width + 1}] 0 N]]
 check_accepted block_parts_at_space {lub::block tb_block}
 tb_clean
 
+# Rings that overlap by 0.5 um are refused whichever part the table
+# places first
+set overlapping [list tb_b [expr {$width - 0.5}] 0 N]
+tb_tables [lreplace $placement 1 1 $overlapping]
+check_refused block_rings_overlap {lub::block tb_block} {tb_a tb_b -0.5}
+tb_tables [list $overlapping [lindex $placement 0] [lindex $placement 2]]
+check_refused block_rings_overlap_swapped {lub::block tb_block} {tb_b tb_a -0.5}
+
 set routes $lub::tb_block_routes
 foreach {name changed pins words} [list \
     route_garbled [lreplace $routes 1 1 {drain {tb_a.D tb_b.G}}] {} {{drain {tb_a.D tb_b.G}}} \
@@ -299,3 +307,42 @@ check_refused block_over_array {lub::block tb_block} {drain tb_c}
 tb_tables [concat $placement {{tb_c 2 20 N}}]
 check_accepted block_beside_array {lub::block tb_block}
 tb_clean
+
+# A stand-in block of an NMOS device and a capacitor array, whose three
+# kinds of port are each routed: T on an L to the drain, B and SHIELD to
+# VSS below. In block coordinates the array's plates lie within (7.9,
+# 2.9) and (14.1, 9.1) um, its B strap reaches 1.05 to 2.75 um, and T's
+# TopMetal1 pad sits at 11.69 um.
+namespace eval lub {
+    variable tb_array_parts {
+        {lub::passarray tb_an -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
+        {lub::caparray tb_ac -unit cap_cmim -side 5 -n 1 -shield Metal2}
+    }
+    variable tb_array_placement {
+        {tb_an 0 0 N}
+        {tb_ac 7 0 N}
+    }
+    variable tb_array_routes {
+        {top L {tb_ac.T tb_an.D}}
+        {VSS -2.0 {tb_an.S tb_an.B tb_ac.B tb_ac.SHIELD}}
+    }
+    variable tb_array_pins {VSS right}
+}
+set array_routes $lub::tb_array_routes
+check_accepted block_array {lub::block tb_array}
+set gds [file join $lub::outdir gds tb_array.gds]
+set status [catch {exec $python checks/ties_check.py $gds 2>@1} output]
+report block_array_ties [expr {$status == 0 && [string match "*3 of 3 items tied*" $output]}] $output
+check_equal block_array_keepout [dict get $lub::cells tb_ac keepout] {-600 -600 5600 5600}
+file delete $gds
+lub::close_cell tb_array
+
+# A track of another net across the B strap, and a C route from T down
+# across the plates, are refused
+set lub::tb_array_routes [concat $array_routes {{OUT 2.0 {tb_an.G}}}]
+set lub::tb_array_pins {VSS right OUT right}
+check_refused block_across_strap {lub::block tb_array} {OUT VSS m4}
+set lub::tb_array_routes [lreplace $array_routes 0 0 {top C {tb_ac.T tb_an.D} -4}]
+set lub::tb_array_pins {VSS right}
+check_refused block_top_over_plates {lub::block tb_array} {top tb_ac}
+set lub::tb_array_routes $array_routes
