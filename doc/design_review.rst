@@ -737,7 +737,7 @@ extraction, and the plan outside its Layout section.
 
 DR33 of the plan's review, a ptap ring left off the route table, is
 covered by ``checks/ties_check.py`` from the bias cell on. It has its own
-tests, and the ``tie_dropped`` fault, which leaves ``ldo_mn9``'s ring off
+tests, and the ``ring_unwired`` fault, which leaves ``ldo_mn9``'s ring off
 the VSS route, must fail ``make ties`` while LVS still matches. DR34 holds
 in part: the helpers read each port's layer and build the stack from it
 for Metal1 rings and Metal3 trunks, and refuse an array's strap until a

@@ -524,7 +524,7 @@ the repository, rebuilds with ``make gds`` and then checks.
      - the NWell margin past the ntap ring is cut from 240 nm to 200 nm,
        under the kit's NW.e
      - ``drc`` on every PMOS cell
-   * - ``tie_dropped``
+   * - ``ring_unwired``
      - the hookup of ``ldo_mn9.B`` is left out of the bias cell's VSS route
      - ``make ties``, which prints "not tied to VSS"
 
