@@ -660,7 +660,7 @@ Review of the route helpers
 
 The bias cell is the first level drawn by ``lub::block``. Its routes are
 drawn per net, as a Metal4 track with a hookup from each port and Metal5
-drops where the track is far, in place of the plan's routes between two
+drops where the track is far, where the plan asked for routes between two
 ports in one of three shapes. That change to the plan's Layout section,
 with the bias cell's floorplan, went to one fresh reviewer with the
 requirements and the changed plan only. The reviewer worked by hand from
@@ -673,6 +673,15 @@ tracks, and the pass gate's wiring stays under 0.3 pF up to about 1 fF/um
 (an estimate). Not examined: the kit's via, enclosure and minimum-area
 values, how Magic reads labels back from GDS, coupling between levels in
 extraction, and the plan outside its Layout section.
+
+The plan's three shapes were added afterwards as forms of the route table:
+a straight, an L and a C route between two ports each choose the height of
+a track and use the same hookups, so they add no geometry that the review
+did not see. The hookups of an array's Metal4 and TopMetal2 straps, which
+the review did not see, follow DR34 of the plan. Each has a unit test
+against coordinates worked out by hand, and the stand-in block that routes
+all three kinds of array port was clean in the kit's DRC deck (see
+DR34 below). These additions were not sent to a reviewer.
 
 .. list-table::
    :header-rows: 1
@@ -721,8 +730,12 @@ extraction, and the plan outside its Layout section.
        owns Metal1 to Metal3 only, and a ring keeps 0.6 um from the shapes
        inside it, so the pads of a ring hookup clear them.
      - DRC and LVS of each level; a unit test with a routed stand-in child
-     - holds in the bias cell (DRC clean, LVS with 63 devices); not built
-       for the next levels
+     - holds in the bias cell (DRC clean, LVS with 63 devices). A part's
+       own ports on Metal2 to Metal5, such as an array's B strap, now enter
+       the check as shapes of their nets (unit test
+       ``block_across_strap``), and routes keep off an array's plates
+       rather than its whole extent (``block_top_over_plates``). A routed
+       child's shapes are not in the check yet.
    * - DR41
      - Shapes of one net. Two drops of one net closer than 0.21 um, and a
        Via4 pad that stops 0.19 um short of its own track when the track is
@@ -735,13 +748,46 @@ extraction, and the plan outside its Layout section.
      - unit tests ``clash_same_net_notch`` and ``stack_just_far_clean``
      - fixed
 
-DR33 of the plan's review, a ptap ring left off the route table, is
-covered by ``checks/ties_check.py`` from the bias cell on. It has its own
-tests, and the ``ring_unwired`` fault, which leaves ``ldo_mn9``'s ring off
-the VSS route, must fail ``make ties`` while LVS still matches. DR34 holds
-in part: the helpers read each port's layer and build the stack from it
-for Metal1 rings and Metal3 trunks, and refuse an array's strap until a
-level with arrays is drawn.
+Runs that cover the plan's layout findings for the bias cell
+-------------------------------------------------------------
+
+The plan's review of the block's layout (DR25 and DR33 to DR37) and our
+own DR30 are covered for the first level, the bias cell, by these runs.
+The other levels are not laid out yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Id
+     - What holds for the bias cell
+     - Run
+   * - DR25, DR30
+     - The cell fits its region of the floorplan: 107.1 by 49.4 um,
+       5,294 um2, against the plan's 110 by 50 um at the west end of the
+       south strip. It is clean in the kit's full DRC deck and matches
+       ``cells/ldo_bias.spice`` in LVS with 63 devices and 6 ports.
+     - the size line of ``make gds`` at commit @RUN@; ``signoff run
+       signoff/ldo_fbpec.toml --only drc,lvs -v`` at commit 4e5d8d0 and
+       the sign-off run of ``.ci/run`` at commit 51794ed. The block's
+       area figure waits for the top level.
+   * - DR33
+     - ``checks/ties_check.py`` finds all 7 ptap rings of the cell tied
+       to VSS in metal, and the ``ring_unwired`` fault, which leaves
+       ``ldo_mn9``'s ring off the VSS route, makes ``make ties`` fail
+       while LVS still matches. The check has its own tests.
+     - ``make ties`` and the faults group of the sign-off run of
+       ``.ci/run`` at commit 51794ed, where the fault was named
+       ``tie_dropped``
+   * - DR34
+     - The hookups read each port's layer and build the stack from it:
+       Metal3 trunks and Metal1 rings in the bias cell, and an array's
+       Metal4 B strap, TopMetal2 T strap (carried on 1.54 um to its
+       TopMetal1 pad) and Metal1 SHIELD on a stand-in. The bias cell has
+       no array, so its DRC covers the first two kinds only.
+     - unit tests ``hookup_*``, ``route_*`` and ``block_array*``; the
+       stand-in's GDS from the unit tests, clean in ``signoff run --only
+       drc`` on a throwaway configuration at commit @RUN@
 
 Listed cases
 ------------

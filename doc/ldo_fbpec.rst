@@ -979,7 +979,7 @@ Bias cell layout
 ``lub::block ldo_bias`` lays out the bias cell from the tables
 ``ldo_bias_parts``, ``ldo_bias_placement``, ``ldo_bias_routes`` and
 ``ldo_bias_pins`` in ``tcl/lubrailkit/ldo_fbpec.tcl`` (see Blocks in
-``doc/primitives.rst``). It is 107.1 by 49.5 um. The parts sit in four
+``doc/primitives.rst``). It is 107.1 by 49.4 um. The parts sit in four
 rows, NMOS below and PMOS above, so that the PMOS wells share one half of
 the cell:
 
@@ -1007,11 +1007,39 @@ VIN alone above the PMOS row at 41.2 um. Every ring is tied to its supply
 in metal through its ``B`` port. The six pins (VIN, VSS, ITAIL, ISINK,
 IFVF, IREP) run out to the cell's east edge, towards the amplifier.
 
+``make gds`` at commit @RUN@ printed the cell's size and its routes'
+length on each metal, counting the longer side of every shape:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Value
+   * - size (the parts' extents and the routes)
+     - 107.1 by 49.4 um, 5,294 um2 (the GDS's bounding box, with the
+       rings' implants, is 107.13 by 49.46 um, 5,299 um2)
+   * - Metal2 and Metal3 (the rings' stacks)
+     - 8.2 um each
+   * - Metal4 (tracks and pads)
+     - 629.2 um
+   * - Metal5 (drops)
+     - 487.3 um
+
 In the sign-off run of commit f152a7e (``.ci/run``) the cell was clean
-in DRC and LVS, with an area of 5,299 um2 against the plan's 110 by 50 um,
-and ``make ties`` found every one of its 7 ptap rings tied to VSS. LVS
-matched 63 devices and 6 ports (``signoff run signoff/ldo_fbpec.toml
---only drc,lvs -v`` at commit 4e5d8d0).
+in DRC and LVS against the plan's 110 by 50 um, and ``make ties`` found
+every one of its 7 ptap rings tied to VSS. LVS matched 63 devices and 6
+ports (``signoff run signoff/ldo_fbpec.toml --only drc,lvs -v`` at commit
+4e5d8d0).
+
+The block's own benches (op, loop, psrr, psrr_tran, startup, step, noise
+and the FBPEC's) still run on the schematic, because ``ldo_fbpec`` has no
+layout: the schematic of the block takes the bias cell's schematic,
+``cells/ldo_bias.spice``, and not its extracted view. So ``startup_bias``,
+``case_dead_bias``, ``case_bias_headroom`` and the op bench's bias
+currents have no figure with the extracted bias cell yet; they are the
+schematic's in Bias cell results. The extracted bias cell is run by the
+bias bench alone, below, whose figures stand beside the schematic's.
 
 The bias bench (``benches/bias.sp``) runs the cell alone with each output
 held at the voltage that its load gives it in the block at tt with no

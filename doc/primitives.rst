@@ -447,33 +447,90 @@ this way:
 A placement entry gives the part, the lower left corner of its drawn
 extent in um and its orientation, of which only ``N`` is drawn so far.
 Parts must keep 1 um between their extents, which keeps their rings and
-wells apart. A route entry gives a net, the height of its Metal4 track in
-um and the ports that it joins, each as ``PART.PORT``::
+wells apart.
+
+Every route is a Metal4 track with a hookup from each of its ports. A
+route entry names its net and its ports, each as ``PART.PORT``, in one of
+four forms:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 68
+
+   * - Form
+     - Track
+   * - ``{NET Y {PORT ...}}``
+     - at Y um, through any number of ports; the form the bias cell uses
+   * - ``{NET straight {A B}}``
+     - at the middle of the heights that both ports reach with no drop;
+       refused where they share none
+   * - ``{NET L {A B}}``
+     - leaves A at the height nearest B and turns at B's x, so the corner
+       lies at (B's x, A's height); ``{B A}`` turns it the other way
+   * - ``{NET C {A B} Y}``
+     - at Y um, which must lie above both ports or below both
+
+Any form may end in ``-width W``, the track's width in um, from 0.3 (the
+default) to 5. For example::
 
     {nc 12.0 {ldo_mn11.D ldo_mn11.G ldo_mn9.G ldo_fbpec_cascode.G ldo_sink_cascode.G ldo_bias_p.D3 ldo_bleed.G}}
+    {top L {tb_ac.T tb_an.D}}
 
-Each port gets a hookup from its own metal up to the track. A Metal3 trunk
-takes a Via3 where it comes nearest the track, 150 nm inside its end, or
-right under the track where the track crosses it. A ring's ``B`` on Metal1
-steps up through Via1 and Via2 along the ring, 500 nm from its end, to a
-Via3. From the Via3 the hookup reaches the track in Metal4 alone when the
-track is within 1 um. Farther away, a Via4 450 nm towards the track lifts
-it to a Metal5 drop, as wide as a trunk, which ends in a Via4 on the track.
-Drops over neighbouring trunks then keep the 210 nm of M5.b. The track is
-300 nm wide and spans the hookups, and a pin's track runs on to the
-block's left or right edge as the pin table says. Each pin is labelled on
-its whole track, in the order of the pin table, which follows the
-schematic's ports.
+The hookup reads the layer of the port's label and builds its stack from
+it. Parts stand in orientation N, so an array's T strap always leaves
+northwards and its B strap southwards.
+
+- A Metal3 trunk takes a Via3 where it comes nearest the track, 150 nm
+  inside its end, or right under the track where the track crosses it.
+  From the Via3 the hookup reaches the track in Metal4 alone when the
+  track is within 1 um. Farther away, a Via4 450 nm towards the track
+  lifts it to a Metal5 drop, as wide as a trunk, which ends in a Via4 on
+  the track. Drops over neighbouring trunks then keep the 210 nm of M5.b.
+- A ring's ``B``, and an array's ``SHIELD``, on Metal1 step up through
+  Via1 and Via2 along the ring, 500 nm from its end, to a Via3, and go on
+  as a trunk does.
+- An array's ``B`` on its Metal4 strap runs on in Metal4 to a track within
+  1 um, or takes a Via4 on the strap, 150 nm inside its end, and a Metal5
+  drop.
+- An array's ``T`` on its TopMetal2 strap: the strap is carried on past
+  its end to a TopMetal1 pad 1.9 um square, whose near edge keeps the
+  1.64 um of TM1.b from the port's inner end, which no top plate passes.
+  The pad holds the TopVia2 and, at its middle, a TopVia1 in Magic's
+  0.62 um contact, from which a Metal5 drop reaches the track. The strap
+  grows by 1.54 um.
+
+The track spans the hookups, and a pin's track runs on to the block's left
+or right edge as the pin table says. Each pin is labelled on its whole
+track, in the order of the pin table, which follows the schematic's ports.
 
 Before anything is drawn, the routes are refused when two shapes of
-different nets on Metal2 to Metal5 come within 210 nm, when two shapes of
-one net neither touch nor keep 210 nm (a notch to the deck), and when a
-route's Metal4 or Metal5 crosses a capacitor array that is a part of the
-block. The message names the nets and the place. A port that does not
-exist, a port on two routes, a net with one port and no pin, and a pin
-without a route are refused as well, and a refused block writes nothing.
-Ports on an array's TopMetal2 or Metal4 strap are refused until a block
-with arrays is laid out.
+different nets on Metal2 to Metal5 come within 210 nm (240 nm where
+either is wider than 0.39 um, Mn.e), when two shapes of one net neither
+touch nor keep that space (a notch to the deck), and when a route's Metal4
+to TopMetal2 or their vias cross the plates of a capacitor array that is a
+part of the block. The parts' own ports on those metals, such as an
+array's B strap, count as shapes of the net routed to them. The message
+names the nets and the place. A port that does not exist, a port on two
+routes, a net with one port and no pin, a pin without a route and a route
+in none of the forms are refused as well, and a refused block writes
+nothing.
+
+When the block is written, ``lub::block`` prints its size, its area and
+its routes' length on each metal, counting the longer side of every
+shape::
+
+    lub::block ldo_bias: 107.1 by 49.4 um, 5294 um2; routes m2 8.2 um, m3 8.2 um, m4 629.2 um, m5 487.3 um
+
+The size is the union of the parts' extents and the routes. The GDS's
+bounding box is 30 nm larger on each side where a ring's implant reaches
+past its extent (107.13 by 49.46 um, 5,299 um2 for the bias cell).
+
+A stand-in block in the unit tests routes each kind of port: a
+capacitor array's T on an L to a transistor's drain, and its B and SHIELD
+with the transistor's ring to VSS. Its GDS, written by the unit tests at
+the commit that added it, was clean in the kit's DRC deck in a
+``signoff run --only drc`` of a throwaway configuration, and the ties
+check finds its three ptap items tied.
 
 Magic loses the pSD over rppd when it writes a cell a second time, so a
 block whose parts were drawn in the same session would come out with

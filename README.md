@@ -60,8 +60,14 @@ Each primitive draws a Magic cell of the given name and writes its GDS and
 SPICE views under `$::lub::outdir`, which is `build` relative to the current
 directory unless it is set. `lub::block NAME` draws the parts of NAME's
 parameter table, places them and routes them from the tables
-`lub::NAME_placement`, `lub::NAME_routes` and `lub::NAME_pins`, and writes
-the block's GDS. Its schematic stays the hand-written netlist
+`lub::NAME_placement`, `lub::NAME_routes` and `lub::NAME_pins`, writes
+the block's GDS, and prints its size, area and route lengths per metal. A
+route is a Metal4 track through its ports (`{NET Y {PART.PORT ...}}`) or a
+route between two ports, straight, L or C (`{NET straight {A B}}`,
+`{NET L {A B}}`, `{NET C {A B} Y}`), with `-width W` at its end if wanted.
+Its hookups start from a Metal3 trunk, a Metal1 ring or shield, or an
+array's Metal4 or TopMetal2 strap (see `doc/primitives.rst`, section
+Blocks). The block's schematic stays the hand-written netlist
 `cells/NAME.spice`.
 
 ## Primitives
