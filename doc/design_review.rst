@@ -767,7 +767,7 @@ The other levels are not laid out yet.
        5,294 um2, against the plan's 110 by 50 um at the west end of the
        south strip. It is clean in the kit's full DRC deck and matches
        ``cells/ldo_bias.spice`` in LVS with 63 devices and 6 ports.
-     - the size line of ``make gds`` at commit @RUN@; ``signoff run
+     - the size line of ``make gds`` at commit b94a32e; ``signoff run
        signoff/ldo_fbpec.toml --only drc,lvs -v`` at commit 4e5d8d0 and
        the sign-off run of ``.ci/run`` at commit 51794ed. The block's
        area figure waits for the top level.
@@ -787,7 +787,7 @@ The other levels are not laid out yet.
        no array, so its DRC covers the first two kinds only.
      - unit tests ``hookup_*``, ``route_*`` and ``block_array*``; the
        stand-in's GDS from the unit tests, clean in ``signoff run --only
-       drc`` on a throwaway configuration at commit @RUN@
+       drc`` on a throwaway configuration at commit b94a32e
 
 Listed cases
 ------------

@@ -1007,7 +1007,7 @@ VIN alone above the PMOS row at 41.2 um. Every ring is tied to its supply
 in metal through its ``B`` port. The six pins (VIN, VSS, ITAIL, ISINK,
 IFVF, IREP) run out to the cell's east edge, towards the amplifier.
 
-``make gds`` at commit @RUN@ printed the cell's size and its routes'
+``make gds`` at commit b94a32e printed the cell's size and its routes'
 length on each metal, counting the longer side of every shape:
 
 .. list-table::

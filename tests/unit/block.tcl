@@ -334,6 +334,12 @@ set gds [file join $lub::outdir gds tb_array.gds]
 set status [catch {exec $python checks/ties_check.py $gds 2>@1} output]
 report block_array_ties [expr {$status == 0 && [string match "*3 of 3 items tied*" $output]}] $output
 check_equal block_array_keepout [dict get $lub::cells tb_ac keepout] {-600 -600 5600 5600}
+
+# The size line, by hand: the parts span 0 to 15 um across; the VSS track
+# reaches down to -2.15 um and T's TopMetal1 pad up to 12.64 um, so the
+# block is 15.0 by 14.79 um, 221.85 um2
+set summary [lub::block_summary tb_array {}]
+check_equal block_array_summary $summary "lub::block tb_array: 15.0 by 14.8 um, 222 um2; routes "
 file delete $gds
 lub::close_cell tb_array
 
