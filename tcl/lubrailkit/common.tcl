@@ -244,10 +244,9 @@ proc lub::build {params draw_command spice_command} {
     return $name
 }
 
-# Keep the extent and the ports of a drawn cell in nm, so that a block can
-# place it and route to its ports
-# A built cell's command, extent and ports, and the box that routes of a
-# block must keep off, if the cell draws one
+# Keep the command, the extent and the ports of a drawn cell in nm, so
+# that a block can place it and route to its ports, and the box that the
+# block's routes must keep off, if the cell draws one
 proc lub::record_cell {params} {
     variable extent
     variable drawn_ports

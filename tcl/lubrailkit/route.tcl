@@ -106,7 +106,7 @@ proc lub::hookup {block port y_track} {
             set half [expr {$top_pad / 2}]
             set via_half [expr {$top_via / 2}]
             set shapes [list \
-                [list m7 $x1 $y2 $x2 $pad_high] \
+                [list m7 $x1 $y2 $x2 [expr {max($y2, $pad_high)}]] \
                 [list m6 [expr {$x - $half}] $pad_low [expr {$x + $half}] $pad_high] \
                 [list via6 [expr {$x - $half}] $pad_low [expr {$x + $half}] $pad_high] \
                 [list via5 [expr {$x - $via_half}] [expr {$y - $via_half}] \
