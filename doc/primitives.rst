@@ -471,7 +471,9 @@ four forms:
      - at Y um, which must lie above both ports or below both
 
 Any form may end in ``-width W``, the track's width in um, from 0.3 (the
-default) to 5. For example::
+default) to 5. A route names no layer pair: every route runs across on
+Metal4 and up and down on Metal5, because the primitives own Metal1 to
+Metal3 and an array's plates own Metal5 and TopMetal1. For example::
 
     {nc 12.0 {ldo_mn11.D ldo_mn11.G ldo_mn9.G ldo_fbpec_cascode.G ldo_sink_cascode.G ldo_bias_p.D3 ldo_bleed.G}}
     {top L {tb_ac.T tb_an.D}}

@@ -118,6 +118,20 @@ check_equal route_c_below [tb_route {n C {a.D d.G} -2} [list $trunk_a $trunk_d]]
 check_fails route_c_between {tb_route {n C {a.D d.G} 5} [list $trunk_a $trunk_d]} \
     {a.D d.G {above or below}}
 
+# Two ports on one trunk, as a diode's drain and gate would be, take the
+# same stack, which the clash check accepts as one net, and the track
+# spans that stack alone
+set diode_d {p D m3 0 0 240 4000}
+set diode_g {p G m3 0 0 240 4000}
+set shapes [tb_route {n 9 {p.D p.G}} [list $diode_d $diode_g]]
+check_equal route_same_trunk [lindex $shapes end] {m4 -30 8850 270 9150}
+check_equal route_same_trunk_stacks [lrange $shapes 0 4] [lrange $shapes 5 9]
+set named {}
+foreach shape $shapes {
+    lappend named [concat n $shape]
+}
+check_equal route_same_trunk_clean [lub::route_clashes $named] {}
+
 # A track's width, and the routes that are not one of the forms
 check_equal route_width [lindex [tb_route {n straight {a.D b.G} -width 1} [list $trunk_a $trunk_b]] end] \
     {m4 -30 3000 5270 4000}
