@@ -529,10 +529,11 @@ past its extent (107.13 by 49.46 um, 5,299 um2 for the bias cell).
 
 A stand-in block in the unit tests routes each kind of port: a
 capacitor array's T on an L to a transistor's drain, and its B and SHIELD
-with the transistor's ring to VSS. Its GDS, written by the unit tests at
-the commit that added it, was clean in the kit's DRC deck in a
-``signoff run --only drc`` of a throwaway configuration, and the ties
-check finds its three ptap items tied.
+with the transistor's ring to VSS. Its GDS was clean in the kit's DRC deck
+(``signoff run --only drc`` of a throwaway configuration, at commit
+b94a32e), and so was a copy with three units in a ring of dummies in
+place of the single unit (at commit e0a9341). The ties check finds the
+stand-in's three ptap items tied.
 
 Magic loses the pSD over rppd when it writes a cell a second time, so a
 block whose parts were drawn in the same session would come out with
