@@ -751,9 +751,10 @@ DR34 below). These additions were not sent to a reviewer.
 Runs that cover the plan's layout findings for the bias cell
 -------------------------------------------------------------
 
-The plan's review of the block's layout (DR25 and DR33 to DR37) and our
-own DR30 are covered for the first level, the bias cell, by these runs.
-The other levels are not laid out yet.
+DR25, DR33 and DR34 of the plan's review of the block's layout, and our
+own DR30, are covered for the first level, the bias cell, by these runs.
+DR35 to DR37 concern the top level, and the other levels are not laid out
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -778,7 +779,7 @@ The other levels are not laid out yet.
        while LVS still matches. The check has its own tests.
      - ``make ties`` and the faults group of the sign-off run of
        ``.ci/run`` at commit 51794ed, where the fault was named
-       ``tie_dropped``
+       ``tie_dropped``, and again under its new name at commit f327d6f
    * - DR34
      - The hookups read each port's layer and build the stack from it:
        Metal3 trunks and Metal1 rings in the bias cell, and an array's
