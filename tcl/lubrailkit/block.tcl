@@ -77,6 +77,12 @@ proc lub::block_table {block table} {
     return [set ${block}_$table]
 }
 
+# A box {x1 y1 x2 y2} moved by dx and dy
+proc lub::moved {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
 # Each placed part as its extent, its offset and its ports, all moved to
 # where the placement puts the part's lower left corner
 proc lub::place_parts {params} {
@@ -115,18 +121,15 @@ proc lub::place_parts {params} {
         set dy [expr {$y_nm - $bottom}]
         set ports {}
         foreach {port box} [dict get $cells $part ports] {
-            lassign $box layer x1 y1 x2 y2
-            dict set ports $port [list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
-                [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+            dict set ports $port [concat [lindex $box 0] [lub::moved [lrange $box 1 end] $dx $dy]]
         }
-        set keepout {}
-        if {[dict exists $cells $part keepout] && [dict get $cells $part keepout] ne {}} {
-            lassign [dict get $cells $part keepout] kx1 ky1 kx2 ky2
-            set keepout [list [expr {$kx1 + $dx}] [expr {$ky1 + $dy}] [expr {$kx2 + $dx}] [expr {$ky2 + $dy}]]
+        set keepout [dict get $cells $part keepout]
+        if {$keepout ne {}} {
+            set keepout [lub::moved $keepout $dx $dy]
         }
         dict set placed $part [dict create \
             x $x_nm y $y_nm left $left bottom $bottom \
-            extent [list $x_nm $y_nm [expr {$right + $dx}] [expr {$top + $dy}]] \
+            extent [lub::moved [dict get $cells $part extent] $dx $dy] \
             keepout $keepout command [dict get $cells $part command] ports $ports]
     }
     foreach part $names {

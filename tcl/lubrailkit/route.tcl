@@ -62,12 +62,17 @@ proc lub::hookup {block port y_track} {
     variable pad_height
     lassign $port part name layer x1 y1 x2 y2
     switch -- $layer {
-        m3 {
-            # A trunk takes its via where it comes nearest the track
+        m3 - m4 {
+            # A trunk takes its via where it comes nearest the track. An
+            # array's B strap runs on in Metal4 to a near track, else takes
+            # a Via4 and a Metal5 drop.
             set x [lub::snap [expr {($x1 + $x2) / 2.0}]]
             lassign [lub::port_reach $block $port] low high
             set y [expr {max($low, min($high, $y_track))}]
-            return [lub::stack_up $x $y $y_track]
+            if {$layer eq "m3"} {
+                return [lub::stack_up $x $y $y_track]
+            }
+            return [list [lub::strap_down $x $y $y_track] $x]
         }
         m1 {
             # A ring's port steps up through Via1 and Via2 along the ring,
@@ -85,14 +90,6 @@ proc lub::hookup {block port y_track} {
                 [list m3 [expr {$x + 300}] [expr {$y - $half}] [expr {$x + 1050}] [expr {$y + $half}]]]
             lassign [lub::stack_up [expr {$x + 900}] $y $y_track] rise x_track
             return [list [concat $shapes $rise] $x_track]
-        }
-        m4 {
-            # An array's B strap: Metal4 straight on to a near track, else
-            # a Via4 on the strap and a Metal5 drop
-            set x [lub::snap [expr {($x1 + $x2) / 2.0}]]
-            lassign [lub::port_reach $block $port] low high
-            set y [expr {max($low, min($high, $y_track))}]
-            return [list [lub::strap_down $x $y $y_track] $x]
         }
         m7 {
             # An array's T strap, carried on to its TopMetal1 pad, then
