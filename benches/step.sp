@@ -34,7 +34,7 @@ XLOAD vout load_ref 0 0 sg13_lv_nmos w=40u l=0.5u ng=4
 * default tolerances and its SPARSE solver the runs stopped with a time
 * step too small at every corner. Less added conductance (gmin), a
 * stricter truncation error (trtol) and the KLU solver carry the load
-* steps through; the toggles need a shorter longest step as well (below).
+* steps through; both parts need a shorter longest step as well (below).
 .options reltol=1e-4 gmin=1e-13 trtol=1 klu
 
 .control
@@ -99,7 +99,10 @@ foreach part given off
   if regulating = 0
     echo "error: pass gate at $&gate_v V is outside 0.2 V to VIN minus 50 mV before the load step $where"
   else
-    tran 0.1u $step_stop 0 2u
+    * At most 0.5 us a step, as in the toggles. With 2 us the load step
+    * at ss_cold stopped with a time step too small (trouble at PB) once
+    * MPLM was made shorter, a change that does not touch the load step.
+    tran 0.1u $step_stop 0 0.5u
     let vout_before = value_at(time, v(vout), $load_rise)
     let vout_loaded = value_at(time, v(vout), $load_fall)
     let undershoot = (vout_before - least(time, v(vout), $load_rise, $load_fall)) * 1000

@@ -44,8 +44,12 @@ XCB GATE bp VSS fb_cb
 * the timer's ramp has passed a high threshold (hold), so that ref has
 * settled by then. The plate floats while EN is low and leaks towards
 * VSS, by about 0.14 V in 1 ms at ff_hot, so it reaches ref through
-* MPLM, a long device that spreads the plate's move over some
-* microseconds.
+* MPLM, about 55 kOhm in triode, which spreads the plate's move over
+* some 0.4 us.
+* MPLM's channel stays on the plate with EN high and loads the gate
+* through C_B, so MPLM is short: at 0.3/40 um it added 0.28 pF at 1 MHz.
+* Its gate stays on VIN. Switched by hold, its channel's charge reached
+* the plate as hold fell, and VOUT moved by 245 mV at ff_hot.
 * MPLM sits at the plate and the switch MPLS at ref: the other way round,
 * the charge on MPLM's gate and MPLR's joined the plate at once, and
 * VOUT dipped by 58 mV at ff_hot with 1 mA when EN rose after 1 ms low.

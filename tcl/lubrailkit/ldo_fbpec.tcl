@@ -107,7 +107,7 @@ namespace eval lub {
         {lub::passarray fb_plate_leg -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray fb_plate_ref -dev sg13_lv_nmos -w 0.3 -l 56 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray fb_plate_set -dev sg13_lv_nmos -w 0.3 -l 0.13 -fingers 2 -current 0.01 -ring ptap}
-        {lub::passarray fb_plate_r -dev sg13_lv_nmos -w 0.3 -l 40 -fingers 2 -current 0.01 -ring ptap}
+        {lub::passarray fb_plate_r -dev sg13_lv_nmos -w 0.3 -l 5 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray fb_timer_src -dev sg13_lv_pmos -w 0.3 -l 60 -fingers 2 -current 0.01 -ring ntap}
         {lub::passarray fb_timer_mirror -dev sg13_lv_nmos -w 0.3 -l 4 -fingers 2 -current 0.01 -ring ptap}
         {lub::passarray fb_timer_sink -dev sg13_lv_nmos -w 0.3 -l 4 -fingers 2 -current 0.01 -ring ptap}
