@@ -358,11 +358,11 @@ Review of the loop change
      - covered on the schematic. The sequencer holds C_B's plate at a copy
        of node B's DC point and closes the switch on a timer, and the step
        bench gives the delay against a 400 us time-out (``case_en_delay``).
-       At 1 mA the glitch on EN's rising edge after 1 ms low is 7.4, 8.9
-       and 15.4 mV at tt, ss_cold and ff_hot, under the 27 mV of
-       ``fbpec_toggle_glitch``, and the delay 99.2, 181.3 and 48.3 us
+       At 1 mA the glitch on EN's rising edge after 1 ms low is 7.1, 7.8
+       and 12.4 mV at tt, ss_cold and ff_hot, under the 27 mV of
+       ``fbpec_toggle_glitch``, and the delay 99.5, 181.3 and 48.1 us
        (``signoff sim`` of the step bench on the schematic at commit
-       8d29ed5, in ldo_fbpec.rst, Load step and EN_FBPEC).
+       390f94c, in ldo_fbpec.rst, Load step and EN_FBPEC).
 
 The figures of DR11 to DR13, as first filed, were rechecked analytically,
 and no simulation was run. The loop is taken as two poles, T(f) = (GBW / jf) / (1 + jf / p2),
@@ -449,11 +449,11 @@ part fixed it, so this section records no new review.
        datasheet will state the collapse, and the load-transient booster
        of the next release is aimed at it.
      - step bench at EN 0 and 1, three corners
-     - measured, and unmet as foreseen. The undershoot is 281, 393 and
-       224 mV with EN 1 and 634, 748 and 496 mV with EN 0 at tt, ss_cold
-       and ff_hot, and VOUT is out of its band for 37.4, 56.5 and 21.6 us
-       with EN 1 and 23.1, 41.5 and 12.5 us with EN 0 (``signoff sim`` of
-       the step bench on the schematic at commit 8d29ed5).
+     - measured, and unmet as foreseen. The undershoot is 279, 384 and
+       220 mV with EN 1 and 626, 746 and 477 mV with EN 0 at tt, ss_cold
+       and ff_hot, and VOUT is out of its band for 38.3, 56.8 and 22.3 us
+       with EN 1 and 23.0, 41.4 and 12.3 us with EN 0 (``signoff sim`` of
+       the step bench on the schematic at commit 390f94c).
    * - DR20
      - The Miller faults with a plain NMOS sink. C_m at a fifth leaves 48.2
        degrees at ff_hot with EN 0, so ``phase_margin`` does not fail.
@@ -543,11 +543,11 @@ FBPEC cell. DR25 and DR26 concern the block's layout and wait for it.
      - step bench
      - covered on the schematic. A fast-settle phase ties node A to the
        replica's gate and C_h to node B until the timer runs out, so after
-       1 ms low node A and node B settle within 1 mV in 43.5 and 48.6 us at
-       tt, 113.2 and 119.6 us at ss_cold and 12.4 and 24.9 us at ff_hot,
-       against delays of 99.2, 181.3 and 48.3 us at 1 mA. VOUT moves by
-       2.5 to 15.4 mV on that edge at the three loads (``signoff sim`` of
-       the step bench on the schematic at commit 8d29ed5, in
+       1 ms low node A and node B settle within 1 mV in 43.0 and 47.7 us at
+       tt, 113.2 and 119.5 us at ss_cold and 9.4 and 25.1 us at ff_hot,
+       against delays of 99.5, 181.3 and 48.1 us at 1 mA. VOUT moves by
+       2.9 to 12.4 mV on that edge at the three loads (``signoff sim`` of
+       the step bench on the schematic at commit 390f94c, in
        ldo_fbpec.rst, Load step and EN_FBPEC).
 
 Review of the FBPEC cell

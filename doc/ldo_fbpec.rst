@@ -257,7 +257,7 @@ a diode that carries the replica's current, so its resistance is about Vt
 over a fixed share of that current (47 MOhm at every corner). The replica
 is referred to VIN, so VIN's ripple reaches node A under the coupling's
 corner, and we put that corner at about 1.7 kHz rather than 10 kHz. At
-10 kHz the FBPEC then passes 0.84 to 0.89 uS from VIN into the gate,
+10 kHz the FBPEC then passes 0.70 to 0.94 uS from VIN into the gate,
 under the 2 uS of DR21. With a 10 kHz corner the same path gave 4.8 uS by
 hand.
 
@@ -355,7 +355,7 @@ sees C_B only through a floating plate.
    * - plate hold
      - ``fb_plate_src``, ``fb_plate_leg``, ``fb_plate_ref``,
        ``fb_plate_set``, ``fb_plate_r``
-     - 2 fingers each of 0.3/2, 0.3/0.13, 0.3/56, 0.3/0.13 and 0.3/40 um
+     - 2 fingers each of 0.3/2, 0.3/0.13, 0.3/56, 0.3/0.13 and 0.3/5 um
      - copy of the replica's current, its switch, the diode that copies
        MN3, the plate's switch and its series device
    * - timer
@@ -413,14 +413,17 @@ and node B settles at once rather than through the servo (0.22 to
 C_t (1.0 pF) is held at VIN while the bias is off. Once the bias is on, a
 copy of the replica's current, turned over by an NMOS mirror, runs it
 down. When C_t has fallen past the high-threshold inverter, a small
-switch joins ref to MPLM, a 0.3/40 um device in triode whose other end is
-on the plate. The inverter's NMOS has 1/500 of its PMOS's W/L, which
+switch joins ref to MPLM, a 0.3/5 um device in triode (56 kOhm at tt)
+whose other end is on the plate. The inverter's NMOS has 1/500 of its PMOS's W/L, which
 puts its threshold well above the trigger's lower one, so ref has most of
 the timer's run to settle before the plate joins it. The plate floats
 while EN is low and leaks towards VSS, by about 0.14 V in 1 ms at ff_hot
 (the step bench's 1 mA toggle alone at ff_hot, run by hand on the
 netlist of commit 8d29ed5 with MPLM and MPLS in their earlier places), so
-MPLM spreads its move over some microseconds, which the loop follows. At
+MPLM spreads its move over about 0.4 us with C_B, which the loop follows.
+MPLM's gate is on VIN, so its channel stays on the plate with EN high and
+loads the gate through C_B. That is why it is short (see Load on the pass
+gate). At
 C_t's lower threshold the Schmitt trigger ends fs and closes the switch.
 The timer cannot hang: it does not compare two voltages, and the step
 bench gives its delay against a 400 us time-out (``case_en_delay``).
@@ -445,7 +448,8 @@ on ref's side and the switch at the plate, the charge on the gates of
 MPLM and the ref diode joined the plate at once, and VOUT dipped by
 58 mV within 10 ns at ff_hot with 1 mA when EN rose after 1 ms low (the
 same hand run); with the switch on ref's side the largest move on that
-edge is 15.4 mV (``signoff sim`` of the step bench at commit 8d29ed5).
+edge is 15.4 mV (``signoff sim`` of the step bench at commit 8d29ed5),
+and 12.4 mV with MPLM at 0.3/5 um (commit 390f94c).
 MOFFA, first 0.3/1 um, lifted VOUT by 25 to 31 mV at no load on EN's
 falling edge through C_in, and is now 0.3/16 um.
 
@@ -456,7 +460,12 @@ after the load step, so the load steps use the trapezoidal rule. Both use
 trtol = 1 and gmin = 1e-13, a stricter truncation error and less added
 conductance than ngspice's defaults, with which ngspice stopped at some
 corners with a time step too small. The toggles also take at most 0.5 us
-a step. The Schmitt trigger's flip and the edges after it take about
+a step, and since MPLM was shortened the load steps do too: with 2 us
+the load step at ss_cold stopped at 27 us with a time step too small
+(trouble at PB), although MPLM plays no part in it, and 0.5 us, Gear or
+a 1 TOhm shunt on every node each carried it through (hand runs of that
+part of the deck at commit fb10708 with MPLM at 0.3/10 um). The Schmitt
+trigger's flip and the edges after it take about
 1 ns; when a step of up to 5 us ran across them and failed, ngspice cut
 the step down to 1e-17 s without converging again (trouble at the bias
 cell's node PB), at each corner in some toggle, and which toggle changed
@@ -535,7 +544,7 @@ FBPEC results
 ~~~~~~~~~~~~~
 
 Figures from ``signoff sim signoff/ldo_fbpec.toml fbpec --schematic`` at
-commit 0ed77be, EN 1, over the four loads (they differ by under 0.1
+commit 390f94c, EN 1, over the four loads (they differ by under 0.1
 percent, because the load only moves C_B's top plate).
 
 .. list-table::
@@ -547,33 +556,33 @@ percent, because the load only moves C_B's top plate).
      - ss_cold
      - ff_hot
    * - transconductance at 10 kHz, 100 kHz, 1 MHz, 10 MHz (uS)
-     - 8.0, 32.2, 36.1, 24.6
-     - 8.1, 30.9, 33.2, 18.7
-     - 5.5, 32.9, 37.5, 29.4
+     - 8.0, 32.1, 35.9, 24.5
+     - 8.1, 30.8, 33.0, 18.7
+     - 5.5, 32.8, 37.4, 29.3
    * - largest from 100 kHz to 10 MHz (uS)
-     - 36.2
-     - 33.3
-     - 37.5
+     - 36.0
+     - 33.2
+     - 37.4
    * - phase at 100 kHz (deg)
-     - 28.7
+     - 28.6
      - 23.7
      - 34.1
    * - corner (kHz), first pole (MHz)
      - 40.0, 11.4
-     - 35.5, 7.9
-     - 39.2, 15.9
+     - 35.4, 7.9
+     - 39.3, 15.9
    * - from VIN at 1, 10, 100 kHz (uS)
-     - 0.020, 0.92, 0.35
-     - 0.055, 0.86, 0.24
-     - 0.002, 0.54, 0.50
+     - 0.021, 0.94, 0.38
+     - 0.057, 0.87, 0.26
+     - 0.003, 0.70, 0.81
    * - load on the gate, EN 1 and 0 (pF)
-     - 0.099, 0.009
-     - 0.089, 0.007
-     - 0.184, 0.149
+     - 0.127, 0.037
+     - 0.116, 0.005
+     - 0.209, 0.044
    * - FBPEC current, EN 1 and 0 (uA)
-     - 1.81, 0.00007
-     - 1.16, 0.000003
-     - 2.89, 0.004
+     - 1.82, 0.010
+     - 1.16, 0.001
+     - 2.94, 0.131
    * - DC current into the gate (nA)
      - 0
      - 0
@@ -581,7 +590,7 @@ percent, because the load only moves C_B's top plate).
    * - headroom of MP1 and MP2 (mV)
      - 147, 33
      - 256, 21
-     - 21, 40
+     - 22, 39
    * - MRA, MRS (MOhm), MN3's gm (uS)
      - 47, 286, 7.8
      - 47, 458, 6.9
@@ -589,14 +598,130 @@ percent, because the load only moves C_B's top plate).
    * - node A, node B (V)
      - 0.760, 0.522
      - 0.616, 0.513
-     - 0.933, 0.571
+     - 0.935, 0.570
 
-Every case row is met. The FBPEC draws 1.81 uA at tt, under its 2.0 uA,
-and 2.89 uA at ff_hot, which the block's iq_noload row will have to carry
-(7.1 uA without it). The thinnest figures are MP2's headroom at ss_cold
-(21 mV) and MP1's at ff_hot (21 mV), and the first pole at ss_cold
-(7.9 MHz). The ideal schematic has no wiring on node B or node D, so the
-layout's parasitics will move the pole down and the gate's load up.
+Every case row is met. The FBPEC draws 1.82 uA at tt, under its 2.0 uA,
+and 2.94 uA at ff_hot, which the block's iq_noload row has to carry. With
+EN 0 what is left is the sequencer's leakage. The thinnest figures are
+MP2's headroom at ss_cold (21 mV), MP1's at ff_hot (22 mV) and the first
+pole at ss_cold (7.9 MHz). The schematic has no wiring on node B or node
+D, and C_B's bottom plate, which faces node B, has no capacitance to its
+shield, so the layout's parasitics will move the pole down and the gate's
+load up. Against commit 0ed77be, before the sequencer, the band moved by
+under 1 uS and the load on the gate with EN 1 by under 0.03 pF.
+
+Load on the pass gate
+~~~~~~~~~~~~~~~~~~~~~
+
+With EN 1 the gate side sees C_B (7.5 pF) in series with whatever hangs
+on the plate and on node B, so ``cgate_pf`` comes close to that
+capacitance. The sequencer raised it from 0.100 pF at tt (commit
+5a86c50) to 0.377, 0.351 and 0.461 pF at tt, ss_cold and ff_hot (commit
+fb10708), over the 0.3 pF of ``case_fbpec_cgate``. To find the part, we
+ran the cell bench at no load on copies of the netlist of commit
+fb10708, each with one suspect taken out or changed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Change (pF at tt, ss_cold, ff_hot)
+     - EN 1
+     - EN 0
+   * - none
+     - 0.377, 0.351, 0.461
+     - 0.125, 0.004, 0.279
+   * - MPLM taken out
+     - 0.094, 0.083, 0.174
+     - 0.001, 0.001, 0.002
+   * - MPLS taken out
+     - 0.377, 0.350, 0.461
+     - 0.102, 0.003, 0.271
+   * - MFSS taken out
+     - 0.377, 0.350, 0.461
+     - 0.125, 0.004, 0.279
+   * - MOFFB, MOFFH and MOFFS taken out
+     - 0.376, 0.349, 0.459
+     - 0.112, 0.004, 0.270
+   * - MPLM's gate on hold instead of VIN
+     - 0.095, 0.084, 0.174
+     - 0.002, 0.002, 0.016
+
+MPLM alone adds the load. Its gate is on VIN, so its channel is on with
+EN high and hangs on the plate, with the far end open once MPLS is off.
+At the bench's DC point at tt the model gives MPLM's two fingers 296 fF
+of gate capacitance and 406 kOhm. As an open RC line at 1 MHz (omega RC =
+0.75) that is 0.284 pF, and 0.274 pF in series with C_B, against the
+0.283 pF between the first two rows.
+
+We tried two ways out, and kept the second:
+
+- MPLM's gate on hold. The load goes, but MPLM's channel charge now
+  reaches the plate when hold falls, which is when the switch closes. In
+  the step bench the toggle glitch grew to 245 mV at ff_hot with 1 mA
+  (82 mV at 10 uA) and 68 mV at ss_cold, and .op found no DC point at
+  tt.
+- A shorter MPLM, its gate still on VIN. At 0.3/15, 0.3/12, 0.3/10 and
+  0.3/5 um the load with EN 1 at ff_hot was 0.282, 0.260, 0.245 and
+  0.209 pF, and the worst glitch of the step bench 9.9 (tt not
+  finished), 10.2, 9.2 and 12.4 mV, against 15.4 mV with 0.3/40 um.
+
+We took 0.3/5 um, which leaves the most room for node B's wiring and C_B's
+bottom plate after extraction. MPLM then has 56 kOhm at tt (81 kOhm at
+ss_cold), so the plate's move of up to 0.14 V is spread over about
+0.4 us rather than 3 us. The step bench at commit 390f94c gives the
+glitches of the table in Load step and EN_FBPEC, at most 12.4 mV, and the
+delay is unchanged. The op bench found every DC point at the three
+corners, 30 mismatch samples at no load and at 1 mA each included
+(``signoff sim signoff/ldo_fbpec.toml op --schematic --samples 30`` at
+commit 390f94c).
+
+The step bench is close to ngspice's limits. With 0.3/15 um a toggle at
+tt stopped with a time step too small at PB, and with 0.3/10 um the load
+step at ss_cold did, though neither run involves MPLM in any way we could
+see. The load steps now take at most 0.5 us a step, as the toggles did
+already, but the toggles have no further margin of that kind, and the
+extracted netlist may stop them again.
+
+PSRR at 100 kHz with EN 0 and EN 1, and the FBPEC's improvement, at
+ff_hot, from the psrr bench (no load and 1 mA, in dB):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Netlist
+     - EN 0
+     - EN 1
+     - improvement
+   * - commit 5a86c50, before the sequencer
+     - 16.3, 17.1
+     - 29.6, 29.5
+     - 13.3, 12.5
+   * - commit fb10708
+     - 19.3, 20.7
+     - 29.6, 29.5
+     - 10.3, 8.8
+   * - commit 390f94c, MPLM at 0.3/5 um
+     - 19.4, 20.8
+     - 30.2, 30.1
+     - 10.8, 9.3
+   * - the same with the earlier plate hold MH put back
+     - 17.4, 18.3
+     - 30.1, 30.0
+     - 12.8, 11.7
+
+The improvement fell because PSRR with EN 0 rose, not because the FBPEC
+weakened. Before the sequencer the plate was held by MH, 20 fingers of
+0.3/2 um from the plate to node B, off with EN 0. At ff_hot its leakage
+still tied the plate to node B, which is at VSS with EN 0, so C_B loaded
+the gate and cost PSRR with EN 0 3.0 and 3.6 dB. The sequencer took MH out.
+With EN 1, MPLM's load cost 0.3 to 0.6 dB, which the shorter MPLM gives
+back. At tt and ss_cold the improvement at 1 mA is 10.3 and 12.5 dB, as
+at commit 5a86c50. Every figure here is from ``signoff sim
+signoff/ldo_fbpec.toml psrr --schematic`` on the netlist named, the
+last row on a copy of commit 390f94c with MH added back between the
+plate and node B, its gate on the servo's gate line as before.
 
 FBPEC sizing
 ~~~~~~~~~~~~
@@ -1693,7 +1818,7 @@ time-out and without the switch gate or node A.
 
 The figures below are those that the step bench's decks printed, as
 ``signoff sim signoff/ldo_fbpec.toml step --schematic`` wrote them at
-commit 8d29ed5. Every part of the deck finished at the three corners.
+commit 390f94c. Every part of the deck finished at the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -1704,41 +1829,41 @@ commit 8d29ed5. Every part of the deck finished at the three corners.
      - ss_cold
      - ff_hot
    * - undershoot, EN 1 and EN 0 (mV)
-     - 281, 634
-     - 393, 748
-     - 224, 496
+     - 279, 626
+     - 384, 746
+     - 220, 477
    * - time outside 0.873 to 0.927 V, EN 1 and EN 0 (us)
-     - 37.4, 23.1
-     - 56.5, 41.5
-     - 21.6, 12.5
+     - 38.3, 23.0
+     - 56.8, 41.4
+     - 22.3, 12.3
    * - overshoot on unload, EN 1 and EN 0 (mV)
-     - 138, 289
+     - 139, 288
      - 188, 198
-     - 119, 298
+     - 114, 293
    * - glitch at 1 mA: fall, rise after 100 us, rise after 1 ms (mV)
-     - 2.6, 5.2, 7.4
-     - 2.2, 9.0, 8.9
-     - 3.3, 9.5, 15.4
+     - 2.8, 4.5, 7.1
+     - 2.3, 7.8, 7.8
+     - 3.2, 8.9, 12.4
    * - glitch at 10 uA: fall, rise after 100 us, rise after 1 ms (mV)
-     - 0.8, 4.8, 4.8
-     - 0.9, 2.0, 2.5
-     - 1.5, 8.8, 8.9
+     - 0.7, 4.9, 4.8
+     - 0.8, 2.7, 2.9
+     - 1.4, 9.0, 9.0
    * - glitch at no load: fall, rise after 100 us, rise after 1 ms (mV)
-     - 6.4, 5.3, 5.3
-     - 6.7, 2.1, 2.5
-     - 4.2, 10.0, 10.0
+     - 6.2, 5.3, 5.3
+     - 6.5, 2.7, 3.0
+     - 4.2, 10.0, 9.9
    * - delay, EN rising to the switch (us)
-     - 99.1 to 99.5
-     - 180.9 to 181.3
-     - 48.0 to 48.4
+     - 99.4 to 99.5
+     - 180.8 to 181.3
+     - 47.9 to 48.4
    * - time-out (us)
      - 400
      - 400
      - 400
    * - settling of node A and node B after 1 ms low, at 1 mA (us)
-     - 43.5, 48.6
-     - 113.2, 119.6
-     - 12.4, 24.9
+     - 43.0, 47.7
+     - 113.2, 119.5
+     - 9.4, 25.1
 
 The delay is thus 1.5 to 2 times the slower settling time at each
 corner, with the fast-settle phase running. The sequencer's own current
@@ -1753,8 +1878,8 @@ sim`` of the op bench at commit 8d29ed5, no load).
 
 The undershoot misses the stretch row's 100 mV at every corner, as the
 plan's loop model foresaw (DR19): with EN 1 VOUT falls to 0.62 V at tt,
-and node B rails while the loop recovers. With EN 0 it falls by 496 to
-748 mV. The toggle glitch meets ``fbpec_toggle_glitch``'s 27 mV at the
+and node B rails while the loop recovers. With EN 0 it falls by 477 to
+746 mV. The toggle glitch meets ``fbpec_toggle_glitch``'s 27 mV at the
 three corners and loads; the worst is the rise after 1 ms low at ff_hot
 with 1 mA, where C_B's plate has leaked furthest from node B's point.
 
