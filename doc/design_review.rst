@@ -139,13 +139,12 @@ schematic at tt, ss_cold and ff_hot, unless they name another run.
        between node B and the gate, C_load is 7.528 pF at every corner
        and load, and the predicted p_B lies within 0.83 to 1.12 of the .ac
        (``make size`` at commit 0ed77be). Its block step predicts the
-       FBPEC's improvement at 100 kHz within 0.29 dB of the rise of the
-       block's 1 + T from EN 0 to EN 1 at five points, and 0.70 dB under
-       it at ff_hot with no load, where EN 0 now loads the gate through
-       C_B. That point fails the step's 0.5 dB and is listed as
-       ``fbpec_in_block_ff_hot``. The rise of \|T\| is 0.4 to 1.5 dB
-       smaller (``tclsh scripts/size_fbpec.tcl block`` at commit 754d872,
-       in ldo_fbpec.rst).
+       FBPEC's improvement at 100 kHz within 0.21 dB of the rise of the
+       block's 1 + T from EN 0 to EN 1 at every corner and load. The
+       rise of \|T\| is 0.4 to 1.5 dB smaller (``tclsh
+       scripts/size_fbpec.tcl block`` at commit 390f94c, in
+       ldo_fbpec.rst). At commit 754d872 the point at ff_hot with no
+       load came 0.70 dB under, while C_B loaded the gate with EN 0.
    * - DR6
      - ``miller_fifth`` at 10 uA, ff_hot. With R_c unchanged, the zero
        moves up together with the unity-gain frequency. A loop with a wide

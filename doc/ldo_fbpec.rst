@@ -1694,7 +1694,7 @@ the last step of ``make size``) predicts the FBPEC's improvement at
 100 kHz as its own return difference, 1 - Y_f Z, from the cell's Y_f and
 the block's transimpedance Z from a current into the gate to VOUT with
 EN 0. It holds that against the rise of 1 + T in the loop bench from EN 0
-to EN 1, within 0.5 dB. It ran at commit 754d872:
+to EN 1, within 0.5 dB. It ran at commit 390f94c:
 
 .. list-table::
    :header-rows: 1
@@ -1708,56 +1708,58 @@ to EN 1, within 0.5 dB. It ran at commit 754d872:
      - \|T\| rise (dB)
    * - tt
      - 0
-     - 71.8
-     - 9.50
-     - 9.70
-     - 8.47
+     - 71.6
+     - 9.46
+     - 9.65
+     - 8.44
    * - tt
      - 1 mA
      - 65.4
-     - 8.75
-     - 8.70
-     - 8.18
+     - 8.73
+     - 8.68
+     - 8.16
    * - ss_cold
      - 0
-     - 114.5
-     - 12.73
-     - 12.90
-     - 11.40
+     - 114.0
+     - 12.69
+     - 12.84
+     - 11.38
    * - ss_cold
      - 1 mA
-     - 98.8
-     - 11.63
-     - 11.56
-     - 11.15
+     - 98.7
+     - 11.61
+     - 11.54
+     - 11.12
    * - ff_hot
      - 0
-     - 44.3
-     - 6.21
-     - 6.91
-     - 6.01
+     - 44.1
+     - 6.10
+     - 6.31
+     - 5.46
    * - ff_hot
      - 1 mA
-     - 40.7
-     - 5.57
-     - 5.86
+     - 40.8
+     - 5.52
      - 5.48
+     - 5.09
 
-The prediction came within 0.29 dB of the block's 1 + T at five of the
-six points, and 0.70 dB under it at ff_hot with no load, which fails the
-step and stands as the listed miss ``fbpec_in_block_ff_hot``. At commit
-520b2fa, with node B floating while EN was low, the same point gave 6.17
-against 6.45 dB and every point held. The prediction takes Z with EN 0
-and lets EN 1 add only Y_f. Since node B is held with EN 0, C_B draws
-some of the gate's ripple through the open switch's leakage, most at
-ff_hot, and that load goes away with EN 1, so the block's rise holds a
-share that the prediction leaves out. The rise of \|T\| itself is 0.4 to
-1.5 dB smaller than that of 1 + T, because \|T\| at 100 kHz is only 3 to
-11 with EN 0, so 1 + T and T differ there. PSRR at 100 kHz rose by 0.9
-to 6.6 dB more than 1 + T did (10.3 to 14.8 dB), most at ff_hot. We have not traced that
-share. The FBPEC's own path from VIN (0.25 to 0.43 uS at 100 kHz in the
+The prediction comes within 0.21 dB of the block's 1 + T at every point.
+It takes Z with EN 0 and lets EN 1 add only Y_f, so a load that C_B puts
+on the gate with EN 0 and that goes away with EN 1 is a share of the
+block's rise that it leaves out. That share grows with the load, which
+is largest at ff_hot. At commit 754d872 the plate hold MH leaked enough
+there to hang C_B on the gate with EN 0 (0.149 pF at 1 MHz in the cell
+bench at commit 0ed77be), and the point at ff_hot with no load came 0.70
+dB under the block (6.21 against 6.91 dB), which failed the step. At
+commit fb10708 MPLM's channel did the same (0.279 pF). With MPLM at
+0.3/5 um the load is 0.044 pF and the step holds. The rise of \|T\|
+itself is 0.4 to 1.5 dB smaller than that of 1 + T, because \|T\| at
+100 kHz is only 3 to 11 with EN 0, so 1 + T and T differ there. PSRR at
+100 kHz rose by 1.0 to 4.5 dB more than 1 + T did (9.3 to 14.8 dB in the
+psrr run at commit 390f94c), most at ff_hot. We have not traced that
+share. The FBPEC's own path from VIN (0.26 to 0.81 uS at 100 kHz in the
 cell bench) is one candidate, since it adds a term that 1 + T does not
-hold, and the EN 0 load on the gate above is another.
+hold.
 
 Against the model of the architecture, the FBPEC moves the loop in two
 ways. Its band, flat to 10 MHz and beyond, carries the unity-gain
