@@ -101,7 +101,7 @@ foreach part given off
   else
     * At most 0.5 us a step, as in the toggles. With 2 us the load step
     * at ss_cold stopped with a time step too small (trouble at PB) once
-    * MPLM was made shorter, a change that does not touch the load step.
+    * MPLM was made shorter, though MPLM only hangs on the plate there.
     tran 0.1u $step_stop 0 0.5u
     let vout_before = value_at(time, v(vout), $load_rise)
     let vout_loaded = value_at(time, v(vout), $load_fall)

@@ -44,8 +44,8 @@ XCB GATE bp VSS fb_cb
 * the timer's ramp has passed a high threshold (hold), so that ref has
 * settled by then. The plate floats while EN is low and leaks towards
 * VSS, by about 0.14 V in 1 ms at ff_hot, so it reaches ref through
-* MPLM, about 55 kOhm in triode, which spreads the plate's move over
-* some 0.4 us.
+* MPLM, about 56 kOhm in triode at tt, which spreads the plate's move
+* over some 0.4 us.
 * MPLM's channel stays on the plate with EN high and loads the gate
 * through C_B, so MPLM is short: at 0.3/40 um it added 0.28 pF at 1 MHz.
 * Its gate stays on VIN. Switched by hold, its channel's charge reached

@@ -462,7 +462,7 @@ conductance than ngspice's defaults, with which ngspice stopped at some
 corners with a time step too small. The toggles also take at most 0.5 us
 a step, and since MPLM was shortened the load steps do too: with 2 us
 the load step at ss_cold stopped at 27 us with a time step too small
-(trouble at PB), although MPLM plays no part in it, and 0.5 us, Gear or
+(trouble at PB), where MPLM only hangs on the plate, and 0.5 us, Gear or
 a 1 TOhm shunt on every node each carried it through (hand runs of that
 part of the deck at commit fb10708 with MPLM at 0.3/10 um). The Schmitt
 trigger's flip and the edges after it take about
@@ -663,8 +663,9 @@ We tried two ways out, and kept the second:
   tt.
 - A shorter MPLM, its gate still on VIN. At 0.3/15, 0.3/12, 0.3/10 and
   0.3/5 um the load with EN 1 at ff_hot was 0.282, 0.260, 0.245 and
-  0.209 pF, and the worst glitch of the step bench 9.9 (tt not
-  finished), 10.2, 9.2 and 12.4 mV, against 15.4 mV with 0.3/40 um.
+  0.209 pF, and ``fbpec_toggle_glitch`` at ff_hot 9.9, 10.2, 9.2 and
+  12.4 mV, against 15.4 mV with 0.3/40 um. With 0.3/15 um the step
+  bench did not finish at tt (see below).
 
 We took 0.3/5 um, which leaves the most room for node B's wiring and C_B's
 bottom plate after extraction. MPLM then has 56 kOhm at tt (81 kOhm at
@@ -678,10 +679,10 @@ commit 390f94c).
 
 The step bench is close to ngspice's limits. With 0.3/15 um a toggle at
 tt stopped with a time step too small at PB, and with 0.3/10 um the load
-step at ss_cold did, though neither run involves MPLM in any way we could
-see. The load steps now take at most 0.5 us a step, as the toggles did
-already, but the toggles have no further margin of that kind, and the
-extracted netlist may stop them again.
+step at ss_cold did, where MPLM only hangs on the plate. The load steps
+now take at most 0.5 us a step, as the toggles did already. The
+toggles have no such margin left, and the extracted netlist may stop
+them again.
 
 PSRR at 100 kHz with EN 0 and EN 1, and the FBPEC's improvement, at
 ff_hot, from the psrr bench (no load and 1 mA, in dB):
