@@ -1518,8 +1518,14 @@ stretch row (``signoff sim signoff/ldo_fbpec.toml noise --schematic
 --corner C`` at commit 2af5d2f). With EN 0 it is 65.6 uVrms at tt (the
 same with ``--at en=0``). The density at tt is 1.60 uV per root hertz at
 100 Hz, 520 nV at 1 kHz, 250 nV at 10 kHz and 195 nV at 100 kHz.
+With MPLM at 0.3/5 um (commit 390f94c) the figures are 87.2, 87.8 and
+88.3 uVrms. By ``scripts/noise_parts.tcl`` on the runs at tt of commits
+fb10708 and 390f94c, the FBPEC's parts and the bias cell's, whose noise
+reaches the gate through the FBPEC's bias, each rose by 2 to 3 percent,
+about the share of node B's current that the long MPLM's channel had
+taken from C_B.
 
-By part, from ``make noise`` on those runs (uVrms):
+By part, from ``make noise`` on the runs at commit 2af5d2f (uVrms):
 
 .. list-table::
    :header-rows: 1
