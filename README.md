@@ -39,7 +39,7 @@ run takes minutes.
 missing, clones the repository into a fresh folder beside this one (so
 that `signoff` finds the same `../shared/lock`) and runs `make test` there
 with an empty `HOME`, printing the time each step took. Pinned to two CPUs
-with `taskset -c 0,1`, `.ci/run` took 2244 s at commit f327d6f, 2086 s of
+with `taskset -c 0,1`, `.ci/run` took 2258 s at commit 587cc25, 2094 s of
 them in the sign-off run.
 
 ## Using the package
