@@ -460,17 +460,17 @@ after the load step, so the load steps use the trapezoidal rule. Both use
 trtol = 1 and gmin = 1e-13, a stricter truncation error and less added
 conductance than ngspice's defaults, with which ngspice stopped at some
 corners with a time step too small. The toggles also take at most 0.5 us
-a step, and since MPLM was shortened the load steps do too: with 2 us
-the load step at ss_cold stopped at 27 us with a time step too small
-(trouble at PB), where MPLM only hangs on the plate, and 0.5 us, Gear or
-a 1 TOhm shunt on every node each carried it through (hand runs of that
-part of the deck at commit fb10708 with MPLM at 0.3/10 um). The Schmitt
-trigger's flip and the edges after it take about
+a step. The Schmitt trigger's flip and the edges after it take about
 1 ns; when a step of up to 5 us ran across them and failed, ngspice cut
 the step down to 1e-17 s without converging again (trouble at the bias
 cell's node PB), at each corner in some toggle, and which toggle changed
 with every small change to the options. Hand runs of the whole deck at
 the three corners with at most 1 us and 0.5 us a step ran through.
+Since MPLM was shortened the load steps take at most 0.5 us a step too.
+With 2 us the load step at ss_cold stopped at 27 us with a time step too
+small (trouble at PB), where MPLM only hangs on the plate, and 0.5 us,
+Gear or a 1 TOhm shunt on every node each carried it through (hand runs
+of that part of the deck at commit fb10708 with MPLM at 0.3/10 um).
 
 FBPEC bench
 ~~~~~~~~~~~
@@ -678,11 +678,10 @@ corners, 30 mismatch samples at no load and at 1 mA each included
 commit 390f94c).
 
 The step bench is close to ngspice's limits. With 0.3/15 um a toggle at
-tt stopped with a time step too small at PB, and with 0.3/10 um the load
-step at ss_cold did, where MPLM only hangs on the plate. The load steps
-now take at most 0.5 us a step, as the toggles did already. The
-toggles have no such margin left, and the extracted netlist may stop
-them again.
+tt stopped with a time step too small at PB, although the toggles
+already take at most 0.5 us a step, and with 0.3/10 um the load step at
+ss_cold did (see Sequencer for the step limits). The extracted netlist
+may stop the toggles again.
 
 PSRR at 100 kHz with EN 0 and EN 1, and the FBPEC's improvement, at
 ff_hot, from the psrr bench (no load and 1 mA, in dB):
