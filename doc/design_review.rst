@@ -281,8 +281,10 @@ Review of the loop change
        26 degrees, while every row passes because the benches load VOUT
        with a bare current.
      - high
-     - The pin table and the datasheet state a maximum of 20 pF, and the
-       loop bench also runs at 20 pF (rows ``case_rail_20p``). In the model
+     - The first section of the design note ldo_fbpec and the README's
+       Regulator section state a maximum of 20 pF (the datasheet is not
+       written yet), and the loop bench also runs at 20 pF (rows
+       ``case_rail_20p``). In the model
        the binding rows hold up to 60 pF and the no-load stretch row up to
        20 pF.
      - loop bench at 0 and 20 pF of rail, row ``case_rail_20p``
@@ -361,7 +363,10 @@ Review of the loop change
        and 12.4 mV at tt, ss_cold and ff_hot, under the 27 mV of
        ``fbpec_toggle_glitch``, and the delay 99.5, 181.3 and 48.1 us
        (``signoff sim`` of the step bench on the schematic at commit
-       390f94c, in ldo_fbpec.rst, Load step and EN_FBPEC).
+       390f94c, design note ldo_fbpec, Load step and EN_FBPEC). That holds
+       for the bench's sequence only. After a long time low, or a load
+       move while EN is low, the plate stands further from ref and the
+       rise misses the row.
 
 The figures of DR11 to DR13, as first filed, were rechecked analytically,
 and no simulation was run. The loop is taken as two poles, T(f) = (GBW / jf) / (1 + jf / p2),

@@ -19,7 +19,8 @@ exactly once.
 
 The netlist holds the bias cell, the two-stage error amplifier, the pass
 array, the feedback divider, the two Miller networks, C_out and the
-FBPEC, whose node B drives the pass gate through C_B. EN_FBPEC reaches
+FBPEC, whose node B drives the pass gate through C_B. VOUT and VSENSE
+may carry at most 20 pF of rail capacitance beside C_out. EN_FBPEC reaches
 the FBPEC through its sequencer (see Sequencer), which orders the bias,
 the switch to C_B and a fast-settle phase on each edge. The bias cell is
 laid out (see Bias cell layout). The block and the FBPEC are listed with
@@ -273,8 +274,8 @@ by hand, and in an exploratory deck with an ideal 100 MOhm resistor and
 from VIN reached 2.5 uS at 10 kHz. MRS has 286 MOhm at tt, 458 MOhm at ss_cold and 44 MOhm at
 ff_hot, which with C_h of 5 pF gives 1.4, 2.3 and 0.22 ms.
 
-Node B reaches C_B's bottom plate through an NMOS switch. While the
-switch is open the plate is held at a copy of node B's DC point (see
+Node B reaches C_B's bottom plate through an NMOS switch. Before the
+switch closes, the plate is joined to a copy of node B's DC point (see
 Sequencer), so closing it moves little charge (DR16). EN low opens the
 switch first, then opens both bias sinks and pulls node D and the
 replica's gate to VIN, so the cell draws no bias current and the gate
@@ -390,9 +391,12 @@ commit c34aca5.
 Sequencer
 ~~~~~~~~~
 
-EN_FBPEC is a CMOS input in the VIN domain. The sequencer is built from
-the library's primitives (table above), with no kit standard cell, and
-its logic is
+EN_FBPEC is a CMOS input in the VIN domain. With EN high, PSRR reaches
+the figures of rows 5 and 6 once node B has returned to its point, which
+after a long time low takes up to milliseconds. At ff, 1.32 V and -20 C,
+PSRR at 100 kHz is under 20 dB for a while after the switch has closed.
+The sequencer is built from the library's primitives (table above), with
+no kit standard cell, and its logic is
 
 - sw = NOR(NOT EN, st): the switch closes on EN and the timer;
 - enb = NOR(EN, sw), en_bias = NOT enb: the bias stays on while EN or
@@ -407,8 +411,9 @@ On EN's rising edge the bias is released and fs rises. MFSA (0.3/12 um)
 ties node A to the replica's gate, so node A settles through the
 replica rather than through MRA's 47 MOhm and C_in (94 us), slowly enough
 that C_in moves VOUT little. MFSS ties C_h to node B, so MN3 is a diode
-and node B settles at once rather than through the servo (0.22 to
-2.3 ms). A copy of the replica's current runs a diode that copies MN3
+and node B settles at once after a short time low. After a long time low
+it can be left short of its point, and it then returns through the servo
+(0.22 to 2.3 ms). A copy of the replica's current runs a diode that copies MN3
 (node ref), which reaches node B's DC point within a few microseconds.
 C_t (1.0 pF) is held at VIN while the bias is off. Once the bias is on, a
 copy of the replica's current, turned over by an NMOS mirror, runs it
@@ -857,7 +862,7 @@ The loop bench breaks the loop between the VOUT and VSENSE pins with a
 Tian probe ("Striving for small-signal stability", IEEE Circuits and
 Devices Magazine, 2001), so it sees every loop that closes through
 VSENSE. It runs once with no rail capacitance and once with 20 pF at
-VSENSE, the most that the rail may add. The unit tests
+VSENSE, the limit given at the top of this note. The unit tests
 (``tests/unit/loop_bench.tcl``) run it on stand-in blocks with two and
 three known poles and an output resistance, where the margins by hand
 are 51.900, 83.805 and 46.375 degrees, and they hold its phase margin on
@@ -1887,9 +1892,12 @@ sim`` of the op bench at commit 8d29ed5, no load).
 The undershoot misses the stretch row's 100 mV at every corner, as the
 plan's loop model foresaw (DR19): with EN 1 VOUT falls to 0.62 V at tt,
 and node B rails while the loop recovers. With EN 0 it falls by 477 to
-746 mV. The toggle glitch meets ``fbpec_toggle_glitch``'s 27 mV at the
-three corners and loads; the worst is the rise after 1 ms low at ff_hot
-with 1 mA, where C_B's plate has leaked furthest from node B's point.
+746 mV. The toggle glitches of the table are for EN rising 100 us or
+1 ms after an EN-high period, when C_B's plate is still near node B's
+point. After a long time low, or when the load has moved while EN was
+low, the plate stands further from it and the rise moves VOUT more. The
+rise then misses the 27 mV of ``fbpec_toggle_glitch`` and takes VOUT out
+of the 3 percent band at tt and ff_hot with 1 mA.
 
 Planted faults
 --------------

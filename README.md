@@ -146,7 +146,8 @@ then `B`, in its layout and in its SPICE view alike.
 
 `cells/ldo_fbpec.spice` is the regulator's hand-written schematic, with
 its bias cell in `cells/ldo_bias.spice` and the FBPEC in
-`cells/fbpec.spice`. Every primitive they instantiate is one
+`cells/fbpec.spice`. VOUT and VSENSE may carry at most 20 pF of rail
+capacitance beside C_out. Every primitive they instantiate is one
 call in a parameter table of `tcl/lubrailkit/ldo_fbpec.tcl` (one table for
 each of the three cells), and `make` builds those parts with the example
 cells and lays out the bias cell from its placement and route tables. The benches are plain ngspice decks in `benches/`, which
