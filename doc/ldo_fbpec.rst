@@ -392,8 +392,9 @@ Sequencer
 ~~~~~~~~~
 
 EN_FBPEC is a CMOS input in the VIN domain. With EN high, PSRR reaches
-the figures of rows 5 and 6 once node B has returned to its point, which
-after a long time low takes up to milliseconds. At ff, 1.32 V and -20 C,
+the figures of rows 5 and 6 (``psrr_100k_on`` and ``fbpec_gain_100k``)
+once node B has returned to its point, which after a long time low takes
+up to milliseconds. At ff, 1.32 V and -20 C,
 PSRR at 100 kHz is under 20 dB for a while after the switch has closed.
 The sequencer is built from the library's primitives (table above), with
 no kit standard cell, and its logic is
@@ -862,7 +863,7 @@ The loop bench breaks the loop between the VOUT and VSENSE pins with a
 Tian probe ("Striving for small-signal stability", IEEE Circuits and
 Devices Magazine, 2001), so it sees every loop that closes through
 VSENSE. It runs once with no rail capacitance and once with 20 pF at
-VSENSE, the limit given at the top of this note. The unit tests
+VSENSE, the limit given in the first section. The unit tests
 (``tests/unit/loop_bench.tcl``) run it on stand-in blocks with two and
 three known poles and an output resistance, where the margins by hand
 are 51.900, 83.805 and 46.375 degrees, and they hold its phase margin on
